@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG := signoff/agoram.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test clean
+
+all: build
+	signoff sim $(CONFIG) macro --corner tt
+
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp
+
+build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+cells/agoram.sp: scripts/gen_top.py
+	$(PYTHON) $< $@
+
+benches/macro.sp: scripts/gen_macro_bench.py
+	$(PYTHON) $< $@
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+AGORAM read access: one column with decoder, control and io, the other fifteen columns as gate loads
+.include benches/column_loads.inc
+
+* supplies: the macro's own, and the hub drivers'
+vmacro vdd 0 {vdd}
+vhub vhub 0 {vdd}
+
+* hub clock and signals through kit buffers, inputs launched 0.5 ns after each edge
+* edges at 40, 60, ... ns: write 1 to word 15, write 0 to word 0, read 15, read 0, read 15
+vclk_src clk_src 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+xclk_buf clk_src 0 0 vhub vhub clk sky130_fd_sc_hd__buf_4
+vce_src ce_src 0 pwl(0 0 20.5n 0 20.6n {vdd})
+xce_buf ce_src 0 0 vhub vhub ce sky130_fd_sc_hd__buf_2
+vwe_src we_src 0 pwl(0 0 20.5n 0 20.6n {vdd} 60.5n {vdd} 60.6n 0)
+xwe_buf we_src 0 0 vhub vhub we sky130_fd_sc_hd__buf_2
+vaddr_src addr_src 0 pwl(0 0 20.5n 0 20.6n {vdd} 40.5n {vdd} 40.6n 0 60.5n 0 60.6n {vdd} 80.5n {vdd} 80.6n 0 100.5n 0 100.6n {vdd})
+xaddr_buf addr_src 0 0 vhub vhub addr sky130_fd_sc_hd__buf_4
+vd_src d_src 0 pwl(0 0 20.5n 0 20.6n {vdd} 40.5n {vdd} 40.6n 0)
+xd_buf d_src 0 0 vhub vhub d0 sky130_fd_sc_hd__buf_2
+vsleep_src sleep_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xsleep_buf sleep_src 0 0 vhub vhub sleep sky130_fd_sc_hd__buf_2
+xpd_buf 0 0 0 vhub vhub pd sky130_fd_sc_hd__buf_2
+
+* the read path of the macro, bit 0
+xpower pd sleep slp vddp vssa vdd 0 agoram_power
+xcontrol clk ceq weq slp dwl clkf pre_b wlp wp sae vddp vdd 0 agoram_control
+xio clkf addr addr addr addr d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ce we aq0 aq1 aq2 aq3
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 ceq weq slp
++ dout0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddp vdd 0 agoram_io
+xdecoder aq0 aq1 aq2 aq3 wlp slp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddp vdd 0 agoram_row_decoder
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae dq0 dout0 vddp vdd vssa 0 agoram_column
+xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae vddp vdd 0 column_loads
+
+* control lines across the 16 columns, wire estimate as in the top netlist
+cwire_pre_b pre_b 0 8f
+cwire_wp wp 0 8f
+cwire_sae sae 0 8f
+cwire_slp slp 0 10f
+
+* output pin load
+cq0 q0 0 10f
+
+.save v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15.q) v(xcol.xc15.qb) v(xcol.xc0.q) v(xcol.xc0.qb)
+.control
+tran 20p 135n
+meas tran rail find v(vdd) at=1n
+let half = 0.5 * rail
+
+* access: CLK edge to Q, the read of 0 at 100 ns and of 1 at 120 ns
+meas tran access_fall trig v(clk) val=half rise=1 td=99n targ v(q0) val=half fall=1 td=99n
+meas tran access_rise trig v(clk) val=half rise=1 td=119n targ v(q0) val=half rise=1 td=119n
+let access_time = 1e9 * ((access_fall gt access_rise) ? access_fall : access_rise)
+print access_fall access_rise access_time
+
+* bitline split when SAE rises, in each read
+meas tran sae_read0 when v(sae)=half rise=1 td=99n
+meas tran sae_read1 when v(sae)=half rise=1 td=119n
+meas tran bl_read0 find v(xcol.bl) at=sae_read0
+meas tran blb_read0 find v(xcol.blb) at=sae_read0
+meas tran bl_read1 find v(xcol.bl) at=sae_read1
+meas tran blb_read1 find v(xcol.blb) at=sae_read1
+let split0 = blb_read0 - bl_read0
+let split1 = bl_read1 - blb_read1
+let bitline_split = 1000 * ((split0 lt split1) ? split0 : split1)
+print split0 split1 bitline_split
+
+* rise of the low storage node in each read
+meas tran q0_before find v(xcol.xc0.q) at=99n
+meas tran q0_peak max v(xcol.xc0.q) from=100n to=110n
+meas tran qb15_before find v(xcol.xc15.qb) at=119n
+meas tran qb15_peak max v(xcol.xc15.qb) from=120n to=130n
+let rise0 = q0_peak - q0_before
+let rise1 = qb15_peak - qb15_before
+let node_rise = 1000 * ((rise0 gt rise1) ? rise0 : rise1)
+print rise0 rise1 node_rise
+.endc
+
+.end

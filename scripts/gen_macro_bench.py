@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Write benches/macro.sp, the whole-macro bench, from its access schedule."""
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD = 20.0          # ns, 50 MHz
+FIRST_EDGE = 20.0      # ns
+LAUNCH = 0.5           # ns after an edge, where the hub's flip-flops change its outputs
+EDGE = 0.1             # ns, source ramp before the kit buffers
+DWELL = 4500.0         # ns with CLK held low; VSSA needs 2 to 4 us to settle at ff_hot
+WINDOW = 1000.0        # ns of power-down current at the end of the dwell
+SAMPLE = 15.0          # ns after the read edge, where Q is checked
+
+
+def pattern(word, inverse=False):
+    """Checkerboard A, or its inverse B, as a list of bits."""
+    return [((word + bit) % 2) ^ int(inverse) for bit in range(BITS)]
+
+
+class Schedule:
+    """Hub signals by the edge that captures them; each level is launched LAUNCH ns after the edge before."""
+
+    def __init__(self):
+        self.steps = []
+        self.reads = []
+
+    def edge_time(self, index):
+        return FIRST_EDGE + index * PERIOD
+
+    def launch_time(self, index):
+        return self.edge_time(index - 1) + LAUNCH
+
+    def access(self, index, kind, word, data, phase):
+        self.steps.append((index, {"ce_src": 1, "we_src": int(kind == "write"), "address": word, "data": data}))
+        if kind == "read":
+            self.reads.append((phase, self.edge_time(index) + SAMPLE, data))
+
+    def idle(self, index, **levels):
+        self.steps.append((index, {"ce_src": 0, **levels}))
+
+
+def build():
+    schedule = Schedule()
+
+    # edge 0 takes the sequencer from CLAMP to ON; write A everywhere, then read A and write B word by word
+    edge = 1
+    for word in range(WORDS):
+        schedule.access(edge, "write", word, pattern(word), "a")
+        edge += 1
+    first_read = edge
+    for word in range(WORDS):
+        schedule.access(edge, "read", word, pattern(word), "a")
+        schedule.access(edge + 1, "write", word, pattern(word, True), "b")
+        edge += 2
+    alternating = (schedule.edge_time(first_read), schedule.edge_time(edge))
+
+    # power-down: EN is seen low at the next edge, then DRAIN, CLAMP and OFF
+    en_fall = schedule.launch_time(edge)
+    schedule.idle(edge)
+    schedule.idle(edge + 1, held_high=True)
+    off_edge = edge + 2
+    clock_stop = schedule.edge_time(off_edge) + PERIOD / 2
+
+    # dwell, then wake with EN launched just after the first edge
+    wake_edge = off_edge + 1 + int(round(DWELL / PERIOD))
+    en_rise = schedule.edge_time(wake_edge) + LAUNCH
+    window = (schedule.edge_time(wake_edge) - WINDOW - 1.0, schedule.edge_time(wake_edge) - 1.0)
+    for word in range(WORDS):
+        schedule.access(wake_edge + 1 + word, "read", word, pattern(word, True), "b")
+    stop = schedule.edge_time(wake_edge + 1 + WORDS) + 2.0
+    return schedule, dict(alternating=alternating, en_fall=en_fall, clock_stop=clock_stop, clock_restart=schedule.edge_time(wake_edge),
+                          en_rise=en_rise, window=window, stop=stop)
+
+
+def pwl(points):
+    """A PWL source text from (time ns, level 0/1) steps, ramps of EDGE ns, levels in units of vdd."""
+    text, level = ["0 0" if points[0][1] == 0 else "0 {vdd}"], points[0][1]
+    for time, value in points[1:]:
+        if value != level:
+            text.append(f"{time:.3f}n {'{vdd}' if level else '0'}")
+            text.append(f"{time + EDGE:.3f}n {'{vdd}' if value else '0'}")
+            level = value
+    return " ".join(text)
+
+
+def clock(times):
+    points, (restart_at, stop_at, end) = [(0.0, 0)], (times["clock_restart"], times["clock_stop"], times["stop"])
+    time = FIRST_EDGE
+    while time < end:
+        if stop_at <= time < restart_at:
+            time = restart_at
+            continue
+        points += [(time, 1), (time + PERIOD / 2, 0)]
+        time += PERIOD
+    return points
+
+
+def signal_points(schedule, name, bit=None):
+    points = [(0.0, 0)]
+    for index, levels in sorted(schedule.steps, key=lambda step: step[0]):
+        time = schedule.launch_time(index)
+        if levels.get("held_high"):
+            value = 1
+        elif name in ("ce_src", "we_src"):
+            value = levels.get(name, 0)
+        elif name == "a" and "address" in levels:
+            value = (levels["address"] >> bit) & 1
+        elif name == "d" and "data" in levels:
+            value = levels["data"][bit]
+        else:
+            continue
+        points.append((time, value))
+    return points
+
+
+def deck():
+    schedule, times = build()
+    hub = [("ce_src", "ce_hub", signal_points(schedule, "ce_src")), ("we_src", "we", signal_points(schedule, "we_src"))]
+    hub += [(f"a{bit}_src", f"a{bit}", signal_points(schedule, "a", bit)) for bit in range(4)]
+    hub += [(f"d{bit}_src", f"d{bit}", signal_points(schedule, "d", bit)) for bit in range(BITS)]
+    hub += [("en_src", "en", [(0.0, 1), (times["en_fall"], 0), (times["en_rise"], 1)]),
+            ("rst_src", "rst_n", [(0.0, 0), (5.0, 1)])]
+    address, data, output = (" ".join(f"{name}{index}" for index in range(count)) for name, count in (("a", 4), ("d", BITS), ("q", BITS)))
+
+    lines = [
+        "AGORAM macro at 50 MHz: checkerboard, power-down, wake",
+        "* generated by scripts/gen_macro_bench.py (do not edit by hand)",
+        ".include cells/agoram.sp",
+        ".include benches/sequencer_cosim.inc",
+        "",
+        "* supplies: the macro's own, and the hub drivers'",
+        "vmacro vdd 0 {vdd}",
+        "vhub vhub 0 {vdd}",
+        "",
+        "* hub clock and signals, through kit buffers",
+        f"vclk_src clk_src 0 pwl({pwl(clock(times))})",
+        "xclk_buf clk_src 0 0 vhub vhub clk sky130_fd_sc_hd__buf_4",
+    ]
+    for source, net, points in hub:
+        lines.append(f"v{source} {source} 0 pwl({pwl(points)})")
+        lines.append(f"x{source}_buf {source} 0 0 vhub vhub {net} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* macro, 10 fF on every Q",
+        f"xm clk ce we {address} {data} {output} pd sleep vdd 0 agoram",
+    ]
+    lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
+    saved = " ".join(f"v(q{bit})" for bit in range(BITS))
+    lines += [
+        "",
+        f".save {saved} v(xm.vssa) v(xm.vddp) v(vdd) i(vmacro) v(pd) v(sleep)",
+        "",
+        ".control",
+        f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
+        "",
+        "* supply current over the alternating reads and writes",
+        f"meas tran i_active avg i(vmacro) from={times['alternating'][0]:.1f}n to={times['alternating'][1]:.1f}n",
+        "let supply_current = -i_active * 1e6",
+        "print supply_current",
+        "",
+        "* power-down current, last microsecond of the dwell",
+        f"meas tran i_sleep avg i(vmacro) from={times['window'][0]:.1f}n to={times['window'][1]:.1f}n",
+        "let powerdown_current = -i_sleep * 1e6",
+        "print powerdown_current",
+        f"meas tran vssa_start find v(xm.vssa) at={times['window'][0]:.1f}n",
+        f"meas tran vssa_end find v(xm.vssa) at={times['window'][1]:.1f}n",
+        f"meas tran vddp_end find v(xm.vddp) at={times['window'][1]:.1f}n",
+        "let vssa_sleep = vssa_end * 1000",
+        "let vssa_drift = (vssa_end - vssa_start) * 1000",
+        "let vddp_sleep = vddp_end * 1000",
+        "print vssa_sleep vssa_drift vddp_sleep",
+        "",
+        "* read-back, a bit counts within 20% of its rail",
+        f"meas tran rail find v(vdd) at={times['alternating'][0]:.1f}n",
+        "let bits_a = 0",
+        "let bits_b = 0",
+    ]
+    for number, (phase, time, expected) in enumerate(schedule.reads):
+        for bit, value in enumerate(expected):
+            name = f"r{number}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={time:.1f}n")
+            test = f"({name} gt 0.8 * rail)" if value else f"({name} lt 0.2 * rail)"
+            lines.append(f"let bits_{phase} = bits_{phase} + {test}")
+    lines += [
+        "let bits_correct = bits_a + bits_b",
+        "let bits_retained = bits_b",
+        "print bits_correct bits_retained",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "benches/macro.sp")
+    target.write_text(deck())

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Write benches/wakeup.sp, the wake-up bench, from its schedule."""
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+ADDRESS_BITS = 4
+PERIOD = 20.0          # ns, 50 MHz
+LAUNCH = 0.5           # ns after an edge, where the hub's flip-flops change its outputs
+EDGE = 0.1             # ns, source ramp before the kit buffers
+SAMPLE = 15.0          # ns after the access edge, where Q is checked
+SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
+
+RESET_RELEASE = 0.2    # ns
+RESET_EDGE = 0.5       # ns, the edge that takes the sequencer from CLAMP to OFF
+FIRST_WAKE = 20.0      # ns, edge E0 of the first wake-up
+DWELL = 200.0          # ns with CLK held low before the late wake-up
+LATE_LEAD = 4.0        # ns from the late EN launch to its edge E1
+SHORT_DWELL = 30.0     # ns with CLK held low before the write wake-up
+
+FIRST_WORD = 5         # read at the first wake-up
+LATE_WORD = 10         # read at the late wake-up
+WRITE_WORD = 12        # written with its inverse, then read, at the third wake-up
+
+
+def pattern(word, inverse=False):
+    """Checkerboard stored in the array, or its inverse, as a list of bits."""
+    return [((word + bit) % 2) ^ int(inverse) for bit in range(BITS)]
+
+
+class Schedule:
+    """Clock edges and hub levels as (time, level) changes, each level launched LAUNCH ns after its edge."""
+
+    def __init__(self):
+        self.edges = [RESET_EDGE]
+        self.levels = {"rst_n": [(0.0, 0), (RESET_RELEASE, 1)], "en": [(0.0, 0)], "ce": [(0.0, 0)], "we": [(0.0, 0)]}
+        self.levels.update({f"a{bit}": [(0.0, 0)] for bit in range(ADDRESS_BITS)})
+        self.levels.update({f"d{bit}": [(0.0, 0)] for bit in range(BITS)})
+        self.times = {}
+
+    def set(self, time, name, value):
+        self.levels[name].append((time, value))
+
+    def burst(self, start, count):
+        """Restart CLK at start for count edges; returns their times."""
+        edges = [start + index * PERIOD for index in range(count)]
+        self.edges += edges
+        return edges
+
+    def access(self, edge, word, write=False, data=None):
+        """An access taken at edge, launched after the edge before it."""
+        launch = edge - PERIOD + LAUNCH
+        self.set(launch, "ce", 1)
+        self.set(launch, "we", int(write))
+        for bit in range(ADDRESS_BITS):
+            self.set(launch, f"a{bit}", (word >> bit) & 1)
+        for bit, value in enumerate(data or []):
+            self.set(launch, f"d{bit}", value)
+
+    def idle(self, edge):
+        self.set(edge - PERIOD + LAUNCH, "ce", 0)
+        self.set(edge - PERIOD + LAUNCH, "we", 0)
+
+
+def build():
+    schedule = Schedule()
+    times = schedule.times
+
+    # first wake: EN launched just after E0, read at E1, then DRAIN, CLAMP and OFF
+    edges = schedule.burst(FIRST_WAKE, 5)
+    schedule.set(edges[0] + LAUNCH, "en", 1)
+    schedule.access(edges[1], FIRST_WORD)
+    schedule.set(edges[1] + LAUNCH, "en", 0)
+    schedule.idle(edges[2])
+    times["first_wake"] = edges[0]
+    times["first_read"] = edges[1]
+    times["first_off"] = edges[4]
+
+    # late wake after the dwell: EN launched LATE_LEAD ns before E1
+    late = edges[4] + PERIOD / 2 + DWELL
+    edges = schedule.burst(late, 5)
+    schedule.access(edges[1], LATE_WORD)
+    schedule.set(edges[1] - LATE_LEAD, "en", 1)
+    schedule.set(edges[1] + LAUNCH, "en", 0)
+    schedule.idle(edges[2])
+    times["late_wake"] = edges[0]
+    times["late_read"] = edges[1]
+    times["late_en"] = edges[1] - LATE_LEAD
+    times["second_off"] = edges[4]
+
+    # write wake: the first access writes the inverse into a word, the next reads it back
+    write = edges[4] + PERIOD / 2 + SHORT_DWELL
+    edges = schedule.burst(write, 3)
+    schedule.set(edges[0] + LAUNCH, "en", 1)
+    schedule.access(edges[1], WRITE_WORD, write=True, data=pattern(WRITE_WORD, True))
+    schedule.access(edges[2], WRITE_WORD)
+    times["write_wake"] = edges[0]
+    times["write_back"] = edges[2]
+    times["stop"] = edges[2] + SAMPLE + 1.0
+    return schedule
+
+
+def pwl(points):
+    """A PWL source text from (time ns, level 0/1) changes, ramps of EDGE ns, levels in units of vdd."""
+    rail = {0: "0", 1: "{vdd}"}
+    level = points[0][1]
+    text = [f"0 {rail[level]}"]
+    for time, value in sorted(points[1:]):
+        if value != level:
+            text += [f"{time:.3f}n {rail[level]}", f"{time + EDGE:.3f}n {rail[value]}"]
+            level = value
+    return " ".join(text)
+
+
+def clock(schedule):
+    points = [(0.0, 0)]
+    for edge in schedule.edges:
+        points += [(edge, 1), (edge + PERIOD / 2, 0)]
+    return points
+
+
+def settle(name, word, data, start, end):
+    """Control lines: the first time after start from which every bit of word stays correct up to end."""
+    low, high = SETTLED
+    terms = [f"(v(q{bit}) gt {high}*rail)" if value else f"(v(q{bit}) lt {low}*rail)" for bit, value in enumerate(data)]
+    lines = [f"* word {word}"]
+    lines.append(f"let {name}_ok = " + " * ".join(terms))
+    lines += [
+        f"let {name}_window = (time gt {start}) * (time lt {end:.1f}n)",
+        f"let {name}_wrong = vecmax(time * (1 - {name}_ok) * {name}_window)",
+        f"let {name}_settled = vecmin(time + 1 * (time le {name}_wrong))",
+    ]
+    lines += count(name, data, end)
+    return lines
+
+
+def count(name, data, at):
+    """Control lines: how many bits of data Q shows at time at."""
+    low, high = SETTLED
+    lines = [f"let {name}_bits = 0"]
+    for bit, value in enumerate(data):
+        probe = f"{name}_q{bit}"
+        lines.append(f"meas tran {probe} find v(q{bit}) at={at:.1f}n")
+        test = f"({probe} gt {high} * rail)" if value else f"({probe} lt {low} * rail)"
+        lines.append(f"let {name}_bits = {name}_bits + {test}")
+    return lines
+
+
+def deck():
+    schedule = build()
+    times = schedule.times
+    address, data, output = (" ".join(f"{name}{index}" for index in range(count)) for name, count in
+                             (("a", ADDRESS_BITS), ("d", BITS), ("q", BITS)))
+    hub = [("rst", "rst_n", "rst_n"), ("en", "en", "en"), ("ce", "ce_hub", "ce"), ("we", "we", "we")]
+    hub += [(f"a{bit}", f"a{bit}", f"a{bit}") for bit in range(ADDRESS_BITS)]
+    hub += [(f"d{bit}", f"d{bit}", f"d{bit}") for bit in range(BITS)]
+
+    lines = [
+        "AGORAM wake-up from the collapsed power-down state, sequencer RTL in co-simulation",
+        "* generated by scripts/gen_wakeup_bench.py (do not edit by hand)",
+        ".include cells/agoram.sp",
+        ".include benches/sequencer_cosim.inc",
+        "",
+        "* supplies: the macro's own, and the hub drivers'",
+        "vmacro vdd 0 {vdd}",
+        "vhub vhub 0 {vdd}",
+        "",
+        "* hub clock and signals, through kit buffers",
+        "* RST_N is released and one edge takes the sequencer to OFF inside the power-on hold of its",
+        "* co-simulation, so PD and SLEEP stay high from the operating point on.",
+        f"vclk_src clk_src 0 pwl({pwl(clock(schedule))})",
+        "xclk_buf clk_src 0 0 vhub vhub clk sky130_fd_sc_hd__buf_4",
+    ]
+    for source, net, key in hub:
+        lines.append(f"v{source}_src {source}_src 0 pwl({pwl(schedule.levels[key])})")
+        lines.append(f"x{source}_buf {source}_src 0 0 vhub vhub {net} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* macro, 10 fF on every Q",
+        f"xm clk ce we {address} {data} {output} pd sleep vdd 0 agoram",
+    ]
+    lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
+    lines += [
+        "",
+        "* stored checkerboard",
+        "* The operating point is solved with PD and SLEEP high, so VDDP and VSSA settle where their",
+        "* leakage balances, which is where an unbounded dwell leaves them, and need no initial condition.",
+        "* Each cell has its high node held at VDD while the operating point is solved, which picks the",
+        "* stored bit and lets the low node settle on VSSA.",
+    ]
+    for word in range(WORDS):
+        nodes = [f"v(xm.xcol{bit}.xc{word}.{'q' if value else 'qb'})={{vdd}}" for bit, value in enumerate(pattern(word))]
+        lines.append(".ic " + " ".join(nodes))
+
+    saved = " ".join(f"v(q{bit})" for bit in range(BITS))
+    lines += [
+        "",
+        f".save {saved} v(en) v(pd) v(vdd) v(xm.vddp) v(xm.vssa)",
+        "",
+        ".control",
+        f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
+        f"meas tran rail find v(vdd) at={RESET_EDGE:.1f}n",
+        "",
+        "* power-down state before the first wake",
+        f"meas tran pd_off find v(pd) at={times['first_wake'] - 1.0:.1f}n",
+        f"meas tran vddp_start find v(xm.vddp) at={times['first_wake']:.1f}n",
+        f"meas tran vssa_start find v(xm.vssa) at={times['first_wake']:.1f}n",
+        "let vddp_collapsed = vddp_start * 1000",
+        "let vssa_sleep = vssa_start * 1000",
+        "print pd_off vddp_collapsed vssa_sleep",
+        "",
+        "* first wake, EN launched just after E0",
+        f"meas tran en_first when v(en)=0.5*rail rise=1 td={times['first_wake']:.1f}n",
+    ]
+    lines += settle("first", FIRST_WORD, pattern(FIRST_WORD), "en_first", times["first_read"] + SAMPLE)
+    lines += [
+        "let wake_first = (first_settled - en_first) * 1e9",
+        "print first_bits wake_first",
+        "",
+        "* VDDP through the dwell",
+        f"meas tran vddp_dwell_start find v(xm.vddp) at={times['first_off'] + 5.0:.1f}n",
+        f"meas tran vddp_dwell_end find v(xm.vddp) at={times['late_en']:.1f}n",
+        "let vddp_late = vddp_dwell_end * 1000",
+        "let vddp_drop = (vddp_dwell_start - vddp_dwell_end) * 1000",
+        "print vddp_late vddp_drop",
+        "",
+        "* late wake",
+        f"meas tran en_late when v(en)=0.5*rail rise=1 td={times['late_wake']:.1f}n",
+    ]
+    lines += settle("late", LATE_WORD, pattern(LATE_WORD), "en_late", times["late_read"] + SAMPLE)
+    lines += [
+        "let wake_late = (late_settled - en_late) * 1e9",
+        "print late_bits wake_late",
+        "",
+        "* wake-up time, only when both reads are right",
+        "let valid = (pd_off gt 0.9 * rail) * (first_bits eq 16) * (late_bits eq 16)",
+        "if valid eq 1",
+        "  let wakeup_time = (wake_first gt wake_late) * wake_first + (wake_first le wake_late) * wake_late",
+        "  print wakeup_time",
+        "end",
+        "",
+        "* write wake, the word read back after a first access that wrote its inverse",
+    ]
+    lines += count("written", pattern(WRITE_WORD, True), times["write_back"] + SAMPLE)
+    lines += [
+        "let wake_write_bits = written_bits",
+        "print wake_write_bits",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "benches/wakeup.sp")
+    target.write_text(deck())

@@ -1,0 +1,146 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "snm.py"
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+sys.path.insert(0, str(ROOT / "benches"))
+import snm  # noqa: E402
+
+
+def step_inverter(threshold, low, width=0.002):
+    """Inverter that holds VDD below threshold, drops over width and stays at low above it."""
+    def transfer(x):
+        return np.interp(x, [0, threshold - width / 2, threshold + width / 2, VDD], [VDD, VDD, low, low])
+    return transfer
+
+
+def write_curve(path, forced, response):
+    with open(path, "w") as handle:
+        handle.write(" v-sweep           v(node)\n")
+        for x, y in zip(forced, response):
+            handle.write(f" {x:.10e}  {y:.10e} \n")
+
+
+def write_butterfly(folder, first, second, step=0.001):
+    sweep = np.arange(0, VDD + step / 2, step)
+    write_curve(folder / snm.CURVE_Q, sweep, first(sweep))
+    write_curve(folder / snm.CURVE_QB, sweep, second(sweep))
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(output, name):
+    for line in output.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise AssertionError(f"{name} not printed in {output!r}")
+
+
+# Step inverters give rectangular lobes, so each answer is a plain subtraction.
+# With thresholds m1, m2 and low levels l1, l2 the lobe with q low is
+# min(m1 - l2, VDD - m2) and the lobe with q high is min(VDD - m1, m2 - l1).
+@pytest.mark.parametrize("m1, l1, m2, l2, q_low, q_high", [
+    (0.80, 0.10, 0.90, 0.20, 0.60, 0.80),
+    (0.90, 0.30, 0.80, 0.10, 0.80, 0.50),
+])
+def test_unequal_lobes_pick_the_worse(tmp_path, m1, l1, m2, l2, q_low, q_high):
+    write_butterfly(tmp_path, step_inverter(m1, l1), step_inverter(m2, l2))
+
+    result = run_script(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "snm_q_low") == pytest.approx(q_low * 1e3, abs=4)
+    assert printed(result.stdout, "snm_q_high") == pytest.approx(q_high * 1e3, abs=4)
+    assert printed(result.stdout, "read_snm") == pytest.approx(min(q_low, q_high) * 1e3, abs=4)
+
+
+def test_symmetric_cell_has_equal_lobes():
+    curve = (np.linspace(0, VDD, 361), step_inverter(0.75, 0.15)(np.linspace(0, VDD, 361)))
+
+    q_low, q_high = snm.lobe_margins(curve, curve)
+
+    assert q_low == pytest.approx(0.60, abs=0.006)
+    assert q_high == pytest.approx(0.60, abs=0.006)
+
+
+def test_lost_state_reads_zero(tmp_path):
+    # low level of the second inverter above the first threshold, so only q high survives
+    write_butterfly(tmp_path, step_inverter(0.40, 0.10), step_inverter(0.90, 0.50))
+
+    result = run_script(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "read_snm") == pytest.approx(0, abs=2)
+
+
+def test_simulated_tt_curves():
+    # Both curves from one ngspice run of cell_snm at tt without mismatch. A brute-force search
+    # for the largest square on the same data gave 400 mV at its 5 mV grid.
+    result = run_script(CASES / "snm_tt")
+
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "read_snm") == pytest.approx(400, abs=5)
+
+
+def test_missing_curve_fails(tmp_path):
+    write_butterfly(tmp_path, step_inverter(0.8, 0.1), step_inverter(0.8, 0.1))
+    (tmp_path / snm.CURVE_QB).unlink()
+
+    result = run_script(tmp_path)
+
+    assert result.returncode != 0
+    assert snm.CURVE_QB in result.stderr
+    assert "read_snm" not in result.stdout
+
+
+def test_missing_folder_setting_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+
+    assert result.returncode != 0
+    assert "read_snm" not in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["text", "columns", "short", "nan", "order"])
+def test_garbled_curve_fails(tmp_path, damage):
+    write_butterfly(tmp_path, step_inverter(0.8, 0.1), step_inverter(0.8, 0.1))
+    path = tmp_path / snm.CURVE_Q
+    lines = path.read_text().splitlines()
+    if damage == "text":
+        lines[100] = " 1.0e-01  Error: timestep too small"
+    elif damage == "columns":
+        lines[100] += " 0.5"
+    elif damage == "short":
+        lines = lines[:6]
+    elif damage == "nan":
+        lines[100] = " 9.9e-02  nan"
+    else:
+        lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines) + "\n")
+
+    result = run_script(tmp_path)
+
+    assert result.returncode != 0
+    assert "read_snm" not in result.stdout
+
+
+def test_empty_curve_fails(tmp_path):
+    write_butterfly(tmp_path, step_inverter(0.8, 0.1), step_inverter(0.8, 0.1))
+    (tmp_path / snm.CURVE_Q).write_text("")
+
+    with pytest.raises(snm.CurveError):
+        snm.read_curve(tmp_path / snm.CURVE_Q)
