@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 	signoff sim $(CONFIG) macro --corner tt
 
-build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/wakeup.sp
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -17,6 +17,9 @@ cells/agoram.sp: scripts/gen_top.py
 	$(PYTHON) $< $@
 
 benches/macro.sp: scripts/gen_macro_bench.py
+	$(PYTHON) $< $@
+
+benches/wakeup.sp: scripts/gen_wakeup_bench.py
 	$(PYTHON) $< $@
 
 test: build

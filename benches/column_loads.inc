@@ -26,8 +26,8 @@ xpre vddp pre_b vddp vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.96 as=10.96
 * write drivers, 15 x 2 enable gates of 1.5/0.15
 xwp vss wp vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
-* sense amplifiers, 15 tails of 2.0/0.15 and 15 x 4 precharge gates of 0.42/0.15
-xsae_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* sense amplifiers, 15 tails of 0.42/0.15 and 15 x 4 precharge gates of 0.42/0.15
+xsae_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xsae_p vddp sae vddp vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
 
 .ends column_loads

@@ -40,6 +40,9 @@ cwire_slp slp 0 10f
 * output pin load
 cq0 q0 0 10f
 
+* Each cell starts opposite to the value written into it, so both writes must flip a cell.
+.ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd} v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
+
 .save v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15.q) v(xcol.xc15.qb) v(xcol.xc0.q) v(xcol.xc0.qb)
 .control
 tran 20p 135n

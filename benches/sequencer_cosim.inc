@@ -1,4 +1,4 @@
-* Sequencer RTL in co-simulation: clk, rst_n, en, ce_hub in, and pd, sleep, ready, ce out through kit buffers on vdd
+* Sequencer RTL in co-simulation, its outputs driven through kit buffers on vdd
 
 * RTL
 * Every output lags its cause by 0.8 ns, the clock-to-Q of the kit's dfrtp_1 in its slow library
@@ -19,10 +19,10 @@ aseq [seq_clk seq_rst_n seq_en seq_ce_in] [seq_pd seq_sleep seq_ready seq_ce] ag
 * power-on hold
 * The co-simulated outputs read 0 until the RTL's first event, which would start every bench with
 * the clamps open and the periphery powered. PD and SLEEP are therefore held high from the operating
-* point until 1 ns after the RTL's reset first raises SLEEP, so a bench starts asleep and powered
-* down, and a bench that takes the RTL from reset to OFF within that 1 ns sees PD stay high.
+* point until 2 ns after the RTL's reset first raises SLEEP, so a bench starts asleep and powered
+* down, and a bench that takes the RTL from reset to OFF within those 2 ns sees PD stay high.
 .model agoram_sequencer_high d_pullup load=0
-.model agoram_sequencer_hold d_dff clk_delay=1n rise_delay=1p fall_delay=1p ic=0 data_load=0 clk_load=0
+.model agoram_sequencer_hold d_dff clk_delay=2n rise_delay=1p fall_delay=1p ic=0 data_load=0 clk_load=0
 .model agoram_sequencer_or d_or rise_delay=10p fall_delay=10p input_load=0
 
 aseq_high seq_high agoram_sequencer_high

@@ -46,6 +46,15 @@ def read_curve(path):
     return data[:, 0], data[:, 1]
 
 
+def check_span(curve_q, curve_qb, tolerance=0.01):
+    """Both sweeps must share their ends and reach past every response, so a cut-short run fails."""
+    for forced, response in (curve_q, curve_qb):
+        if forced[0] > response.min() + tolerance or forced[-1] < response.max() - tolerance:
+            raise CurveError(f"sweep {forced[0]:.3f} to {forced[-1]:.3f} V does not span its response")
+    if abs(curve_q[0][0] - curve_qb[0][0]) > tolerance or abs(curve_q[0][-1] - curve_qb[0][-1]) > tolerance:
+        raise CurveError("the two sweeps cover different ranges")
+
+
 def lobe_margins(curve_q, curve_qb, points=2001):
     """Largest square in each lobe, in volts, as (lobe with q low, lobe with q high).
 
@@ -98,6 +107,7 @@ def main():
     try:
         curve_q = read_curve(os.path.join(folder, CURVE_Q))
         curve_qb = read_curve(os.path.join(folder, CURVE_QB))
+        check_span(curve_q, curve_qb)
         q_low, q_high = lobe_margins(curve_q, curve_qb)
     except CurveError as error:
         print(f"snm.py: {error}", file=sys.stderr)

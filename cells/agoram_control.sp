@@ -17,7 +17,7 @@ xmcebp ceb ce vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xmcebn ceb ce vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwebp web we vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwebn web we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* en = ce and not sleep, series PMOS wide to match the NMOS
+* en = ce and not sleep, NOR with its series PMOS widened
 xmenp1 enx ceb vddp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmenp2 en sleep enx vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmenn1 en ceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,8 +61,9 @@ xmd12p ckd ckd11 vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmd12n ckd ckd11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * done reset, minimum inverter on ckd
-* The done latch is reset from the delayed clock, not from ckn. Reset at the falling clock edge
-* let doneb rise while ckd was still high, so wlp and wp pulsed again after every write.
+* The done latch is reset from ckd, not from ckn. A reset at the falling clock edge let doneb
+* rise while ckd was still high, so after every write wlp, wp and the wordline pulsed again for
+* 0.25 ns against the precharge.
 xmdrp ckdb ckd vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdrn ckdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -128,10 +129,9 @@ xmdbp2 doneb done dbx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmdbn1 doneb set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmdbn2 doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense enable, ck and not we and (dwl or done), 3 um stacks so dwl reaches SAE in two stages
-* The dummy wordline fires SAE directly, so SAE follows the real wordline by two gate delays
-* and the split grows only over that interval. The done latch then holds SAE until CLK falls,
-* after the wordline pulse has ended.
+* sense enable, ck and not we and (dwl or done), 3 um stacks for the 18 um SAE driver
+* The dummy wordline fires SAE directly, two gate delays after a real wordline rises. The done
+* latch then holds SAE until CLK falls, after the wordline pulse has ended.
 xmsanp1 saen ck vddp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsanp2 saen web vddp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsanp3 saen dwl sapx vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -140,7 +140,7 @@ xmsann3 saen dwl sax2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xmsann4 saen done sax2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsann2 sax2 ck sax1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsann1 sax1 web vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* driver for 16 sense-amp tails and their precharge gates, about 100 fF
+* driver for 16 sense-amp tails, their precharge gates and the wire, about 60 fF
 xmsaep sae saen vddp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmsaen sae saen vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

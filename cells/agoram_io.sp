@@ -90,7 +90,7 @@ xmqn q sb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1
 
 * dout inverter on vddp, minimum
 * The inverter runs on vddp because dout falls with vddp at power-down. On vdd it drew up to
-* 12 uA a bit from vdd while dout passed mid-rail. The NOR below has its stack cut by sleep,
+* 12 uA per bit from vdd while dout passed mid-rail. The NOR below has its stack cut by sleep,
 * so a floating doutb draws nothing.
 xminp doutb dout vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminn doutb dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

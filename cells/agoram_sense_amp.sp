@@ -27,7 +27,7 @@ xpre_mid_blb mid_blb sae vddp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 
 * SR latch, set by out_bl low and reset by out_blb low
 * out_bl and out_blb drive the grounded NMOS of each NAND, so their load is the same whichever
-* value is held. On the upper NMOS the held value moved the offset by about 37 mV.
+* value is held. With them on the upper NMOS, the held value moved the offset 37 mV either way.
 * PMOS twice the NMOS width to lift dout quickly
 xnand_dout_pa dout out_bl vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_dout_pb dout dout_b vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -35,4 +35,75 @@ SAE driver too weak for sixteen sense amplifiers
 
 The SAE driver (4/2 um) drove about 100 fF of tails, precharge gates and wire, and its slow edge
 let the split grow to 870 mV. Fix: a 12/6 um driver from an OAI of twice the width, which gave
-632 mV at the typical corner.
+632 mV at the typical corner with the first sense amplifier. With the amplifier below and the
+other columns' loads brought in line with it, the split is 502 mV.
+
+Sense-amplifier offset sigma of 37.7 mV
+---------------------------------------
+
+The first amplifier (input pair 1.0/0.4, latch NMOS 0.84/0.15, tail 2.0/0.15) had an offset sigma
+of 37.7 mV in 30 samples at the typical corner, against the 10 mV limit. Each device's share was
+found by a small source in series with its gate, on a copy of ``sa_offset`` with mismatch off,
+weighted by the kit's own mismatch formula. They summed to 35.8 mV. The kit raises the threshold
+mismatch of short or narrow NMOS (2.6 times at 0.84/0.15, 1.6 times at 1.0/0.4), so the plain
+3.4 mV um rule reads low. The wide tail drove the input pair so hard that it gave no gain, and the
+latch NMOS mismatch reached the input almost one for one. The SR latch also loaded the two latch
+nodes differently with the value it held, which moved the offset by about 37 mV either way.
+
+Fix: a 0.42/0.15 tail, a 4.0/0.4 input pair, 4.0/0.15 latch NMOS, and each latch node on the
+grounded NMOS of its NAND. The sigma is 5.39 mV at the typical corner. The amplifier is slower
+(SAE to dout went from 98 ps to 388 ps at a 150 mV split), which moved access_time at the typical
+corner from 1.22 ns to about 1.4 ns.
+
+Offset bench samples in two groups
+----------------------------------
+
+The first ``sa_offset`` left the SR latch's held value to the operating point, so its samples fell
+in two groups about 75 mV apart. Its bisection also reached only 100 mV either way and took any
+final voltage as a decision. The bench now sets the held value before each decision, searches
+200 mV either way, and prints an error and no figure when a decision does not settle on both
+rails.
+
+A read SNM from a cut-short sweep
+---------------------------------
+
+``benches/snm.py`` printed a figure from a sweep that stopped short of the rail. It now checks
+that both half-butterfly curves cover the same span from 0 to the supply, and fails otherwise.
+
+A second wordline and write pulse after every write
+---------------------------------------------------
+
+The done latch was reset by the inverted clock as soon as CLK fell, while the delayed clock
+``ckd`` was still high. After each write, ``doneb`` rose again and ``wlp``, ``wp`` and the selected
+wordline pulsed a second time, full swing, for about 0.25 ns with precharge already on (seen on a
+copy of ``read_access`` at the typical corner, 10.6 ns after the edge). Fix: the latch is reset
+from the inverse of ``ckd``, so it cannot clear before the pulse gate has closed.
+
+Isolation inverters drawing current while VDDP collapses
+--------------------------------------------------------
+
+The inverter at the input of each output isolation gate ran on VDD, with its input ``dout`` from
+the VDDP domain. As VDDP fell, ``dout`` sat halfway and each inverter drew up to 12 uA from VDD.
+Fix: the inverter runs on VDDP, and the NOR on VDD holds Q at 0 through SLEEP.
+
+Writes that flipped nothing
+---------------------------
+
+Benches that started from the operating point left the cells balanced halfway or holding the value
+about to be written, so a write that did not work could still read back. ``read_access`` now starts
+each cell it writes opposite to the written value, and ``macro`` starts the whole array holding
+the inverse pattern, so every write of the checkerboard must flip its cell.
+
+A power-down that never powered down
+------------------------------------
+
+The first whole-macro run at the typical corner read all 512 bits and reported 0.016 uA of
+power-down current, but VDDP was still at 1.71 V at the end of the dwell and VSSA at ground. The
+co-simulated sequencer's PD and SLEEP read 0 until the RTL's first output event, and an output
+inversion meant to start the macro asleep did not take effect, so PD never rose. The figures of
+that run were discarded. The co-simulation block now holds PD and SLEEP high from the operating
+point until the RTL's reset first raises SLEEP.
+
+The macro bench then needed one more change. Its RST_N was low from time zero, which the RTL does
+not see as an event, so the state stayed unknown, SLEEP never rose and PD and SLEEP were held high
+through the whole active phase. RST_N now starts high and falls at 1 ns.

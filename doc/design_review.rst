@@ -30,7 +30,7 @@ cases.
      - ``cell_snm`` and ``cell_write``, 30 mismatch samples at all five corners (rows ``read_snm`` and ``write_trip``).
    * - A 100 mV split over a 15 mV offset sigma left no room for a 13% error on a 30-sample sigma.
      - serious
-     - Sense-amp input pair of about 0.4 um2, a chain started from the far end of a dummy wordline, and a 150 mV split.
+     - Sense-amp input pair of 1.6 um2 a device (the kit's size factor makes the plain mismatch rule read low), a chain started from the far end of a dummy wordline, and a 150 mV split.
      - ``read_access`` at all corners (row ``bitline_split``), ``sa_offset`` with 30 samples (row ``sa_offset_sigma``)
        and the goal ``sense_margin_sigmas``.
    * - Wake-up from DRAIN or CLAMP went through OFF, and from OFF took two cycles, about 43 ns.

@@ -121,7 +121,7 @@ def deck():
     hub += [(f"a{bit}_src", f"a{bit}", signal_points(schedule, "a", bit)) for bit in range(4)]
     hub += [(f"d{bit}_src", f"d{bit}", signal_points(schedule, "d", bit)) for bit in range(BITS)]
     hub += [("en_src", "en", [(0.0, 1), (times["en_fall"], 0), (times["en_rise"], 1)]),
-            ("rst_src", "rst_n", [(0.0, 0), (5.0, 1)])]
+            ("rst_src", "rst_n", [(0.0, 1), (1.0, 0), (5.0, 1)])]
     address, data, output = (" ".join(f"{name}{index}" for index in range(count)) for name, count in (("a", 4), ("d", BITS), ("q", BITS)))
 
     lines = [
@@ -135,6 +135,8 @@ def deck():
         "vhub vhub 0 {vdd}",
         "",
         "* hub clock and signals, through kit buffers",
+        "* RST_N starts high and falls at 1 ns, because the co-simulated RTL sees a level held from time",
+        "* zero as no event and would leave its state unknown.",
         f"vclk_src clk_src 0 pwl({pwl(clock(times))})",
         "xclk_buf clk_src 0 0 vhub vhub clk sky130_fd_sc_hd__buf_4",
     ]
@@ -147,6 +149,17 @@ def deck():
         f"xm clk ce we {address} {data} {output} pd sleep vdd 0 agoram",
     ]
     lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
+    lines += [
+        "",
+        "* The array starts out holding B, so every write of A flips its cell. Left to the operating",
+        "* point, the cells would sit balanced halfway and any write would look good.",
+    ]
+    for word in range(WORDS):
+        held = pattern(word, inverse=True)
+        level = ("0", "{vdd}")
+        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}.q)={level[value]} v(xm.xcol{bit}.xc{word}.qb)={level[1 - value]}"
+                         for bit, value in enumerate(held))
+        lines.append(f".ic {nodes}")
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     lines += [
         "",

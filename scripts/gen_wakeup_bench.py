@@ -16,7 +16,7 @@ RESET_RELEASE = 0.2    # ns
 RESET_EDGE = 0.5       # ns, the edge that takes the sequencer from CLAMP to OFF
 FIRST_WAKE = 20.0      # ns, edge E0 of the first wake-up
 DWELL = 200.0          # ns with CLK held low before the late wake-up
-LATE_LEAD = 4.0        # ns from the late EN launch to its edge E1
+LATE_LEAD = 3.5        # ns from the late EN launch to its edge E1, chosen in the deck's comment
 SHORT_DWELL = 30.0     # ns with CLK held low before the write wake-up
 
 FIRST_WORD = 5         # read at the first wake-up
@@ -104,6 +104,8 @@ def build():
 def pwl(points):
     """A PWL source text from (time ns, level 0/1) changes, ramps of EDGE ns, levels in units of vdd."""
     rail = {0: "0", 1: "{vdd}"}
+    if any(value not in rail for _, value in points):
+        raise ValueError(f"levels must be 0 or 1: {points}")
     level = points[0][1]
     text = [f"0 {rail[level]}"]
     for time, value in sorted(points[1:]):
@@ -118,6 +120,11 @@ def clock(schedule):
     for edge in schedule.edges:
         points += [(edge, 1), (edge + PERIOD / 2, 0)]
     return points
+
+
+def larger(first, second):
+    """A control expression for the larger of two scalars."""
+    return f"({first} gt {second}) * {first} + ({first} le {second}) * {second}"
 
 
 def settle(name, word, data, start, end):
@@ -173,6 +180,13 @@ def deck():
         "xclk_buf clk_src 0 0 vhub vhub clk sky130_fd_sc_hd__buf_4",
     ]
     for source, net, key in hub:
+        if key == "en":
+            lines += [
+                f"* The late wake launches EN {LATE_LEAD} ns before its E1. At tt the first read from the collapsed",
+                "* state was still right with EN 1.75 ns before E1 and wrong at 1.5 ns, and after the dwell, with",
+                "* VDDP near 1.6 V, 1.0 ns passed and 0.5 ns failed. We take twice the 1.75 ns, to leave room for",
+                "* the slow corners.",
+            ]
         lines.append(f"v{source}_src {source}_src 0 pwl({pwl(schedule.levels[key])})")
         lines.append(f"x{source}_buf {source}_src 0 0 vhub vhub {net} sky130_fd_sc_hd__buf_2")
     lines += [
@@ -183,9 +197,14 @@ def deck():
     lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
     lines += [
         "",
-        "* stored checkerboard",
+        "* collapsed power-down state",
         "* The operating point is solved with PD and SLEEP high, so VDDP and VSSA settle where their",
         "* leakage balances, which is where an unbounded dwell leaves them, and need no initial condition.",
+        "* The VDDP balance (near 0.55 to 0.6 V at tt) is held so weakly that two nearly identical decks",
+        "* put it 40 mV apart, which moved the first wake-up by 0.12 ns. An initial condition of 0 V on",
+        "* VDDP instead left the operating point in gmin stepping for over ten minutes.",
+        "",
+        "* stored checkerboard",
         "* Each cell has its high node held at VDD while the operating point is solved, which picks the",
         "* stored bit and lets the low node settle on VSSA.",
     ]
@@ -211,6 +230,8 @@ def deck():
         "print pd_off vddp_collapsed vssa_sleep",
         "",
         "* first wake, EN launched just after E0",
+        "* A failed measure keeps the value it had, so each starts negative and is checked before use.",
+        "let en_first = -1",
         f"meas tran en_first when v(en)=0.5*rail rise=1 td={times['first_wake']:.1f}n",
     ]
     lines += settle("first", FIRST_WORD, pattern(FIRST_WORD), "en_first", times["first_read"] + SAMPLE)
@@ -218,14 +239,16 @@ def deck():
         "let wake_first = (first_settled - en_first) * 1e9",
         "print first_bits wake_first",
         "",
-        "* VDDP through the dwell",
+        "* VDDP through the dwell, and at the late EN after the restarted clock has drawn on it",
         f"meas tran vddp_dwell_start find v(xm.vddp) at={times['first_off'] + 5.0:.1f}n",
-        f"meas tran vddp_dwell_end find v(xm.vddp) at={times['late_en']:.1f}n",
-        "let vddp_late = vddp_dwell_end * 1000",
+        f"meas tran vddp_dwell_end find v(xm.vddp) at={times['late_wake'] - 1.0:.1f}n",
+        f"meas tran vddp_at_late_en find v(xm.vddp) at={times['late_en']:.1f}n",
         "let vddp_drop = (vddp_dwell_start - vddp_dwell_end) * 1000",
-        "print vddp_late vddp_drop",
+        "let vddp_late = vddp_at_late_en * 1000",
+        "print vddp_drop vddp_late",
         "",
         "* late wake",
+        "let en_late = -1",
         f"meas tran en_late when v(en)=0.5*rail rise=1 td={times['late_wake']:.1f}n",
     ]
     lines += settle("late", LATE_WORD, pattern(LATE_WORD), "en_late", times["late_read"] + SAMPLE)
@@ -234,9 +257,11 @@ def deck():
         "print late_bits wake_late",
         "",
         "* wake-up time, only when both reads are right",
-        "let valid = (pd_off gt 0.9 * rail) * (first_bits eq 16) * (late_bits eq 16)",
+        "let valid_first = (pd_off gt 0.9 * rail) * (en_first gt 0) * (first_bits eq 16) * (wake_first gt 0)",
+        "let valid_late = (en_late gt 0) * (late_bits eq 16) * (wake_late gt 0)",
+        "let valid = valid_first * valid_late",
         "if valid eq 1",
-        "  let wakeup_time = (wake_first gt wake_late) * wake_first + (wake_first le wake_late) * wake_late",
+        f"  let wakeup_time = {larger('wake_first', 'wake_late')}",
         "  print wakeup_time",
         "end",
         "",
@@ -246,6 +271,9 @@ def deck():
     lines += [
         "let wake_write_bits = written_bits",
         "print wake_write_bits",
+        "",
+        "* run time for the log",
+        "rusage time",
         ".endc",
         "",
         ".end",

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATED = [("scripts/gen_top.py", "cells/agoram.sp"), ("scripts/gen_macro_bench.py", "benches/macro.sp")]
+GENERATED = [("scripts/gen_top.py", "cells/agoram.sp"), ("scripts/gen_macro_bench.py", "benches/macro.sp"),
+             ("scripts/gen_wakeup_bench.py", "benches/wakeup.sp")]
 
 
 @pytest.mark.parametrize("script, committed", GENERATED)

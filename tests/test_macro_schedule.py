@@ -49,3 +49,17 @@ def test_pwl_ramps_only_where_the_level_changes():
     text = bench.pwl([(0.0, 0), (10.0, 1), (20.0, 1), (30.0, 0)])
     assert text == "0 0 10.000n 0 10.100n {vdd} 30.000n {vdd} 30.100n 0"
     assert bench.pwl([(0.0, 1), (5.0, 0)]).startswith("0 {vdd} 5.000n {vdd} 5.100n 0")
+
+
+def test_array_starts_opposite_to_the_first_writes():
+    held = {}
+    for line in bench.deck().splitlines():
+        if line.startswith(".ic "):
+            for item in line.split()[1:]:
+                node, level = item.split("=")
+                held[node] = level
+    assert len(held) == 2 * bench.WORDS * bench.BITS
+    for word in range(bench.WORDS):
+        for bit, value in enumerate(bench.pattern(word)):
+            assert held[f"v(xm.xcol{bit}.xc{word}.q)"] == ("{vdd}" if value == 0 else "0")
+            assert held[f"v(xm.xcol{bit}.xc{word}.qb)"] == ("0" if value == 0 else "{vdd}")

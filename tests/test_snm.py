@@ -67,6 +67,49 @@ def test_unequal_lobes_pick_the_worse(tmp_path, m1, l1, m2, l2, q_low, q_high):
     assert printed(result.stdout, "read_snm") == pytest.approx(min(q_low, q_high) * 1e3, abs=4)
 
 
+def smooth_inverter(threshold, gain, low):
+    def transfer(x):
+        return low + (VDD - low) * 0.5 * (1 - np.tanh(gain * (x - threshold)))
+    return transfer
+
+
+def largest_squares(first, second, grid=0.005):
+    """Largest square in each lobe by direct search over lower-left corners, for smooth curves."""
+    corner = np.arange(0, VDD + grid / 2, grid)
+    x0, y0 = np.meshgrid(corner, corner, indexing="ij")
+    found = []
+    # lobe with q low: left of the second curve at the bottom edge, under the first at the top corner
+    # lobe with q high: over the first curve at the left edge, left of the second at the top corner
+    for inside, grows in (
+            (lambda x, y: (x >= second(y)) & (y <= first(x)), lambda x, y, s: y + s <= first(x + s)),
+            (lambda x, y: (y >= first(x)) & (x <= second(y)), lambda x, y, s: x + s <= second(y + s))):
+        low, high = np.zeros_like(x0), np.full_like(x0, VDD)
+        for _ in range(40):
+            middle = (low + high) / 2
+            fits = grows(x0, y0, middle)
+            low, high = np.where(fits, middle, low), np.where(fits, high, middle)
+        found.append(np.where(inside(x0, y0), low, 0).max())
+    return found
+
+
+# Smooth curves give lobes that are not rectangles, so the diagonal method is held to a search.
+@pytest.mark.parametrize("first, second", [
+    (smooth_inverter(0.80, 8, 0.10), smooth_inverter(0.95, 6, 0.25)),
+    (smooth_inverter(0.95, 6, 0.25), smooth_inverter(0.80, 8, 0.10)),
+])
+def test_smooth_lobes_match_square_search(tmp_path, first, second):
+    write_butterfly(tmp_path, first, second)
+    q_low, q_high = largest_squares(first, second)
+
+    result = run_script(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert abs(q_low - q_high) > 0.2
+    assert printed(result.stdout, "snm_q_low") == pytest.approx(q_low * 1e3, abs=3)
+    assert printed(result.stdout, "snm_q_high") == pytest.approx(q_high * 1e3, abs=3)
+    assert printed(result.stdout, "read_snm") == pytest.approx(min(q_low, q_high) * 1e3, abs=3)
+
+
 def test_symmetric_cell_has_equal_lobes():
     curve = (np.linspace(0, VDD, 361), step_inverter(0.75, 0.15)(np.linspace(0, VDD, 361)))
 
@@ -131,6 +174,21 @@ def test_garbled_curve_fails(tmp_path, damage):
     else:
         lines[100], lines[101] = lines[101], lines[100]
     path.write_text("\n".join(lines) + "\n")
+
+    result = run_script(tmp_path)
+
+    assert result.returncode != 0
+    assert "read_snm" not in result.stdout
+
+
+@pytest.mark.parametrize("cut", [[snm.CURVE_Q], [snm.CURVE_Q, snm.CURVE_QB]])
+def test_cut_short_sweep_fails(tmp_path, cut):
+    # a dc sweep that stopped half way still has plenty of points
+    write_butterfly(tmp_path, step_inverter(0.8, 0.1), step_inverter(0.8, 0.1))
+    for name in cut:
+        path = tmp_path / name
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
 
     result = run_script(tmp_path)
 
