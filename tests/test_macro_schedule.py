@@ -45,12 +45,6 @@ def test_clock_is_held_low_through_the_dwell_and_window():
     assert times["clock_restart"] - times["clock_stop"] >= 4000.0
 
 
-def test_pwl_ramps_only_where_the_level_changes():
-    text = bench.pwl([(0.0, 0), (10.0, 1), (20.0, 1), (30.0, 0)])
-    assert text == "0 0 10.000n 0 10.100n {vdd} 30.000n {vdd} 30.100n 0"
-    assert bench.pwl([(0.0, 1), (5.0, 0)]).startswith("0 {vdd} 5.000n {vdd} 5.100n 0")
-
-
 def test_array_starts_opposite_to_the_first_writes():
     held = {}
     for line in bench.deck().splitlines():

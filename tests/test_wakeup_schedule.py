@@ -98,12 +98,3 @@ def test_larger_picks_the_larger_in_both_orders(first, second):
     expression = bench.larger("first", "second")
     python = expression.replace(" gt ", " > ").replace(" le ", " <= ")
     assert eval(python, {"first": first, "second": second}) == max(first, second)
-
-
-def test_pwl_ramps_only_where_the_level_changes():
-    assert bench.pwl([(0.0, 0), (5.0, 1), (8.0, 1), (9.0, 0)]) == "0 0 5.000n 0 5.100n {vdd} 9.000n {vdd} 9.100n 0"
-
-
-def test_pwl_refuses_a_garbled_level():
-    with pytest.raises(ValueError):
-        bench.pwl([(0.0, 0), (5.0, 2)])

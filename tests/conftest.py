@@ -1,0 +1,5 @@
+"""The bench generators import their shared module from scripts/."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))

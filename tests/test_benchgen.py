@@ -1,0 +1,35 @@
+"""The bench generators' shared parts: the pattern, PWL text and the hub around the macro."""
+import benchgen
+import pytest
+
+
+def test_pwl_ramps_only_where_the_level_changes():
+    text = benchgen.pwl([(0.0, 0), (10.0, 1), (20.0, 1), (30.0, 0)])
+    assert text == "0 0 10.000n 0 10.100n {vdd} 30.000n {vdd} 30.100n 0"
+    assert benchgen.pwl([(0.0, 1), (5.0, 0)]) == "0 {vdd} 5.000n {vdd} 5.100n 0"
+
+
+def test_pwl_takes_changes_in_time_order():
+    assert benchgen.pwl([(0.0, 0), (9.0, 0), (5.0, 1)]) == "0 0 5.000n 0 5.100n {vdd} 9.000n {vdd} 9.100n 0"
+
+
+def test_pwl_refuses_a_garbled_level():
+    with pytest.raises(ValueError):
+        benchgen.pwl([(0.0, 0), (5.0, 2)])
+
+
+def test_checkerboard_and_its_inverse():
+    assert benchgen.pattern(0)[:4] == [0, 1, 0, 1]
+    assert benchgen.pattern(3, inverse=True) == [1 - bit for bit in benchgen.pattern(3)]
+
+
+def test_every_source_reaches_its_pin_through_a_kit_buffer():
+    lines = benchgen.hub_and_macro("title", "gen.py", ["* note"], [(0.0, 0), (20.0, 1)],
+                                   [("en_src", "en_buf", "en", [(0.0, 0), (1.0, 1)], ["* launched late"])])
+    assert lines[0] == "title"
+    assert "* note" in lines and "* launched late" in lines
+    assert "ven_src en_src 0 pwl(0 0 1.000n 0 1.100n {vdd})" in lines
+    assert "xen_buf en_src 0 0 vhub vhub en sky130_fd_sc_hd__buf_2" in lines
+    assert sum(line.startswith("cq") and line.endswith(" 10f") for line in lines) == benchgen.BITS
+    macro = [line for line in lines if line.startswith("xm ")]
+    assert macro and macro[0].split()[-1] == "agoram"
