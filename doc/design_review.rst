@@ -50,11 +50,13 @@ cases.
    * - VSSA needs 2 to 4 us to reach its sleep level at ff_hot, far longer than the first power-down window.
      - serious
      - The ``macro`` bench holds CLK low for 4.5 us and takes the current over the last 1 us.
-     - ``macro`` bench, which prints ``vssa_sleep`` and ``vssa_drift`` over that microsecond.
+     - ``macro`` bench, which prints ``vssa_sleep`` and ``vssa_drift`` over that microsecond. Still open: at ff_hot VSSA
+       reached only 79 mV and moved 19.8 mV in the last microsecond, so the case is listed in ``signoff/pending``.
    * - The CPU budget left out the faults and the drawn column's own configuration.
      - minor
      - The budget is about 170 CPU minutes.
-     - The CPU time of each bench is recorded beside the results in the README.
+     - The CPU time of each bench is recorded beside the results in the README. The first full run took about 230 CPU
+       minutes, most of it in the macro bench, and the overrun is listed in ``signoff/pending``.
    * - An input held high could feed VDDP through a pass gate while VDDP is off.
      - minor
      - Every input meets an inverter before any pass gate.

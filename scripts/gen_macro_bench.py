@@ -6,7 +6,7 @@ from pathlib import Path
 from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern
 
 FIRST_EDGE = 20.0      # ns
-DWELL = 4500.0         # ns with CLK held low; VSSA needs 2 to 4 us to settle at ff_hot
+DWELL = 4500.0         # ns with CLK held low, the plan's 4 us or more and some margin
 WINDOW = 1000.0        # ns of power-down current at the end of the dwell
 
 

@@ -38,7 +38,55 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 Figures from the schematic (transistors with junction areas and estimated wire loads), each
 naming the run that made it. Nothing has been drawn or extracted yet.
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/agoram.toml` at commit 4f6935e on
+2026-12-25 (called run 4f6935e here). The mismatch rows give mean minus three sigma, or sigma for
+the offset, over 30 fixed-seed samples a corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| bits_correct (function) | at least 512 | 512 | 512 | 512 | 512 | 512 | bits |
+| supply_current, 50 MHz | at most 400 | 149.3 | 132.6 | 175.3 | 133.0 | 134.3 | uA |
+| powerdown_current | at most 2 (stretch 0.5) | 0.010 | 0.0024 | 0.435 | 0.029 | 0.0039 | uA |
+| bits_retained | at least 256 | 256 | 256 | 256 | 256 | 256 | bits |
+| access_time | at most 5 (stretch 3.5 at tt) | 1.373 | 2.091 | 1.065 | 1.618 | 1.744 | ns |
+| storage_node_rise | at most 300 | 147.4 | 104.9 | 187.3 | 154.4 | 103.8 | mV |
+| bitline_split | at least 150 | 502.3 | 435.0 | 579.0 | 555.3 | 375.0 | mV |
+| sa_offset_sigma | at most 10 | 5.39 | 5.19 | 5.64 | 6.06 | 4.80 | mV |
+| read_snm | at least 50 | 316.8 | 327.9 | 276.2 | 212.1 | 347.9 | mV |
+| write_trip | at least 300 | 539.5 | 371.4 | 697.5 | 573.1 | 300.6 | mV |
+| wakeup_time | at most 50 | 21.77 | 22.42 | 21.50 | 22.06 | 22.10 | ns |
+| wake_write_bits (project row) | at least 16 | 16 | 16 | 16 | 16 | 16 | bits |
+
+The goal sense_margin_sigmas (bitline split over offset sigma) is 61.9 against at least 6. Every
+row is met on the schematic, and only the typical corner is required for supply_current and the
+access-time stretch; the other supply_current figures are printed by the same runs. Two figures
+have little room. write_trip at fs_cold is 0.6 mV above its limit, and powerdown_current at
+ff_hot is 0.435 uA against the 0.5 uA stretch.
+
+The macro bench also prints the sleep levels at the end of its 4.5 us dwell. VDDP falls slowly
+behind the hvt headers (1.72 V at tt, 1.09 V at ff_hot), and VSSA has not yet reached its bias
+(-12.7 mV at tt, 79 mV at ff_hot and still rising by 20 mV a microsecond). The settled levels,
+from the operating point of the wakeup bench, are VSSA 318 mV at tt and 378 mV at ff_hot. The
+power-down current above is therefore taken with the array close to ground, where it leaks more
+than on its bias. This gap is listed in `signoff/pending`.
+
+CPU time of each bench in run 4f6935e, in minutes a corner. Each ngspice run uses one thread, and
+the time is read from the timestamps of its deck and its log (the wakeup bench also prints
+ngspice's own analysis time, which agrees to within 0.2 minutes). The mismatch benches give the
+sum of their 30 samples.
+
+| Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| macro | 34.7 | 41.8 | 30.3 | 31.9 | 38.4 |
+| wakeup | 7.3 | 12.7 | 5.5 | 5.7 | 11.4 |
+| read_access | 1.7 | 1.3 | 1.4 | 1.4 | 1.4 |
+| cell_snm | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| cell_write | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
+| sa_offset | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 |
+
+That is about 231 CPU minutes in all, and 42 minutes of wall time on 8 cores, because the slowest
+macro run sets it. The plan budgeted about 15 minutes a corner for the macro and 30 minutes for
+the whole of CI, so both are over, and `signoff/pending` lists the overrun.
 
 The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints.
