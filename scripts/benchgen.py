@@ -62,3 +62,17 @@ def hub_and_macro(title, generator, reset_note, clock_points, sources):
     ]
     lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
     return lines
+
+
+def read_checks(total, probe, data, at, low, high):
+    """Control lines that add to total each bit of Q showing data at time at, measured as probe + bit.
+
+    A 1 counts above high and a 0 below low, both as fractions of the measured rail.
+    """
+    lines = []
+    for bit, value in enumerate(data):
+        name = f"{probe}{bit}"
+        lines.append(f"meas tran {name} find v(q{bit}) at={at:.1f}n")
+        test = f"({name} gt {high} * rail)" if value else f"({name} lt {low} * rail)"
+        lines.append(f"let {total} = {total} + {test}")
+    return lines

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern
+from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern, read_checks
 
 FIRST_EDGE = 20.0      # ns
 DWELL = 4500.0         # ns with CLK held low, the plan's 4 us or more and some margin
@@ -113,9 +113,9 @@ def deck():
         "* The array starts out holding B, so every write of A flips its cell. Left to the operating",
         "* point, the cells would sit balanced halfway and any write would look good.",
     ]
+    level = ("0", "{vdd}")
     for word in range(WORDS):
         held = pattern(word, inverse=True)
-        level = ("0", "{vdd}")
         nodes = " ".join(f"v(xm.xcol{bit}.xc{word}.q)={level[value]} v(xm.xcol{bit}.xc{word}.qb)={level[1 - value]}"
                          for bit, value in enumerate(held))
         lines.append(f".ic {nodes}")
@@ -150,11 +150,7 @@ def deck():
         "let bits_b = 0",
     ]
     for number, (phase, time, expected) in enumerate(schedule.reads):
-        for bit, value in enumerate(expected):
-            name = f"r{number}_{bit}"
-            lines.append(f"meas tran {name} find v(q{bit}) at={time:.1f}n")
-            test = f"({name} gt 0.8 * rail)" if value else f"({name} lt 0.2 * rail)"
-            lines.append(f"let bits_{phase} = bits_{phase} + {test}")
+        lines += read_checks(f"bits_{phase}", f"r{number}_", expected, time, 0.2, 0.8)
     lines += [
         "let bits_correct = bits_a + bits_b",
         "let bits_retained = bits_b",

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benchgen import ADDRESS_BITS, BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern
+from benchgen import ADDRESS_BITS, BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern, read_checks
 
 SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
 
@@ -121,13 +121,7 @@ def settle(name, word, data, start, end):
 def count(name, data, at):
     """Control lines: how many bits of data Q shows at time at."""
     low, high = SETTLED
-    lines = [f"let {name}_bits = 0"]
-    for bit, value in enumerate(data):
-        probe = f"{name}_q{bit}"
-        lines.append(f"meas tran {probe} find v(q{bit}) at={at:.1f}n")
-        test = f"({probe} gt {high} * rail)" if value else f"({probe} lt {low} * rail)"
-        lines.append(f"let {name}_bits = {name}_bits + {test}")
-    return lines
+    return [f"let {name}_bits = 0"] + read_checks(f"{name}_bits", f"{name}_q", data, at, low, high)
 
 
 def deck():

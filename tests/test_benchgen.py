@@ -33,3 +33,13 @@ def test_every_source_reaches_its_pin_through_a_kit_buffer():
     assert sum(line.startswith("cq") and line.endswith(" 10f") for line in lines) == benchgen.BITS
     macro = [line for line in lines if line.startswith("xm ")]
     assert macro and macro[0].split()[-1] == "agoram"
+
+
+def test_read_checks_count_each_bit_against_its_own_threshold():
+    lines = benchgen.read_checks("total", "r3_", [1, 0], 35.0, 0.2, 0.8)
+    assert lines == [
+        "meas tran r3_0 find v(q0) at=35.0n",
+        "let total = total + (r3_0 gt 0.8 * rail)",
+        "meas tran r3_1 find v(q1) at=35.0n",
+        "let total = total + (r3_1 lt 0.2 * rail)",
+    ]
