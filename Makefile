@@ -2,12 +2,15 @@ PYTHON ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test clean
+.PHONY: all build macro test clean
 
 all: build
-	signoff sim $(CONFIG) macro --corner tt
+	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 3 CPU minutes, 2.5 GB)."
+	@echo "The full checkerboard with power-down is 'make macro' (about 25 CPU minutes); 'make test' is all of CI."
+	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
+	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
-build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/wakeup.sp
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -16,11 +19,19 @@ build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 cells/agoram.sp: scripts/gen_top.py
 	$(PYTHON) $< $@
 
-benches/macro.sp: scripts/gen_macro_bench.py
+benches/macro.sp: scripts/gen_macro_bench.py scripts/benchgen.py
 	$(PYTHON) $< $@
 
-benches/wakeup.sp: scripts/gen_wakeup_bench.py
+benches/macro_short.sp: scripts/gen_short_bench.py scripts/benchgen.py
 	$(PYTHON) $< $@
+
+benches/wakeup.sp: scripts/gen_wakeup_bench.py scripts/benchgen.py
+	$(PYTHON) $< $@
+
+macro: build
+	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 25 CPU minutes, 2.5 GB)."
+	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
+	echo "macro took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests
