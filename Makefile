@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build macro test clean
+.PHONY: all build macro reset-write crossings test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 3 CPU minutes, 2.5 GB)."
@@ -10,7 +10,8 @@ all: build
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
-build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp \
+       benches/reset_write.sp
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -28,10 +29,22 @@ benches/macro_short.sp: scripts/gen_short_bench.py scripts/benchgen.py
 benches/wakeup.sp: scripts/gen_wakeup_bench.py scripts/benchgen.py
 	$(PYTHON) $< $@
 
+benches/reset_write.sp: scripts/gen_reset_bench.py scripts/benchgen.py
+	$(PYTHON) $< $@
+
 macro: build
 	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 25 CPU minutes, 2.5 GB)."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
 	echo "macro took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# recorded runs, not part of CI
+reset-write: build
+	@echo "Running RST_N during a write at ff_hot, then all 16 words read back (about 9 CPU minutes, 2.5 GB)."
+	signoff sim $(CONFIG) reset_write --corner ff_hot --out build/recorded/reset_write
+
+crossings: build
+	@echo "Running each block's shortest bench at the corner crossings (about 80 CPU minutes on 3 cores)."
+	$(PYTHON) scripts/crossings.py -j 3
 
 test: build
 	$(PYTHON) -m pytest -q tests
