@@ -1,13 +1,16 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test clean
+.PHONY: all build layout test clean
 
 all: build
 	signoff sim $(CONFIG) macro --corner tt
 
-build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/wakeup.sp
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/wakeup.sp layout
+
+layout: build/layout/agoram_column.gds
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -21,6 +24,10 @@ benches/macro.sp: scripts/gen_macro_bench.py
 
 benches/wakeup.sp: scripts/gen_wakeup_bench.py
 	$(PYTHON) $< $@
+
+# klayout.db is in the EDA Python, not in requirements.txt
+build/layout/agoram_column.gds: layout/agoram_column.py
+	$(PYTHON_EXE) $< $@
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -24,9 +24,4 @@ xpre bl blb pre_b vddp vdd agoram_precharge
 xwrite bl blb wp d vddp vdd vss agoram_write_driver
 xsense bl blb sae dout vddp vdd vss agoram_sense_amp
 
-* bitline wire, estimate for about 100 um of metal over 16 cells and the periphery
-* The drawn column's extraction takes the place of these two capacitors.
-cwire_bl bl vss 20f
-cwire_blb blb vss 20f
-
 .ends agoram_column
