@@ -447,9 +447,10 @@ def draw_write_driver(s, lanes):
 # precharge PMOS, the latch NMOS, the input pair, the tail and a second substrate tap.
 #
 # Matching: the input pair and the latch NMOS are the devices whose threshold mismatch sets the
-# offset, so each is split into 1 um fingers on one vertical strip. The input pair runs
-# A A B B B B A A and the latch NMOS A A | B B B B | A A, both common centroid, so a gradient along
-# the column adds the same to both halves. A dummy gate tied to the tail closes each end of the
+# offset, so each is split into 1 um fingers along the column. The input pair runs A A B B B B A A
+# on one strip and the latch NMOS A A | B B | B B | A A on four islands, both common centroid, so a
+# gradient along the column adds the same to both halves. Every latch island has a mid node at both
+# ends, so mid_bl and mid_blb carry the same junction. A dummy gate tied to the tail closes each end of the
 # input strip, so every input finger has a gate on both sides. bl comes down its own lane on the
 # left to the A gates and blb down the mirror lane on the right to the B gates, and both lanes end
 # at the same height, so the two inputs see the same wire.
@@ -576,8 +577,9 @@ def draw_sense_amp(s, lanes):
     s.box("poly", spine, y_sae - HALF - 0.08, x_sae, y_sae + HALF + 0.08)
     s.poly_contact(x_sae, y_sae)
     s.mcon(x_sae, y_sae)
-    s.box("met1", lanes.x_vdd - 0.13, y_sae - 0.145, x_sae + 0.115, y_sae + 0.145)
-    s.via(lanes.x_vdd, y_sae, met2=False)
+    s.box("met1", lanes.x_vdd - 0.13, y_sae - 0.145, lanes.x_vss + 0.13, y_sae + 0.145)
+    for x in (lanes.x_vdd, lanes.x_vss):
+        s.via(x, y_sae, met2=False)
     got["sae_low"] = y_sae
     s.box("li", x0 - HALF, rows1[0] - HALF, xm, rows1[0] + HALF)
     s.box("li", xm, rows1[2] - HALF, x4 + HALF, rows1[2] + HALF)
@@ -597,7 +599,7 @@ def draw_sense_amp(s, lanes):
     s.box("nwell", 0, well_bottom, w, well_top)
     mids_bottom = rows2[0]
 
-    # latch NMOS on three islands, A gates (out_blb) from the right, B gates (out_bl) from the left
+    # latch NMOS on four islands, A gates (out_blb) from the right, B gates (out_bl) from the left
     width = 1.0
     left, right = xm - width / 2, xm + width / 2
     spine_a, spine_b = right + ENDCAP + 0.075, left - ENDCAP - 0.075
@@ -606,7 +608,7 @@ def draw_sense_amp(s, lanes):
     nsdm_bottom = grid((top2 + 0.125 + y - 0.125) / 2)
     s.box("psdm", 0, top2 + 0.125, w, nsdm_bottom)
     mid_rows = {"a": [], "b": []}
-    for island, count in (("a", 2), ("b", 4), ("a", 2)):
+    for island, count in (("a", 2), ("b", 2), ("b", 2), ("a", 2)):
         rows, gates, top = strip(s, xm, y, width, [0.15] * count)
         if island == "a":
             for g in gates:
@@ -625,7 +627,7 @@ def draw_sense_amp(s, lanes):
             for g in gates:
                 finger(s, g, 0.15, spine_b - 0.075, right + ENDCAP)
             s.box("poly", spine_b - 0.075, gates[0], spine_b + 0.075, gates[-1])
-            for row in (rows[1], rows[3]):
+            for row in rows[1::2]:
                 s.poly_contact(x_b, row)
                 s.box("poly", x_b, row - HALF - 0.08, spine_b, row + HALF + 0.08)
                 s.mcon(x_b, row)
@@ -634,7 +636,7 @@ def draw_sense_amp(s, lanes):
                 s.box("li", xm, row - HALF, x4 + HALF, row + HALF)
                 s.mcon(x4, row)
                 s.via(x4, row, met2=False)
-            mid_rows["b"] += [rows[0], rows[2], rows[4]]
+            mid_rows["b"] += rows[0::2]
         y = top + 0.27
     x_mid_a, x_mid_b = xm - 0.385, xm + 0.385
     for x, key in ((x_mid_a, "a"), (x_mid_b, "b")):
@@ -679,9 +681,10 @@ def draw_sense_amp(s, lanes):
         s.poly_contact(spine_b, g)
         s.box("li", spine_b - HALF, min(g, row) - HALF, spine_b + HALF, max(g, row) + HALF)
         s.box("li", xm, row - HALF, spine_b + HALF, row + HALF)
-    for x, key in ((x_mid_a, "a"), (x_mid_b, "b")):
-        ys = mid_rows[key] + [row for row, net in zip(rows, nets) if net == key]
-        s.box("met1", x - 0.115, mids_bottom - 0.145, x + 0.115, max(ys) + 0.145)
+    # Both mid lanes run to the same height, so neither carries more wire.
+    lane_top = max(row for row, net in zip(rows, nets) if net in "ab")
+    for x in (x_mid_a, x_mid_b):
+        s.box("met1", x - 0.115, mids_bottom - 0.145, x + 0.115, lane_top + 0.145)
     got["inputs"] = min(inputs)
     got["lanes_split"] = grid((lanes_split + rows[0]) / 2)
 
@@ -695,15 +698,17 @@ def draw_sense_amp(s, lanes):
     s.diff_contact(x_vss_contact, y_trow)
     s.mcon(xm, y_trow)
     s.box("met1", xm - 0.115, rows[0] - 0.145, xm + 0.115, y_trow + 0.145)
-    s.mcon(x_vss_contact, y_trow)
-    s.box("met1", x_vss_contact - 0.115, y_trow - 0.145, lanes.x_vss, y_trow + 0.145)
-    stack_to_met3(s, lanes.x_vss, y_trow)
+    # The tail reaches vss through the top tap's li, which keeps x_vss free for the second sae jumper.
+    x_tie = x_vss_contact + HALF + 0.08 + LI_SPACE + HALF
+    s.box("li", x_vss_contact, y_trow - HALF, x_tie + HALF, y_trow + HALF)
     y_line = y_t + 0.42 + POLY_CONTACT_TO_DIFF + HALF
     s.box("poly", g_t - 0.075, y_t - ENDCAP, g_t + 0.075, y_line)
     s.poly_contact(g_t, y_line, wide_x=True)
     s.mcon(g_t, y_line)
     s.box("met1", 0, y_line - 0.115, w, y_line + 0.115)
-    s.via(lanes.x_vdd, y_line, met2=False)
+    for x in (lanes.x_vdd, lanes.x_vss):
+        s.via(x, y_line, met2=False)
+    s.box("met1", g_t - 0.115, y_line - 0.17, lanes.x_vss, y_line + 0.17)
     got["sae"] = y_line
     nsdm_top = y_line + HALF + 0.1
     s.box("nsdm", 0, nsdm_bottom, w, nsdm_top)
@@ -711,6 +716,7 @@ def draw_sense_amp(s, lanes):
     # substrate tap at the top
     y_tap = y_line + HALF + POLY_CONTACT_TO_DIFF + TAP_HEIGHT / 2 + 0.05
     tap_strip(s, lanes, y_tap, "p")
+    s.box("li", x_tie - HALF, y_trow - HALF, x_tie + HALF, y_tap)
     s.box("met1", 0, y_tap - 0.17, w, y_tap + 0.17)
     s.box("psdm", 0, nsdm_top, w, y_tap + TAP_HEIGHT / 2 + 0.125)
     return y_tap + TAP_HEIGHT / 2 + 0.2, got
@@ -767,7 +773,9 @@ def build(bitcell=None):
     s.box("met2", lanes.x4 - 0.13, 0.5, lanes.x4 + 0.13, y_split)
     s.box("met2", lanes.xm - 0.13, y_array, lanes.xm + 0.13, y_top)
     s.box("met2", lanes.xm - 0.13, sense["vddp"] - 0.3, lanes.xm + 0.13, y_array - 0.3)
-    s.box("met2", lanes.x_vdd - 0.13, sense["sae_low"] - 0.3, lanes.x_vdd + 0.13, sense["sae"] + 0.3)
+    # sae climbs the sense amplifier on both sides, so it couples equally into each half of the latch
+    for x in (lanes.x_vdd, lanes.x_vss):
+        s.box("met2", x - 0.13, sense["sae_low"] - 0.17, x + 0.13, sense["sae"] + 0.17)
     s.box("met3", lanes.x_vdd - 0.2, 0, lanes.x_vdd + 0.2, y_top)
     s.box("met3", lanes.x_vss - 0.2, 0, lanes.x_vss + 0.2, y_top)
 
