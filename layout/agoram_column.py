@@ -183,7 +183,9 @@ class Bitcell:
         ys = [y_mid + (k - (count - 1) / 2) * pitch for k in range(count)]
         for y in ys:
             s.square("licon", self.x2, y, HALF)
-        s.box("li", self.x2 - HALF, ys[0] - HALF - 0.08, self.x2 + HALF, ys[-1] + HALF + 0.08)
+        # li overlaps this column of contacts at the sides, because overlap at the ends would crowd the q
+        # gate contact above it once the pull-down is wide enough for three contacts
+        s.box("li", self.x2 - HALF - 0.08, ys[0] - HALF, self.x2 + HALF + 0.08, ys[-1] + HALF)
         s.mcon(self.x2, y_mid)
         s.via(self.x2, y_mid, met2=False)
         for x in (self.x0, self.x4):
@@ -739,9 +741,6 @@ def draw_array(layout, cell, bitcell, y0, words=16):
             y += 2 * bitcell.height
     bitcell.draw_tap_row(layout, cell, y, TAP_ROW)
     return y + TAP_ROW, wordlines
-
-
-PORT_ORDER = ["wl%d" % n for n in range(16)] + ["pre_b", "wp", "sae", "d", "dout", "vddp", "vdd", "vssa", "vss"]
 
 
 def build(bitcell=None):
