@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout test clean
+.PHONY: all build layout picture test clean
 
 all: build
 	signoff sim $(CONFIG) macro --corner tt
@@ -28,6 +28,11 @@ benches/wakeup.sp: scripts/gen_wakeup_bench.py
 # klayout.db is in the EDA Python, not in requirements.txt
 build/layout/agoram_column.gds: layout/agoram_column.py
 	$(PYTHON_EXE) $< $@
+
+picture: doc/agoram_column.png
+
+doc/agoram_column.png: layout/render_column.py build/layout/agoram_column.gds
+	$(PYTHON_EXE) $^ $@
 
 test: build
 	$(PYTHON) -m pytest -q tests
