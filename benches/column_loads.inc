@@ -1,4 +1,4 @@
-* Gate loads of the fifteen columns that read_access leaves out
+* Gate and wire loads of the fifteen columns that read_access leaves out
 * Each line sees the summed gate area of those columns on one kit device of the same type.
 .subckt column_loads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae vddp vdd vss
 
@@ -29,5 +29,26 @@ xwp vss wp vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 ad=13.05 as=13.05 pd=90.5
 * sense amplifiers, 15 tails of 0.42/0.15 and 15 x 4 precharge gates of 0.42/0.15
 xsae_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
 xsae_p vddp sae vddp vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
+
+* wire, fifteen times one drawn column's extracted wiring on each line
+cwire_wl0 wl0 vss 19.3f
+cwire_wl1 wl1 vss 19.3f
+cwire_wl2 wl2 vss 19.3f
+cwire_wl3 wl3 vss 19.3f
+cwire_wl4 wl4 vss 19.3f
+cwire_wl5 wl5 vss 19.3f
+cwire_wl6 wl6 vss 19.3f
+cwire_wl7 wl7 vss 19.3f
+cwire_wl8 wl8 vss 19.3f
+cwire_wl9 wl9 vss 19.3f
+cwire_wl10 wl10 vss 19.3f
+cwire_wl11 wl11 vss 19.3f
+cwire_wl12 wl12 vss 19.3f
+cwire_wl13 wl13 vss 19.3f
+cwire_wl14 wl14 vss 19.3f
+cwire_wl15 wl15 vss 19.3f
+cwire_pre_b pre_b vss 14.5f
+cwire_wp wp vss 15.5f
+cwire_sae sae vss 148f
 
 .ends column_loads

@@ -31,10 +31,7 @@ xdecoder aq0 aq1 aq2 aq3 wlp slp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae dq0 dout0 vddp vdd vssa 0 agoram_column
 xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae vddp vdd 0 column_loads
 
-* control lines across the 16 columns, wire estimate as in the top netlist
-cwire_pre_b pre_b 0 8f
-cwire_wp wp 0 8f
-cwire_sae sae 0 8f
+* sleep line across the 16 columns, wire estimate as in the top netlist
 cwire_slp slp 0 10f
 
 * output pin load

@@ -37,10 +37,8 @@ def netlist():
     lines += [f"xcol{bit} {wordlines} pre_b wp sae dq{bit} dout{bit} vddp vdd vssa vss agoram_column" for bit in range(BITS)]
     lines += [
         "",
-        "* control lines across the 16 columns, wire estimate (about 50 um of metal 1 each)",
-        "cwire_pre_b pre_b vss 8f",
-        "cwire_wp wp vss 8f",
-        "cwire_sae sae vss 8f",
+        "* sleep line across the 16 columns, wire estimate (about 50 um of metal 1); the drawn",
+        "* columns carry their own share of pre_b, wp, sae and the wordlines",
         "cwire_slp slp vss 10f",
         "",
         ".ends agoram",
