@@ -107,3 +107,44 @@ point until the RTL's reset first raises SLEEP.
 The macro bench then needed one more change. Its RST_N was low from time zero, which the RTL does
 not see as an event, so the state stayed unknown, SLEEP never rose and PD and SLEEP were held high
 through the whole active phase. RST_N now starts high and falls at 1 ns.
+
+Column layout: DRC on the first full draw
+-----------------------------------------
+
+The first draw of the whole column matched in LVS but failed DRC (``signoff run
+signoff/column.toml --only drc,lvs``) in five places. The wordline contact pads of two abutting
+cells came 0.17 um apart (poly.2), so the wordline now sits 0.27 um from the cell edge. The N+ taps
+of the precharge and the sense amplifier stopped 0.135 um inside the n-well edge at the column's
+sides, where tap.10 asks 0.18 um. Magic counts the P+ substrate tap as P diffusion for licon.9, so
+the SR latch's input contacts moved 0.045 um further from it. The tail's diffusion ended at its
+contact's centre line plus 0.06 um instead of its edge, and a few li pads left notches under
+0.17 um. Each is fixed in ``layout/agoram_column.py``.
+
+A later trial with a wider bitcell (pull-down 1.0 um, three contacts) failed li.3 between the vssa
+contact column and the q gate contact above it. The li overlap of that column now lies at its
+sides. Sizes from 0.84 to 1.5 um pull-downs, 0.42 to 0.75 um access devices and pull-up lengths
+from 0.15 to 0.4 um, with standard and hvt pull-ups, then passed DRC and LVS.
+
+Sense enable coupled into one half of the sense amplifier
+---------------------------------------------------------
+
+SAE first climbed the sense amplifier in one met2 jumper beside the bl lane. The extraction gave
+SAE 0.73 fF to bl, 0.75 fF to out_bl and 0.59 fF to mid_bl, against 0.06, 0.03 and 0.02 fF on the
+blb side, so each rising SAE kicked only one half of the latch. Fix: a second jumper in the mirror
+lane, which needed the tail's vss tie moved from met1 into the top tap's li. The couplings are now
+0.73 and 0.71 fF, 0.75 and 0.75 fF, and 0.61 and 0.51 fF.
+
+The latch NMOS were drawn A A, B B B B, A A on three islands. Each A island has a mid_bl region at
+both ends, so mid_bl carried 1.82 um2 of junction against 1.53 um2 on mid_blb, and its met1 lane
+was longer by 0.47 fF. Fix: four islands (A A, B B, B B, A A) and both mid lanes run to the same
+height, which leaves 4.23 and 4.12 fF of wire and equal junctions.
+
+Control-line wire ten times the estimate
+----------------------------------------
+
+The top netlist and ``read_access`` carried 8 fF each on PRE_B, WP and SAE for all sixteen
+columns. The extraction of one drawn column gives 1.0 fF on PRE_B, 1.0 fF on WP, 1.3 fF on each
+wordline and 9.8 fF on SAE, most of it where SAE runs the height of the sense amplifier. Sixteen
+columns therefore put about 157 fF of wire on SAE, so ``column_loads.inc`` now carries fifteen
+columns' extracted wire and ``read_access`` drops the old estimates. At the typical corner the
+access time went from 1.486 ns to 1.615 ns and the split from 592 mV to 714 mV.
