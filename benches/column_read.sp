@@ -5,7 +5,7 @@ vmacro vdd 0 {vdd}
 vhub vhub 0 {vdd}
 
 * control through kit buffers
-* Sense enable is launched 0.4 ns after the wordline, through the same buffer size, so the split
+* Sense enable is launched 0.1 ns after the wordline, through the same buffer size, so the split
 * measures the cell current into the drawn bitlines and not the control chain.
 vpre_src pre_src 0 pwl(0 0 5n 0 5.1n {vdd} 8.5n {vdd} 8.6n 0 15n 0 15.1n {vdd} 18.5n {vdd} 18.6n 0
 + 25n 0 25.1n {vdd} 28.5n {vdd} 28.6n 0 35n 0 35.1n {vdd} 38.5n {vdd} 38.6n 0 45n 0 45.1n {vdd} 48.5n {vdd} 48.6n 0)

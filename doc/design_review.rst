@@ -46,7 +46,8 @@ cases.
      - serious
      - The faults are the write driver's legs swapped, a cell with the pull-down at the access width, a missing contact in
        the column script and the sequencer releasing SLEEP before PD.
-     - Not built yet. Each stands in ``signoff/pending`` until the part it tests lands.
+     - The missing contact is planted by ``signoff/column.toml`` and caught by LVS. The others are not built yet and
+       stand in ``signoff/pending`` until the part each tests lands.
    * - VSSA needs 2 to 4 us to reach its sleep level at ff_hot, far longer than the first power-down window.
      - serious
      - The ``macro`` bench holds CLK low for 4.5 us and takes the current over the last 1 us.
