@@ -112,11 +112,12 @@ def deck():
         "",
         "* The array starts out holding B, so every write of A flips its cell. Left to the operating",
         "* point, the cells would sit balanced halfway and any write would look good.",
+        "* The column is simulated from its flat extraction, where a cell's q is xc<word>_q.",
     ]
     level = ("0", "{vdd}")
     for word in range(WORDS):
         held = pattern(word, inverse=True)
-        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}.q)={level[value]} v(xm.xcol{bit}.xc{word}.qb)={level[1 - value]}"
+        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}_q)={level[value]} v(xm.xcol{bit}.xc{word}_qb)={level[1 - value]}"
                          for bit, value in enumerate(held))
         lines.append(f".ic {nodes}")
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))

@@ -155,10 +155,11 @@ def deck():
         "",
         "* stored checkerboard",
         "* Each cell has its high node held at VDD while the operating point is solved, which picks the",
-        "* stored bit and lets the low node settle on VSSA.",
+        "* stored bit and lets the low node settle on VSSA. The column is simulated from its flat",
+        "* extraction, where a cell's q is xc<word>_q.",
     ]
     for word in range(WORDS):
-        nodes = [f"v(xm.xcol{bit}.xc{word}.{'q' if value else 'qb'})={{vdd}}" for bit, value in enumerate(pattern(word))]
+        nodes = [f"v(xm.xcol{bit}.xc{word}_{'q' if value else 'qb'})={{vdd}}" for bit, value in enumerate(pattern(word))]
         lines.append(".ic " + " ".join(nodes))
 
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))

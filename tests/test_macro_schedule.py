@@ -55,5 +55,5 @@ def test_array_starts_opposite_to_the_first_writes():
     assert len(held) == 2 * bench.WORDS * bench.BITS
     for word in range(bench.WORDS):
         for bit, value in enumerate(bench.pattern(word)):
-            assert held[f"v(xm.xcol{bit}.xc{word}.q)"] == ("{vdd}" if value == 0 else "0")
-            assert held[f"v(xm.xcol{bit}.xc{word}.qb)"] == ("0" if value == 0 else "{vdd}")
+            assert held[f"v(xm.xcol{bit}.xc{word}_q)"] == ("{vdd}" if value == 0 else "0")
+            assert held[f"v(xm.xcol{bit}.xc{word}_qb)"] == ("0" if value == 0 else "{vdd}")

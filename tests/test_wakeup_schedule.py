@@ -80,7 +80,7 @@ def test_the_write_stores_the_inverse_and_the_read_back_expects_it():
 
 
 def test_every_cell_has_its_high_node_held_once():
-    held = re.findall(r"v\(xm\.xcol(\d+)\.xc(\d+)\.(qb?)\)=\{vdd\}", bench.deck())
+    held = re.findall(r"v\(xm\.xcol(\d+)\.xc(\d+)_(qb?)\)=\{vdd\}", bench.deck())
     assert len(held) == len(set((bit, word) for bit, word, _ in held)) == bench.WORDS * bench.BITS
     for bit, word, node in held:
         assert node == ("q" if bench.pattern(int(word))[int(bit)] else "qb")
