@@ -163,7 +163,8 @@ class Bitcell:
             s.poly_contact(x, self.y_wl)
             s.box("poly", min(x, gate), self.y_wl - HALF - 0.08, max(x, gate), self.y_wl + HALF + 0.08)
             s.mcon(x, self.y_wl)
-            s.box("npc", x - HALF - 0.1, 0, x + HALF + 0.1, self.y_wl)
+            # npc runs out to the cell's side, where it merges with the next column's
+            s.box("npc", 0 if x < w / 2 else x - HALF - 0.1, 0, x + HALF + 0.1 if x < w / 2 else w, self.y_wl + HALF + 0.1)
         s.box("met1", 0, self.y_wl - HALF - 0.03, w, self.y_wl + HALF + 0.03)
 
         # inverter gates: b carries qb and takes its contact high, c carries q and takes it low
