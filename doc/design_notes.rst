@@ -122,7 +122,9 @@ contact's centre line plus 0.06 um instead of its edge, and a few li pads left n
 
 A later trial with a wider bitcell (pull-down 1.0 um, three contacts) failed li.3 between the vssa
 contact column and the q gate contact above it. The li overlap of that column now lies at its
-sides. Sizes from 0.84 to 1.5 um pull-downs, 0.42 to 0.75 um access devices and pull-up lengths
+sides. Three columns placed side by side (a DRC run on a trial copy) showed the wordline
+contacts' npc 0.19 um apart across each boundary, against 0.27 um in npc.2, so that npc now runs
+out to the column's side and merges with the next column's. Sizes from 0.84 to 1.5 um pull-downs, 0.42 to 0.75 um access devices and pull-up lengths
 from 0.15 to 0.4 um, with standard and hvt pull-ups, then passed DRC and LVS.
 
 Sense enable coupled into one half of the sense amplifier
