@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 # Bitcell devices, as in cells/agoram_bitcell.sp: (model, W, L) in um
-PULL_DOWN = ("sky130_fd_pr__nfet_01v8", 0.84, 0.15)
-ACCESS = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
-PULL_UP = ("sky130_fd_pr__pfet_01v8", 0.42, 0.23)
+PULL_DOWN = ("sky130_fd_pr__nfet_01v8", 1.26, 0.15)
+ACCESS = ("sky130_fd_pr__nfet_01v8", 0.63, 0.15)
+PULL_UP = ("sky130_fd_pr__pfet_01v8", 0.63, 0.23)
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
