@@ -95,8 +95,8 @@ prints.
 
 The critical column (`cells/agoram_column.sp`) is drawn by `layout/agoram_column.py`, a klayout.db
 script, under the kit's ordinary logic rules. It is 2.61 um wide, the pitch at which sixteen columns
-sit side by side, and 92.26 um tall. From the bottom it holds the sense amplifier, the write driver,
-the precharge and the sixteen cells, which are 2.61 by 3.435 um each and mirrored in pairs around a
+sit side by side, and 102.34 um tall. From the bottom it holds the sense amplifier, the write driver,
+the precharge and the sixteen cells, which are 2.61 by 4.065 um each and mirrored in pairs around a
 shared N+ tap. A P+ substrate tap row follows every four cells. bl and blb run in met2 over the
 outer contacts, vssa (in the array) and vddp (in the periphery) in met2 down the middle, and vdd and
 vss in met3. The wordlines, pre_b, wp, sae and d cross the column in met1, so neighbouring columns
@@ -105,7 +105,7 @@ join them by abutment. The six bitcell sizes are constants at the top of the scr
 The sense amplifier's input pair and latch NMOS are split into 1 um fingers in common-centroid
 order (A A B B B B A A, with a dummy gate at each end of the input strip), and sae climbs the
 amplifier in two mirrored lanes, so that both halves see the same wire and junction. The
-extraction gives 15.5 fF of wire on bl and 14.9 fF on blb.
+extraction gives 16.8 fF of wire on bl and 16.2 fF on blb.
 
 ![The drawn column, cut into four pieces, bottom left to top right](doc/agoram_column.png)
 
@@ -118,11 +118,11 @@ wordline, and takes the worse bitline split. The configuration also plants a mis
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| column_split (extracted) | at least 150 | 575.9 | 379.0 | 809.1 | 524.0 | 366.4 | mV |
-| sense delay, sae to dout (printed only) | | 0.436 | 0.699 | 0.320 | 0.484 | 0.610 | ns |
+| column_split (extracted) | at least 150 | 775.0 | 557.0 | 1043.6 | 664.4 | 531.5 | mV |
+| sense delay, sae to dout (printed only) | | 0.435 | 0.699 | 0.320 | 0.483 | 0.610 | ns |
 
-The whole `signoff run signoff/column.toml` ends in SIGNOFF PASS in about 11 s of wall time and
-37 s of CPU: DRC 4 to 6 s, LVS 1 to 2 s, and about 8 s of CPU for each column_read run (170 MB).
+A whole `signoff run signoff/column.toml` takes about 11 s of wall time and 37 s of CPU: DRC 4 to
+6 s, LVS 1 to 2 s, and about 7 s of CPU for each column_read run (170 MB).
 
 The macro configuration gives the column its layout, so `read_access`, `macro` and `wakeup`
 simulate its extraction, and `benches/column_loads.inc` carries fifteen times one column's
@@ -130,12 +130,19 @@ extracted wire on each control line and wordline. `read_access` with the extract
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| access_time | at most 5 (stretch 3.5 at tt) | 1.615 | 2.478 | 1.257 | 1.900 | 2.060 | ns |
-| storage_node_rise | at most 300 | 136.2 | 96.3 | 170.5 | 141.7 | 95.3 | mV |
-| bitline_split | at least 150 | 714.5 | 604.2 | 859.7 | 796.7 | 505.9 | mV |
+| access_time | at most 5 (stretch 3.5 at tt) | 1.616 | 2.481 | 1.258 | 1.901 | 2.061 | ns |
+| storage_node_rise | at most 300 | 125.3 | 95.2 | 152.2 | 123.1 | 93.4 | mV |
+| bitline_split | at least 150 | 836.5 | 760.9 | 982.4 | 869.4 | 637.3 | mV |
 
-Each of these runs took 98 to 106 s of CPU and held 913 MB. The decoder, control, io and power
-blocks in that bench are still schematics.
+Each of these runs took 73 to 91 s of CPU with the KLU solver and held 915 MB. The decoder,
+control, io and power blocks in that bench are still schematics. The cell in all of these figures
+has the sizes now in `cells/agoram_bitcell.sp` (pull-down 1.26/0.15, access 0.63/0.15, pull-up
+0.63/0.23), which no other row of the table under Results has been run with yet.
+
+The macro and wakeup benches set each cell's starting value through the extraction's flat node
+names (for example `v(xm.xcol0.xc0_q)`), because signoff maps a schematic probe name into an
+extracted cell only where that cell is placed at the deck's top level. These two benches therefore
+no longer run with `signoff sim --schematic`, where those nodes do not exist.
 
 ## Commands
 
