@@ -1,8 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+<<<<<<< HEAD
 .PHONY: all build macro reset-write crossings test clean
+=======
+.PHONY: all build layout picture test clean
+>>>>>>> column
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 3 CPU minutes, 2.5 GB)."
@@ -10,8 +15,14 @@ all: build
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
+<<<<<<< HEAD
 build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp \
        benches/reset_write.sp
+=======
+build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/wakeup.sp layout
+
+layout: build/layout/agoram_column.gds
+>>>>>>> column
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -26,6 +37,7 @@ benches/macro.sp: scripts/gen_macro_bench.py scripts/benchgen.py
 benches/macro_short.sp: scripts/gen_short_bench.py scripts/benchgen.py
 	$(PYTHON) $< $@
 
+<<<<<<< HEAD
 benches/wakeup.sp: scripts/gen_wakeup_bench.py scripts/benchgen.py
 	$(PYTHON) $< $@
 
@@ -45,6 +57,16 @@ reset-write: build
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 80 CPU minutes on 3 cores)."
 	$(PYTHON) scripts/crossings.py -j 3
+=======
+# klayout.db is in the EDA Python, not in requirements.txt
+build/layout/agoram_column.gds: layout/agoram_column.py
+	$(PYTHON_EXE) $< $@
+
+picture: doc/agoram_column.png
+
+doc/agoram_column.png: layout/render_column.py build/layout/agoram_column.gds
+	$(PYTHON_EXE) $^ $@
+>>>>>>> column
 
 test: build
 	$(PYTHON) -m pytest -q tests

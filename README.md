@@ -36,7 +36,7 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 ## Results
 
 Figures from the schematic (transistors with junction areas and estimated wire loads), each
-naming the run that made it. Nothing has been drawn or extracted yet.
+naming the run that made it. They predate the drawn column, whose own figures are under Drawn column.
 
 All figures below come from one run, `signoff run signoff/agoram.toml` at commit 4f6935e on
 2026-12-25 (called run 4f6935e here). The mismatch rows give mean minus three sigma, or sigma for
@@ -91,12 +91,67 @@ the whole of CI, so both are over, and `signoff/pending` lists the overrun.
 The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints.
 
+## Drawn column
+
+The critical column (`cells/agoram_column.sp`) is drawn by `layout/agoram_column.py`, a klayout.db
+script, under the kit's ordinary logic rules. It is 2.61 um wide, the pitch at which sixteen columns
+sit side by side, and 102.34 um tall. From the bottom it holds the sense amplifier, the write driver,
+the precharge and the sixteen cells, which are 2.61 by 4.065 um each and mirrored in pairs around a
+shared N+ tap. A P+ substrate tap row follows every four cells. bl and blb run in met2 over the
+outer contacts, vssa (in the array) and vddp (in the periphery) in met2 down the middle, and vdd and
+vss in met3. The wordlines, pre_b, wp, sae and d cross the column in met1, so neighbouring columns
+join them by abutment. The six bitcell sizes are constants at the top of the script.
+
+The sense amplifier's input pair and latch NMOS are split into 1 um fingers in common-centroid
+order (A A B B B B A A, with a dummy gate at each end of the input strip), and sae climbs the
+amplifier in two mirrored lanes, so that both halves see the same wire and junction. The
+extraction gives 16.8 fF of wire on bl and 16.2 fF on blb.
+
+![The drawn column, cut into four pieces, bottom left to top right](doc/agoram_column.png)
+
+`signoff/column.toml` signs the column off alone. It asks for zero DRC errors (the kit's KLayout
+deck and Magic's full rules), an LVS match against the column and its four subcells, and one row on
+the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
+buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
+wordline, and takes the worse bitline split. The configuration also plants a missing contact
+(`tests/faults/column_missing_contact.patch`), which LVS must catch.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| column_split (extracted) | at least 150 | 775.0 | 557.0 | 1043.6 | 664.4 | 531.5 | mV |
+| sense delay, sae to dout (printed only) | | 0.435 | 0.699 | 0.320 | 0.483 | 0.610 | ns |
+
+A whole `signoff run signoff/column.toml` takes about 11 s of wall time and 37 s of CPU: DRC 4 to
+6 s, LVS 1 to 2 s, and about 7 s of CPU for each column_read run (170 MB).
+
+The macro configuration gives the column its layout, so `read_access`, `macro` and `wakeup`
+simulate its extraction, and `benches/column_loads.inc` carries fifteen times one column's
+extracted wire on each control line and wordline. `read_access` with the extracted column gave:
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| access_time | at most 5 (stretch 3.5 at tt) | 1.616 | 2.481 | 1.258 | 1.901 | 2.061 | ns |
+| storage_node_rise | at most 300 | 125.3 | 95.2 | 152.2 | 123.1 | 93.4 | mV |
+| bitline_split | at least 150 | 836.5 | 760.9 | 982.4 | 869.4 | 637.3 | mV |
+
+Each of these runs took 73 to 91 s of CPU with the KLU solver and held 915 MB. The decoder,
+control, io and power blocks in that bench are still schematics. The cell in all of these figures
+has the sizes now in `cells/agoram_bitcell.sp` (pull-down 1.26/0.15, access 0.63/0.15, pull-up
+0.63/0.23), which no other row of the table under Results has been run with yet.
+
+The macro and wakeup benches set each cell's starting value through the extraction's flat node
+names (for example `v(xm.xcol0.xc0_q)`), because signoff maps a schematic probe name into an
+extracted cell only where that cell is placed at the deck's top level. These two benches therefore
+no longer run with `signoff sim --schematic`, where those nodes do not exist.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the co-simulation object and the generated netlists, then runs the macro bench at the typical corner through `signoff sim` and prints its figures |
-| `make test` | runs the pytest cases, then `signoff run signoff/agoram.toml` whole, and prints `signoff/pending` |
+| `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db |
+| `make picture` | renders `doc/agoram_column.png` from that GDS |
+| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml` and `column.toml`), and prints `signoff/pending` |
 
 The project needs the sign-off command `signoff`, which is installed on the build machine. It runs
 the benches at every corner, with the fixed-seed mismatch samples, and holds each figure to its
@@ -149,9 +204,10 @@ gates its own clock, so no flip-flop toggles in OFF.
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
+| `layout/` | `agoram_column.py` draws the column, `render_column.py` makes its picture |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
 | `benches/` | ngspice decks; `benches/macro.sp` is generated by `scripts/gen_macro_bench.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the macro's sign-off configuration with the locked limits, the column's own configuration, and the pending list |
 | `doc/design_review.rst` | the findings of the plan's review, with their fixes and covering tests |
 | `doc/design_notes.rst` | the failures met during bring-up, with their causes and fixes |
-| `tests/` | pytest cases for the measurement code and the generators |
+| `tests/` | pytest cases for the measurement code and the generators, and the planted faults under `tests/faults/` |
