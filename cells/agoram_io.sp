@@ -96,7 +96,10 @@ xminp doutb dout vddp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xminn doutb dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NOR, series PMOS at 2 um for the 10 fF pin load
-xmnp1 qx sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PMOS on sleep is hvt because sleep holds it off with the whole of vdd across the stack and Q
+* clamped low. In standard threshold the sixteen gates drew 0.5 uA at ff_hot, most of the
+* power-down current, and in hvt they draw about 0.2 nA (DC at the settled sleep levels).
+xmnp1 qx sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnp2 q doutb qx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnn1 q sleep vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmnn2 q doutb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
