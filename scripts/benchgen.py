@@ -7,6 +7,9 @@ PERIOD = 20.0          # ns, 50 MHz
 LAUNCH = 0.5           # ns after an edge, where the hub's flip-flops change its outputs
 EDGE = 0.1             # ns, source ramp before the kit buffers
 SAMPLE = 15.0          # ns after the access edge, where Q is checked
+SAMPLED = 1.0          # ns, end of the sampling of the solved sleep levels, before PD can fall
+RAMP = 10.0            # ns, each edge of the sleep-level preset
+PRESET_SIEMENS = 0.01  # conductance of the preset, a few ns on the periphery's capacitance
 
 
 def pattern(word, inverse=False):
@@ -75,4 +78,33 @@ def read_checks(total, probe, data, at, low, high):
         lines.append(f"meas tran {name} find v(q{bit}) at={at:.1f}n")
         test = f"({name} gt {high} * rail)" if value else f"({name} lt {low} * rail)"
         lines.append(f"let {total} = {total} + {test}")
+    return lines
+
+
+def sleep_preset(windows):
+    """Deck lines that sample VSSA and VDDP at the operating point and pull them back there in each window.
+
+    windows: (start, end) in ns, each opened and closed over RAMP ns. The pull is a bench conductance
+    that is exactly zero outside the windows.
+    """
+    if any(end <= start for start, end in windows) or any(
+            following[0] <= previous[1] + RAMP for previous, following in zip(windows, windows[1:])):
+        raise ValueError(f"preset windows must be ordered and apart: {windows}")
+    if windows and windows[0][0] <= SAMPLED:
+        raise ValueError(f"a preset window opens before the sampling ends: {windows}")
+    control = ["0 0"]
+    for start, end in windows:
+        control += [f"{start:.1f}n 0", f"{start + RAMP:.1f}n 1", f"{end:.1f}n 1", f"{end + RAMP:.1f}n 0"]
+    lines = [
+        "* The sample's 1 pS floor keeps its node out of a singular matrix before the first iteration",
+        "* has seen the control, and leaks from the 1 nF hold by far less than a microvolt over the run.",
+        f"vsample sample 0 pwl(0 1 {SAMPLED:.1f}n 1 {SAMPLED + 0.1:.1f}n 0)",
+        f"vpreset preset 0 pwl({' '.join(control)})",
+    ]
+    for net in ("vssa", "vddp"):
+        lines += [
+            f"bsample_{net} 0 {net}_solved i=(v(sample)*{PRESET_SIEMENS}+1e-12)*(v(xm.{net})-v({net}_solved))",
+            f"chold_{net} {net}_solved 0 1n",
+            f"bpreset_{net} 0 xm.{net} i=v(preset)*{PRESET_SIEMENS}*(v({net}_solved)-v(xm.{net}))",
+        ]
     return lines

@@ -3,10 +3,13 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern, read_checks
+from benchgen import BITS, LAUNCH, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset
 
 FIRST_EDGE = 20.0      # ns
-DWELL = 4500.0         # ns with CLK held low, the plan's 4 us or more and some margin
+INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
+PRESET_DELAY = 10.0    # ns from the clock stop to the preset of VSSA and VDDP
+PRESET = 300.0         # ns with VSSA and VDDP pulled to their solved levels
+SETTLE = 3000.0        # ns from the release to the window
 WINDOW = 1000.0        # ns of power-down current at the end of the dwell
 
 
@@ -54,15 +57,21 @@ def build():
     off_edge = edge + 2
     clock_stop = schedule.edge_time(off_edge) + PERIOD / 2
 
-    # dwell, then wake with EN launched just after the first edge
-    wake_edge = off_edge + 1 + int(round(DWELL / PERIOD))
+    # dwell: preset to the solved sleep levels, release, settle, then the window
+    preset = (clock_stop + PRESET_DELAY, clock_stop + PRESET_DELAY + RAMP + PRESET)
+    window_start = preset[1] + RAMP + SETTLE
+    window = (window_start, window_start + WINDOW)
+
+    # wake with EN launched just after the first edge after the window
+    wake_edge = off_edge + 1
+    while schedule.edge_time(wake_edge) < window[1] + 1.0:
+        wake_edge += 1
     en_rise = schedule.edge_time(wake_edge) + LAUNCH
-    window = (schedule.edge_time(wake_edge) - WINDOW - 1.0, schedule.edge_time(wake_edge) - 1.0)
     for word in range(WORDS):
         schedule.access(wake_edge + 1 + word, "read", word, pattern(word, True), "b")
     stop = schedule.edge_time(wake_edge + 1 + WORDS) + 2.0
     return schedule, dict(alternating=alternating, en_fall=en_fall, clock_stop=clock_stop, clock_restart=schedule.edge_time(wake_edge),
-                          en_rise=en_rise, window=window, stop=stop)
+                          preset=preset, en_rise=en_rise, window=window, stop=stop)
 
 
 def clock(times):
@@ -78,7 +87,7 @@ def clock(times):
 
 
 def signal_points(schedule, name, bit=None):
-    points = [(0.0, 0)]
+    points = [(0.0, 1), (INPUTS_LOW, 0)]
     for index, levels in sorted(schedule.steps, key=lambda step: step[0]):
         time = schedule.launch_time(index)
         if levels.get("held_high"):
@@ -111,18 +120,29 @@ def deck():
     lines += [
         "",
         "* The array starts out holding B, so every write of A flips its cell. Left to the operating",
-        "* point, the cells would sit balanced halfway and any write would look good.",
+        "* point, the cells would sit balanced halfway and any write would look good. Only the high node",
+        "* of each cell is held while the operating point is solved, so the low node settles on VSSA.",
     ]
-    level = ("0", "{vdd}")
     for word in range(WORDS):
-        held = pattern(word, inverse=True)
-        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}.q)={level[value]} v(xm.xcol{bit}.xc{word}.qb)={level[1 - value]}"
-                         for bit, value in enumerate(held))
-        lines.append(f".ic {nodes}")
-    saved = " ".join(f"v(q{bit})" for bit in range(BITS))
+        nodes = [f"v(xm.xcol{bit}.xc{word}.{'q' if value else 'qb'})={{vdd}}"
+                 for bit, value in enumerate(pattern(word, inverse=True))]
+        lines.append(".ic " + " ".join(nodes))
     lines += [
         "",
-        f".save {saved} v(xm.vssa) v(xm.vddp) v(vdd) i(vmacro) v(pd) v(sleep)",
+        "* solved sleep levels",
+        "* The operating point is solved asleep, with the inputs high and the array holding B, which is",
+        "* the state of the dwell, so VSSA and VDDP start where an unbounded dwell leaves them. Left to",
+        "* their own leakage they take tens of microseconds to get back there at ff_hot and far longer",
+        "* cold, so both are pulled back to the sampled levels once the headers are off. The pull is",
+        f"* released {SETTLE:.0f} ns before the window, so only the macro holds either net while the",
+        "* current and the drift are measured.",
+    ]
+    lines += sleep_preset([times["preset"]])
+    saved = " ".join(f"v(q{bit})" for bit in range(BITS))
+    window = times["window"]
+    lines += [
+        "",
+        f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) v(pd) v(sleep)",
         "",
         ".control",
         f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
@@ -132,17 +152,28 @@ def deck():
         "let supply_current = -i_active * 1e6",
         "print supply_current",
         "",
-        "* power-down current, last microsecond of the dwell",
-        f"meas tran i_sleep avg i(vmacro) from={times['window'][0]:.1f}n to={times['window'][1]:.1f}n",
+        "* sleep levels solved at the operating point",
+        f"meas tran vssa_solved_at find v(vssa_solved) at={window[0]:.1f}n",
+        f"meas tran vddp_solved_at find v(vddp_solved) at={window[0]:.1f}n",
+        "let vssa_solved = vssa_solved_at * 1000",
+        "let vddp_solved = vddp_solved_at * 1000",
+        "print vssa_solved vddp_solved",
+        "",
+        "* power-down current and sleep levels over the window, drift as the spread within it",
+        f"meas tran i_sleep avg i(vmacro) from={window[0]:.1f}n to={window[1]:.1f}n",
         "let powerdown_current = -i_sleep * 1e6",
         "print powerdown_current",
-        f"meas tran vssa_start find v(xm.vssa) at={times['window'][0]:.1f}n",
-        f"meas tran vssa_end find v(xm.vssa) at={times['window'][1]:.1f}n",
-        f"meas tran vddp_end find v(xm.vddp) at={times['window'][1]:.1f}n",
-        "let vssa_sleep = vssa_end * 1000",
-        "let vssa_drift = (vssa_end - vssa_start) * 1000",
-        "let vddp_sleep = vddp_end * 1000",
-        "print vssa_sleep vssa_drift vddp_sleep",
+    ]
+    for net in ("vssa", "vddp"):
+        lines += [
+            f"meas tran {net}_end find v(xm.{net}) at={window[1]:.1f}n",
+            f"meas tran {net}_high max v(xm.{net}) from={window[0]:.1f}n to={window[1]:.1f}n",
+            f"meas tran {net}_low min v(xm.{net}) from={window[0]:.1f}n to={window[1]:.1f}n",
+            f"let {net}_sleep = {net}_end * 1000",
+            f"let {net}_drift = ({net}_high - {net}_low) * 1000",
+        ]
+    lines += [
+        "print vssa_sleep vssa_drift vddp_sleep vddp_drift",
         "",
         "* read-back, a bit counts within 20% of its rail",
         f"meas tran rail find v(vdd) at={times['alternating'][0]:.1f}n",

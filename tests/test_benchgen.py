@@ -43,3 +43,34 @@ def test_read_checks_count_each_bit_against_its_own_threshold():
         "meas tran r3_1 find v(q1) at=35.0n",
         "let total = total + (r3_1 lt 0.2 * rail)",
     ]
+
+
+def control_of(lines):
+    text = next(line for line in lines if line.startswith("vpreset "))
+    values = text[text.index("pwl(") + 4:-1].split()
+    return [(float(time.rstrip("n")), float(level)) for time, level in zip(values[::2], values[1::2])]
+
+
+def test_preset_is_off_outside_its_windows_and_full_inside():
+    lines = benchgen.sleep_preset([(100.0, 200.0), (400.0, 450.0)])
+    points = control_of(lines)
+    assert points[0] == (0.0, 0.0)
+    assert (100.0, 0.0) in points and (100.0 + benchgen.RAMP, 1.0) in points and (200.0, 1.0) in points
+    assert (200.0 + benchgen.RAMP, 0.0) in points and (400.0, 0.0) in points and points[-1] == (450.0 + benchgen.RAMP, 0.0)
+    assert [time for time, _ in points] == sorted(time for time, _ in points)
+
+
+def test_preset_pulls_each_net_towards_its_own_sample():
+    lines = benchgen.sleep_preset([(100.0, 200.0)])
+    for net in ("vssa", "vddp"):
+        pull = next(line for line in lines if line.startswith(f"bpreset_{net} "))
+        assert pull.split()[1:3] == ["0", f"xm.{net}"]
+        assert f"(v({net}_solved)-v(xm.{net}))" in pull
+        sample = next(line for line in lines if line.startswith(f"bsample_{net} "))
+        assert f"(v(xm.{net})-v({net}_solved))" in sample and sample.split()[2] == f"{net}_solved"
+
+
+@pytest.mark.parametrize("windows", [[(200.0, 100.0)], [(100.0, 300.0), (305.0, 400.0)], [(0.5, 100.0)]])
+def test_preset_refuses_garbled_windows(windows):
+    with pytest.raises(ValueError):
+        benchgen.sleep_preset(windows)
