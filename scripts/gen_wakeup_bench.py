@@ -3,16 +3,18 @@
 import sys
 from pathlib import Path
 
-from benchgen import ADDRESS_BITS, BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern, read_checks
+from benchgen import (ADDRESS_BITS, BITS, LAUNCH, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks,
+                      sleep_preset)
 
 SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
 
 RESET_RELEASE = 0.2    # ns
 RESET_EDGE = 0.5       # ns, the edge that takes the sequencer from CLAMP to OFF
 FIRST_WAKE = 20.0      # ns, edge E0 of the first wake-up
-DWELL = 200.0          # ns with CLK held low before the late wake-up
+DWELL = 200.0          # ns with CLK held low before the late and the write wake-ups
 LATE_LEAD = 3.5        # ns from the late EN launch to its edge E1, chosen in the deck's comment
-SHORT_DWELL = 30.0     # ns with CLK held low before the write wake-up
+PRESET_DELAY = 5.0     # ns from the clock's last fall to the preset of VSSA and VDDP
+RELEASE_LEAD = 20.0    # ns from the release of the preset to the restarted clock
 
 FIRST_WORD = 5         # read at the first wake-up
 LATE_WORD = 10         # read at the late wake-up
@@ -67,8 +69,9 @@ def build():
     times["first_read"] = edges[1]
     times["first_off"] = edges[4]
 
-    # late wake after the dwell: EN launched LATE_LEAD ns before E1
+    # late wake after the dwell, from the collapsed levels: EN launched LATE_LEAD ns before E1
     late = edges[4] + PERIOD / 2 + DWELL
+    times["late_preset"] = collapse(edges[4], late)
     edges = schedule.burst(late, 5)
     schedule.access(edges[1], LATE_WORD)
     schedule.set(edges[1] - LATE_LEAD, "en", 1)
@@ -80,7 +83,8 @@ def build():
     times["second_off"] = edges[4]
 
     # write wake: the first access writes the inverse into a word, the next reads it back
-    write = edges[4] + PERIOD / 2 + SHORT_DWELL
+    write = edges[4] + PERIOD / 2 + DWELL
+    times["write_preset"] = collapse(edges[4], write)
     edges = schedule.burst(write, 3)
     schedule.set(edges[0] + LAUNCH, "en", 1)
     schedule.access(edges[1], WRITE_WORD, write=True, data=pattern(WRITE_WORD, True))
@@ -89,6 +93,11 @@ def build():
     times["write_back"] = edges[2]
     times["stop"] = edges[2] + SAMPLE + 1.0
     return schedule
+
+
+def collapse(last_edge, restart):
+    """The preset window of a dwell, from after the clock's last fall to before its restart."""
+    return (last_edge + PERIOD / 2 + PRESET_DELAY, restart - RELEASE_LEAD - RAMP)
 
 
 def clock(schedule):
@@ -152,6 +161,13 @@ def deck():
         "* The VDDP balance (near 0.55 to 0.6 V at tt) is held so weakly that two nearly identical decks",
         "* put it 40 mV apart, which moved the first wake-up by 0.12 ns. An initial condition of 0 V on",
         "* VDDP instead left the operating point in gmin stepping for over ten minutes.",
+        "* The late and the write wake-ups start from the same levels. After each power-down both nets",
+        "* are pulled back to the levels sampled at the operating point, and released",
+        f"* {RELEASE_LEAD:.0f} ns before the clock restarts, because their own leakage would take tens of",
+        "* microseconds at ff_hot and far longer cold to get there.",
+    ]
+    lines += sleep_preset([times["late_preset"], times["write_preset"]])
+    lines += [
         "",
         "* stored checkerboard",
         "* Each cell has its high node held at VDD while the operating point is solved, which picks the",
@@ -164,7 +180,7 @@ def deck():
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     lines += [
         "",
-        f".save {saved} v(en) v(pd) v(vdd) v(xm.vddp) v(xm.vssa)",
+        f".save {saved} v(en) v(pd) v(vdd) v(xm.vddp) v(xm.vssa) v(vddp_solved) v(vssa_solved)",
         "",
         ".control",
         f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
@@ -188,13 +204,21 @@ def deck():
         "let wake_first = (first_settled - en_first) * 1e9",
         "print first_bits wake_first",
         "",
-        "* VDDP through the dwell, and at the late EN after the restarted clock has drawn on it",
-        f"meas tran vddp_dwell_start find v(xm.vddp) at={times['first_off'] + 5.0:.1f}n",
-        f"meas tran vddp_dwell_end find v(xm.vddp) at={times['late_wake'] - 1.0:.1f}n",
-        f"meas tran vddp_at_late_en find v(xm.vddp) at={times['late_en']:.1f}n",
-        "let vddp_drop = (vddp_dwell_start - vddp_dwell_end) * 1000",
-        "let vddp_late = vddp_at_late_en * 1000",
-        "print vddp_drop vddp_late",
+        "* levels where the clock restarts for the late and the write wake-ups, against the solved ones",
+        f"meas tran vddp_solved_at find v(vddp_solved) at={times['late_wake'] - 1.0:.1f}n",
+        f"meas tran vssa_solved_at find v(vssa_solved) at={times['late_wake'] - 1.0:.1f}n",
+        "let vddp_solved = vddp_solved_at * 1000",
+        "let vssa_solved = vssa_solved_at * 1000",
+    ]
+    for name, restart in (("late", times["late_wake"]), ("write", times["write_wake"])):
+        lines += [
+            f"meas tran vddp_{name}_at find v(xm.vddp) at={restart - 1.0:.1f}n",
+            f"meas tran vssa_{name}_at find v(xm.vssa) at={restart - 1.0:.1f}n",
+            f"let vddp_{name} = vddp_{name}_at * 1000",
+            f"let vssa_{name} = vssa_{name}_at * 1000",
+        ]
+    lines += [
+        "print vddp_solved vssa_solved vddp_late vssa_late vddp_write vssa_write",
         "",
         "* late wake",
         "let en_late = -1",

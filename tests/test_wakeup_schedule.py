@@ -98,3 +98,24 @@ def test_larger_picks_the_larger_in_both_orders(first, second):
     expression = bench.larger("first", "second")
     python = expression.replace(" gt ", " > ").replace(" le ", " <= ")
     assert eval(python, {"first": first, "second": second}) == max(first, second)
+
+
+def test_later_wakes_start_from_the_collapsed_levels():
+    schedule = bench.build()
+    times = schedule.times
+    for preset, last_edge, restart in ((times["late_preset"], times["first_off"], times["late_wake"]),
+                                       (times["write_preset"], times["second_off"], times["write_wake"])):
+        start, end = preset
+        assert start > last_edge + bench.PERIOD / 2
+        assert end + bench.RAMP + bench.RELEASE_LEAD == pytest.approx(restart)
+        assert not [edge for edge in schedule.edges if start - bench.PERIOD / 2 <= edge <= end + bench.RAMP]
+    assert times["late_preset"][0] > times["first_read"]
+    assert times["write_wake"] - times["second_off"] - bench.PERIOD / 2 == pytest.approx(bench.DWELL)
+
+
+def test_the_first_wake_starts_from_the_operating_point_without_a_preset():
+    deck = bench.deck()
+    control = next(line for line in deck.splitlines() if line.startswith("vpreset "))
+    first_on = float(control.split()[5].rstrip("n"))
+    assert first_on > bench.build().times["first_read"] + bench.SAMPLE
+    assert "bpreset_vssa 0 xm.vssa" in deck and "bpreset_vddp 0 xm.vddp" in deck
