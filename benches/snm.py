@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Read static noise margin from the two half-butterfly curves written by cell_snm."""
+"""Static noise margin from the two half-butterfly curves written by cell_snm or hold_margin."""
 
+import argparse
 import os
 import sys
 
@@ -15,8 +16,8 @@ class CurveError(Exception):
     pass
 
 
-def read_curve(path):
-    """Return (forced, response) from a two-column wrdata file with an optional name line."""
+def read_table(path, columns):
+    """Rows of a wrdata file with an optional name line, as an array with the given number of columns."""
     if not os.path.isfile(path):
         raise CurveError(f"{path}: no such file")
 
@@ -32,18 +33,47 @@ def read_curve(path):
                 if number == 1 and not rows:
                     continue
                 raise CurveError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(values) != 2:
-                raise CurveError(f"{path}:{number}: expected 2 columns, found {len(values)}")
+            if len(values) != columns:
+                raise CurveError(f"{path}:{number}: expected {columns} columns, found {len(values)}")
             rows.append(values)
 
-    if len(rows) < MIN_POINTS:
-        raise CurveError(f"{path}: {len(rows)} points, need at least {MIN_POINTS}")
-    data = np.array(rows)
+    data = np.array(rows).reshape(-1, columns)
     if not np.all(np.isfinite(data)):
         raise CurveError(f"{path}: value is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
+    return data
+
+
+def checked_curve(path, forced, response):
+    if len(forced) < MIN_POINTS:
+        raise CurveError(f"{path}: {len(forced)} points, need at least {MIN_POINTS}")
+    if not np.all(np.diff(forced) > 0):
         raise CurveError(f"{path}: sweep column does not rise")
-    return data[:, 0], data[:, 1]
+    return forced, response
+
+
+def read_curve(path):
+    """Return (forced, response) from a two-column wrdata file."""
+    data = read_table(path, 2)
+    return checked_curve(path, data[:, 0], data[:, 1])
+
+
+def split_trace(path):
+    """The two half-butterfly curves from one transient trace of the hold bench.
+
+    Columns: time, force, force_q, force_qb, q, qb. A curve takes the rows where its own gate is on
+    and the force has risen past every row kept before, so the hold before a ramp and the return to
+    0 after it drop out.
+    """
+    data = read_table(path, 6)
+    force, gate_q, gate_qb, q, qb = data[:, 1:].T
+    curves = []
+    for gate, response in ((gate_q, qb), (gate_qb, q)):
+        kept = []
+        for index in np.nonzero(gate > 0.5)[0]:
+            if not kept or force[index] > force[kept[-1]]:
+                kept.append(index)
+        curves.append(checked_curve(path, force[kept], response[kept]))
+    return curves
 
 
 def check_span(curve_q, curve_qb, tolerance=0.01):
@@ -96,17 +126,23 @@ def lobe_margins(curve_q, curve_qb, points=2001):
     return best
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if len(sys.argv) > 1:
-        folder = sys.argv[1]
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="static noise margin from two half-butterfly curves")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--figure", default="read_snm", help="name of the printed margin")
+    parser.add_argument("--trace", help="one transient trace holding both curves, in place of the two curve files")
+    options = parser.parse_args(arguments)
+    folder = options.folder
     if not folder:
         print("snm.py: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
         return 1
 
     try:
-        curve_q = read_curve(os.path.join(folder, CURVE_Q))
-        curve_qb = read_curve(os.path.join(folder, CURVE_QB))
+        if options.trace:
+            curve_q, curve_qb = split_trace(os.path.join(folder, options.trace))
+        else:
+            curve_q = read_curve(os.path.join(folder, CURVE_Q))
+            curve_qb = read_curve(os.path.join(folder, CURVE_QB))
         check_span(curve_q, curve_qb)
         q_low, q_high = lobe_margins(curve_q, curve_qb)
     except CurveError as error:
@@ -115,7 +151,7 @@ def main():
 
     print(f"snm_q_low = {q_low * 1e3:.2f}")
     print(f"snm_q_high = {q_high * 1e3:.2f}")
-    print(f"read_snm = {min(q_low, q_high) * 1e3:.2f}")
+    print(f"{options.figure} = {min(q_low, q_high) * 1e3:.2f}")
     return 0
 
 

@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [("scripts/gen_top.py", "cells/agoram.sp"), ("scripts/gen_macro_bench.py", "benches/macro.sp"),
-             ("scripts/gen_wakeup_bench.py", "benches/wakeup.sp")]
+             ("scripts/gen_wakeup_bench.py", "benches/wakeup.sp"), ("scripts/gen_sleep_bench.py", "benches/sleep_leakage.sp"),
+             ("scripts/gen_hold_bench.py", "benches/hold_margin.sp")]
 
 
 @pytest.mark.parametrize("script, committed", GENERATED)

@@ -202,3 +202,75 @@ def test_empty_curve_fails(tmp_path):
 
     with pytest.raises(snm.CurveError):
         snm.read_curve(tmp_path / snm.CURVE_Q)
+
+
+def write_trace(path, first, second, step=0.005, hold=4, back=3):
+    """A hold-bench trace: q forced over the first ramp and qb over the second, each after a hold at 0
+    and followed by a return to 0, with the columns time, force, force_q, force_qb, q and qb."""
+    ramp = np.arange(0, VDD + step / 2, step)
+    rows = []
+    time = 0.0
+    for gate_q, transfer in ((1, first), (0, second)):
+        forced = np.concatenate([np.zeros(hold), ramp, np.linspace(VDD, 0, back)])
+        for level in forced:
+            response = transfer(np.array([level]))[0]
+            q, qb = (level, response) if gate_q else (response, level)
+            rows.append((time, level, gate_q, 1 - gate_q, q, qb))
+            time += 1e-9
+    with open(path, "w") as handle:
+        handle.write(" time v(force) v(force_q) v(force_qb) v(xdut.q) v(xdut.qb)\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_trace(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT), "--figure", "hold_snm", "--trace", "trace.data", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("m1, l1, m2, l2, q_low, q_high", [
+    (0.80, 0.30, 0.90, 0.35, 0.45, 0.60),
+    (0.90, 0.35, 0.80, 0.30, 0.60, 0.45),
+])
+def test_trace_splits_into_the_same_butterfly(tmp_path, m1, l1, m2, l2, q_low, q_high):
+    write_trace(tmp_path / "trace.data", step_inverter(m1, l1), step_inverter(m2, l2))
+
+    result = run_trace(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "snm_q_low") == pytest.approx(q_low * 1e3, abs=8)
+    assert printed(result.stdout, "snm_q_high") == pytest.approx(q_high * 1e3, abs=8)
+    assert printed(result.stdout, "hold_snm") == pytest.approx(min(q_low, q_high) * 1e3, abs=8)
+    assert "read_snm" not in result.stdout
+
+
+def test_trace_keeps_only_the_rising_part_of_each_ramp(tmp_path):
+    write_trace(tmp_path / "trace.data", step_inverter(0.8, 0.3), step_inverter(0.9, 0.35))
+    (forced_q, _), (forced_qb, _) = snm.split_trace(tmp_path / "trace.data")
+    for forced in (forced_q, forced_qb):
+        assert forced[0] == 0 and forced[-1] == pytest.approx(VDD)
+        assert np.all(np.diff(forced) > 0)
+
+
+def test_trace_with_one_ramp_missing_fails(tmp_path):
+    write_trace(tmp_path / "trace.data", step_inverter(0.8, 0.3), step_inverter(0.9, 0.35))
+    lines = (tmp_path / "trace.data").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[3]) < 0.5]
+    (tmp_path / "trace.data").write_text("\n".join(lines[:1] + kept) + "\n")
+
+    result = run_trace(tmp_path)
+
+    assert result.returncode != 0
+    assert "hold_snm" not in result.stdout
+
+
+def test_trace_with_a_garbled_row_fails(tmp_path):
+    write_trace(tmp_path / "trace.data", step_inverter(0.8, 0.3), step_inverter(0.9, 0.35))
+    with open(tmp_path / "trace.data", "a") as handle:
+        handle.write("1e-6 0.5 1 0\n")
+
+    result = run_trace(tmp_path)
+
+    assert result.returncode != 0
+    assert "columns" in result.stderr
