@@ -61,8 +61,9 @@ def split_trace(path):
     """The two half-butterfly curves from one transient trace of the hold bench.
 
     Columns: time, force, force_q, force_qb, q, qb. A curve takes the rows where its own gate is on
-    and the force has risen past every row kept before, so the hold before a ramp and the return to
-    0 after it drop out.
+    and the force has risen past every row kept before, so the return to 0 after a ramp drops out.
+    Of the rows held at one level, the last is kept, because the first may come before the other
+    node has settled from the previous ramp.
     """
     data = read_table(path, 6)
     force, gate_q, gate_qb, q, qb = data[:, 1:].T
@@ -72,6 +73,8 @@ def split_trace(path):
         for index in np.nonzero(gate > 0.5)[0]:
             if not kept or force[index] > force[kept[-1]]:
                 kept.append(index)
+            elif force[index] == force[kept[-1]]:
+                kept[-1] = index
         curves.append(checked_curve(path, force[kept], response[kept]))
     return curves
 

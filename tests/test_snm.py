@@ -212,8 +212,11 @@ def write_trace(path, first, second, step=0.005, hold=4, back=3):
     time = 0.0
     for gate_q, transfer in ((1, first), (0, second)):
         forced = np.concatenate([np.zeros(hold), ramp, np.linspace(VDD, 0, back)])
-        for level in forced:
+        for index, level in enumerate(forced):
             response = transfer(np.array([level]))[0]
+            if index == 0:
+                # the other node is still where the previous ramp left it
+                response = VDD - response
             q, qb = (level, response) if gate_q else (response, level)
             rows.append((time, level, gate_q, 1 - gate_q, q, qb))
             time += 1e-9
