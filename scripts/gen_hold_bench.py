@@ -9,10 +9,10 @@ from gen_sleep_bench import high_node, low_node
 
 KEPT = ("xpower", "xcol", "cwire_")
 START = 20.0           # ns, the first ramp starts once the released cells have settled
-RAMP = 360.0           # ns for each ramp, 5 mV a nanosecond at 1.8 V
+RAMP = 180.0           # ns for each ramp, 10 mV a nanosecond at 1.8 V
 GAP = 20.0             # ns between the ramps
 EDGE = 1.0             # ns, the force's return to 0 and each switch of the forcing
-STEP = 1.0             # ns, the largest time step, so a ramp has a point every 5 mV or less
+STEP = 2.0             # ns, the largest time step, so a ramp has a point every 22 mV or less
 TRACE = "hold_trace.data"
 GUESS = 0.3            # V, starting guess for VSSA, VDDP and every low storage node
 
@@ -102,6 +102,9 @@ def deck():
         "save v(vdd) v(vssa) v(vddp) v(xcol0.bl) v(force) v(force_q) v(force_qb) v(xdut.q) v(xdut.qb)",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* Device bypass skips the array, which holds still through both ramps. It gave the same margin",
+        "* at tt with a fifth less CPU time.",
+        "option bypass=1",
         f"tran 0.5n {stop():.1f}n 0 {STEP:.1f}n",
         "",
         "* sleep levels at the start of the first ramp",
@@ -115,6 +118,9 @@ def deck():
         "print vssa_hold vddp_hold bl_hold",
         "",
         f"wrdata {TRACE} v(force) v(force_q) v(force_qb) v(xdut.q) v(xdut.qb)",
+        "",
+        "* run time for the log",
+        "rusage time",
         ".endc",
         "",
         ".end",
