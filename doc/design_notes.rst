@@ -107,3 +107,56 @@ point until the RTL's reset first raises SLEEP.
 The macro bench then needed one more change. Its RST_N was low from time zero, which the RTL does
 not see as an event, so the state stayed unknown, SLEEP never rose and PD and SLEEP were held high
 through the whole active phase. RST_N now starts high and falls at 1 ns.
+
+Isolation gates setting the power-down current
+----------------------------------------------
+
+On the settled sleep levels at ff_hot (VDDP 0.19 V, VSSA 0.378 V) the sixteen output isolation
+NORs drew about 0.49 uA from VDD, most of the macro's power-down current. SLEEP holds their series
+PMOS off with the whole of VDD across the stack and Q clamped low, and 2 um of standard-threshold
+PMOS leaks that much at the fast corner and 85 C. Fix: the PMOS on SLEEP is hvt. The ``io`` block
+now draws 1.6 nA in ``sleep_leakage`` at ff_hot. The other PMOS of the stack stays standard
+threshold, so Q rises as before: ``read_access`` at tt gives the same access_time (1.3736 ns,
+set by the falling output) and a rising output 6.5 ps later (1.3373 ns against 1.3308 ns).
+
+Power-down judged before the sleep levels had settled
+-----------------------------------------------------
+
+The macro bench took its power-down current and its retained pattern after 4.5 us of dwell, when
+VSSA was still near ground and VDDP still charged at most corners. Left to their own leakage the
+two nets take tens of microseconds at ff_hot and far longer cold. The bench now solves its
+operating point asleep, with every input high and the array holding the pattern that it later
+writes and reads back, which is the state of its dwell. VSSA and VDDP are sampled there, pulled
+back to those levels through a bench conductance once the headers are off, and released before
+the window.
+
+VSSA then holds to within a few microvolts. VDDP did not at first: with 200 ns between the release
+and the window it rose by 17 mV over the window at ff_hot, from 188 mV towards about 285 mV. The
+periphery's nodes hold the state that the last cycles left them in, which leaks differently from
+the state in the operating point, so VDDP's balance after a run differs from the solved one. With 3
+us between the release and the window VDDP moved by 0.08 mV over the window (a run with two words
+in place of sixteen, at ff_hot). The bench prints both the solved and the final VDDP.
+
+Source bias cuts the array's leakage by 41% at ff_hot
+-----------------------------------------------------
+
+``sleep_leakage`` at ff_hot gives the array 18.7 nA on the settled VSSA and 31.5 nA with VSSA tied
+to ground, a cut of 41%, far from the 90% we aimed at. The off pull-up sets it. A copy of the cell
+with a meter in each drain (one DC run at ff_hot, bitlines at 0.19 V, not a committed bench) drew
+69 pA on the bias, of which 57 pA went through the off pull-up. That device keeps VDD on its gate
+and source whatever VSSA does, so the bias only lowers its drain voltage, and its current fell by
+a fifth (72 pA with VSSA at ground). The off pull-down, which the bias does cut, went from 36 pA to
+7 pA. A larger cut needs a pull-up that leaks less (hvt, or a longer channel), which is a change
+to the cell and its write margin.
+
+Sleep-state operating points that did not converge
+--------------------------------------------------
+
+The first ``sleep_leakage`` solved a plain operating point with nodesets on the storage nodes. At
+ff_hot both gmin and source stepping failed. It now runs a short transient whose operating point
+holds each cell's high node, as the wakeup bench does. In the hold bench a plain operating point
+converged but left cells halfway, with VSSA at 0.705 V at tt against 0.318 V, and a DC sweep of one
+cell in the same deck did not finish in four minutes. The hold bench therefore traces its
+butterfly in a transient, on a cell that sits on copies of VSSA and the bitlines, and gives every
+node of the array a nodeset near its sleep level, which cut the operating point from 20.6 s to
+7.1 s at tt.

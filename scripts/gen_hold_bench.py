@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gen_top
 from benchgen import BITS, WORDS
-from gen_sleep_bench import high_node, low_node
+from gen_sleep_bench import high_node, sleep_nodesets
 
 KEPT = ("xpower", "xcol", "cwire_")
 START = 20.0           # ns, the first ramp starts once the released cells have settled
@@ -69,14 +69,13 @@ def deck():
         "",
         "* stored pattern, the inverse checkerboard that the macro holds through its sleep",
         "* The initial conditions pick each cell's state while the sleep levels are solved. The nodesets",
-        "* only start the solution near the sleep levels: without them the operating point needed gmin",
-        "* stepping and took three times as long, and a plain operating point left cells halfway.",
-        f".nodeset v(vssa)={GUESS} v(vddp)={GUESS}",
+        "* only start the solution near the sleep state: without them the operating point needed gmin",
+        "* stepping and took three times as long at tt, and at fs_cold it settled with SLEEP and PD at",
+        "* half the rail.",
     ]
     for word in range(WORDS):
         lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
-        lines.append(".nodeset " + " ".join(f"v({high_node(word, bit)})={{vdd}} v({low_node(word, bit)})={GUESS}"
-                                            for bit in range(BITS)))
+    lines += sleep_nodesets(GUESS)
     lines += [
         "",
         "* cell under test",

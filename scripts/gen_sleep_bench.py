@@ -90,9 +90,24 @@ def fixture(title, generator):
         "* stored bit and lets the low node settle on VSSA. The operating point is solved asleep, so VDDP",
         "* and VSSA start where their leakage balances. Nodesets with a plain operating point did not",
         "* converge at ff_hot (gmin and source stepping both failed), so the bench runs a short transient.",
+        "* The nodesets below only start the solution near the sleep state. Without them a solution at",
+        "* fs_cold came out of gmin stepping with SLEEP and PD at half the rail.",
     ]
     for word in range(WORDS):
         lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
+    lines += sleep_nodesets()
+    return lines
+
+
+def sleep_nodesets(guess=0.3):
+    """Nodesets that start an operating point near the sleep state, guess in volts for VSSA, VDDP and the low nodes."""
+    lines = [
+        f".nodeset v(vssa)={guess} v(vddp)={guess} v(sleep)={{vdd}} v(pd)={{vdd}} v(slp)={{vdd}}",
+        ".nodeset v(xpower.pdn)=0 v(xpower.pdg)={vdd} v(xpower.slpn)=0",
+    ]
+    for word in range(WORDS):
+        lines.append(".nodeset " + " ".join(f"v({high_node(word, bit)})={{vdd}} v({low_node(word, bit)})={guess}"
+                                            for bit in range(BITS)))
     return lines
 
 
