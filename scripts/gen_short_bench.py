@@ -63,7 +63,7 @@ def deck():
     level = ("0", "{vdd}")
     for word in WORDS_USED:
         held = pattern(word, inverse=True)
-        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}.q)={level[value]} v(xm.xcol{bit}.xc{word}.qb)={level[1 - value]}"
+        nodes = " ".join(f"v(xm.xcol{bit}.xc{word}_q)={level[value]} v(xm.xcol{bit}.xc{word}_qb)={level[1 - value]}"
                          for bit, value in enumerate(held))
         lines.append(f".ic {nodes}")
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
