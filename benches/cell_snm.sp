@@ -1,12 +1,14 @@
 AGORAM bitcell read static noise margin
 
 vsup vdd 0 {vdd}
-vbl bl 0 {vdd}
-vblb blb 0 {vdd}
-vwl wl 0 {vdd}
-vgnd vssa 0 0
+vpd pd 0 0
+vsleep sleep 0 0
 
-xcell bl blb wl vdd vssa 0 agoram_bitcell
+* The wordline and the precharged bitlines sit on VDDP behind the macro's own headers, unloaded,
+* which is the highest level the wordline holds during a read and so the worst for the margin.
+xpower pd sleep slp vddp vssa vdd 0 agoram_power
+
+xcell vddp vddp vddp vdd vssa 0 agoram_bitcell
 
 * Each half of the butterfly is traced by forcing one storage node of the same instance, so both
 * curves carry the same mismatch draw. The forcing resistor is switched between 1 mohm and open.
@@ -15,12 +17,14 @@ rforce_q force xcell.q 1e-3
 rforce_qb force xcell.qb 1e12
 
 .control
-save v(vdd) v(force) v(xcell.q) v(xcell.qb)
+save v(vdd) v(vddp) v(force) v(xcell.q) v(xcell.qb)
 set wr_singlescale
 set wr_vecnames
 op
 let top = v(vdd)
+let wordline_mv = 1000 * v(vddp)
 set top = $&top
+echo "wordline_level = $&wordline_mv"
 dc vforce 0 $top 5m
 wrdata curve_q.data v(xcell.qb)
 alter rforce_q = 1e12

@@ -2,23 +2,23 @@
 * Each line sees the summed gate area of those columns on one kit device of the same type.
 .subckt column_loads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae vddp vdd vss
 
-* wordlines, 15 x 2 access gates of 0.42/0.15
-xwl0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl1 vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl2 vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl3 vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl4 vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl5 vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl6 vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl7 vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl8 vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl9 vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl10 vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl11 vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl12 vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl13 vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl14 vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
-xwl15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
+* wordlines, 15 x 2 access gates of 0.63/0.15
+xwl0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl1 vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl2 vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl3 vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl4 vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl5 vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl6 vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl7 vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl8 vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl9 vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl10 vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl11 vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl12 vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl13 vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl14 vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
+xwl15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.481 as=5.481 pd=38.38 ps=38.38
 
 * precharge, 15 x 3 PMOS gates of 0.84/0.15
 xpre vddp pre_b vddp vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=10.96 as=10.96 pd=76.18 ps=76.18
