@@ -57,4 +57,7 @@ meas tran sense_fall trig v(sae) val=half rise=1 td=35n targ v(dout) val=half fa
 meas tran sense_rise trig v(sae) val=half rise=1 td=45n targ v(dout) val=half rise=1 td=45n
 let sense_delay = 1e9 * ((sense_fall gt sense_rise) ? sense_fall : sense_rise)
 print sense_fall sense_rise sense_delay
+
+* run time and memory for the log
+rusage time space
 .endc

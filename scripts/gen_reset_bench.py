@@ -110,6 +110,9 @@ def deck():
             lines += read_checks("kept_bits", f"r{number}_", data, at, 0.2, 0.8)
     lines += [
         "print kept_bits struck_bits_a struck_bits_b",
+        "",
+        "* run time and memory for the log",
+        "rusage time space",
         ".endc",
         "",
         ".end",

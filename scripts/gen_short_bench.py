@@ -84,6 +84,9 @@ def deck():
         lines += read_checks("bits_short", f"r{number}_", data, edge_time(index) + SAMPLE, 0.2, 0.8)
     lines += [
         "print bits_short",
+        "",
+        "* run time and memory for the log",
+        "rusage time space",
         ".endc",
         "",
         ".end",
