@@ -52,8 +52,8 @@ reset-write: build
 	signoff sim $(CONFIG) reset_write --corner ff_hot --out build/recorded/reset_write
 
 crossings: build
-	@echo "Running each block's shortest bench at the corner crossings (about 80 CPU minutes on 3 cores)."
-	$(PYTHON) scripts/crossings.py -j 3
+	@echo "Running each block's shortest bench at the corner crossings (about 180 CPU minutes, 6 runs at once)."
+	$(PYTHON) scripts/crossings.py -j 6
 
 # klayout.db is in the EDA Python, not in requirements.txt
 build/layout/agoram_column.gds: layout/agoram_column.py
