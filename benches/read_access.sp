@@ -1,4 +1,4 @@
-AGORAM read access: one column with decoder, control and io, the other fifteen columns as gate loads
+AGORAM read access: one column with decoder, control and io, and the other fifteen columns' read load
 .include benches/column_loads.inc
 
 * supplies: the macro's own, and the hub drivers'
@@ -26,21 +26,56 @@ xpower pd sleep slp vddp vssa vdd 0 agoram_power
 xcontrol clk ceq weq slp dwl clkf pre_b wlp wp sae vddp vdd 0 agoram_control
 xio clkf addr addr addr addr d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ce we aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 ceq weq slp
-+ dout0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddp vdd 0 agoram_io
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddp vdd 0 agoram_io
 xdecoder aq0 aq1 aq2 aq3 wlp slp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl vddp vdd 0 agoram_row_decoder
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae dq0 dout0 vddp vdd vssa 0 agoram_column
-xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae vddp vdd 0 column_loads
+
+* the other fifteen columns
+xload1 wl0 wl15 pre_b wp sae dq1 dout1 vddp vdd vssa 0 column_read_load
+xload2 wl0 wl15 pre_b wp sae dq2 dout2 vddp vdd vssa 0 column_read_load
+xload3 wl0 wl15 pre_b wp sae dq3 dout3 vddp vdd vssa 0 column_read_load
+xload4 wl0 wl15 pre_b wp sae dq4 dout4 vddp vdd vssa 0 column_read_load
+xload5 wl0 wl15 pre_b wp sae dq5 dout5 vddp vdd vssa 0 column_read_load
+xload6 wl0 wl15 pre_b wp sae dq6 dout6 vddp vdd vssa 0 column_read_load
+xload7 wl0 wl15 pre_b wp sae dq7 dout7 vddp vdd vssa 0 column_read_load
+xload8 wl0 wl15 pre_b wp sae dq8 dout8 vddp vdd vssa 0 column_read_load
+xload9 wl0 wl15 pre_b wp sae dq9 dout9 vddp vdd vssa 0 column_read_load
+xload10 wl0 wl15 pre_b wp sae dq10 dout10 vddp vdd vssa 0 column_read_load
+xload11 wl0 wl15 pre_b wp sae dq11 dout11 vddp vdd vssa 0 column_read_load
+xload12 wl0 wl15 pre_b wp sae dq12 dout12 vddp vdd vssa 0 column_read_load
+xload13 wl0 wl15 pre_b wp sae dq13 dout13 vddp vdd vssa 0 column_read_load
+xload14 wl0 wl15 pre_b wp sae dq14 dout14 vddp vdd vssa 0 column_read_load
+xload15 wl0 wl15 pre_b wp sae dq15 dout15 vddp vdd vssa 0 column_read_load
+xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae 0 column_loads
 
 * sleep line across the 16 columns, wire estimate as in the top netlist
 cwire_slp slp 0 10f
 
-* output pin load
+* output pin loads
 cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+cq8 q8 0 10f
+cq9 q9 0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
 
 * Each cell starts opposite to the value written into it, so both writes must flip a cell.
-.ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd} v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
+.ic v(xcol.xc15_q)=0 v(xcol.xc15_qb)={vdd} v(xcol.xc0_q)={vdd} v(xcol.xc0_qb)=0
+* The other columns write 0 into both words, so their cells start at 1.
+.ic v(xload1.xc0.q)={vdd} v(xload1.xc0.qb)=0 v(xload1.xc15.q)={vdd} v(xload1.xc15.qb)=0 v(xload2.xc0.q)={vdd} v(xload2.xc0.qb)=0 v(xload2.xc15.q)={vdd} v(xload2.xc15.qb)=0 v(xload3.xc0.q)={vdd} v(xload3.xc0.qb)=0 v(xload3.xc15.q)={vdd} v(xload3.xc15.qb)=0 v(xload4.xc0.q)={vdd} v(xload4.xc0.qb)=0 v(xload4.xc15.q)={vdd} v(xload4.xc15.qb)=0 v(xload5.xc0.q)={vdd} v(xload5.xc0.qb)=0 v(xload5.xc15.q)={vdd} v(xload5.xc15.qb)=0 v(xload6.xc0.q)={vdd} v(xload6.xc0.qb)=0 v(xload6.xc15.q)={vdd} v(xload6.xc15.qb)=0 v(xload7.xc0.q)={vdd} v(xload7.xc0.qb)=0 v(xload7.xc15.q)={vdd} v(xload7.xc15.qb)=0 v(xload8.xc0.q)={vdd} v(xload8.xc0.qb)=0 v(xload8.xc15.q)={vdd} v(xload8.xc15.qb)=0
+.ic v(xload9.xc0.q)={vdd} v(xload9.xc0.qb)=0 v(xload9.xc15.q)={vdd} v(xload9.xc15.qb)=0 v(xload10.xc0.q)={vdd} v(xload10.xc0.qb)=0 v(xload10.xc15.q)={vdd} v(xload10.xc15.qb)=0 v(xload11.xc0.q)={vdd} v(xload11.xc0.qb)=0 v(xload11.xc15.q)={vdd} v(xload11.xc15.qb)=0 v(xload12.xc0.q)={vdd} v(xload12.xc0.qb)=0 v(xload12.xc15.q)={vdd} v(xload12.xc15.qb)=0 v(xload13.xc0.q)={vdd} v(xload13.xc0.qb)=0 v(xload13.xc15.q)={vdd} v(xload13.xc15.qb)=0 v(xload14.xc0.q)={vdd} v(xload14.xc0.qb)=0 v(xload14.xc15.q)={vdd} v(xload14.xc15.qb)=0 v(xload15.xc0.q)={vdd} v(xload15.xc0.qb)=0 v(xload15.xc15.q)={vdd} v(xload15.xc15.qb)=0
 
-.save v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15.q) v(xcol.xc15.qb) v(xcol.xc0.q) v(xcol.xc0.qb)
+.save v(vssa) v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15_q) v(xcol.xc15_qb) v(xcol.xc0_q) v(xcol.xc0_qb)
 .control
 tran 20p 135n
 meas tran rail find v(vdd) at=1n
@@ -65,14 +100,23 @@ let bitline_split = 1000 * ((split0 lt split1) ? split0 : split1)
 print split0 split1 bitline_split
 
 * rise of the low storage node in each read
-meas tran q0_before find v(xcol.xc0.q) at=99n
-meas tran q0_peak max v(xcol.xc0.q) from=100n to=110n
-meas tran qb15_before find v(xcol.xc15.qb) at=119n
-meas tran qb15_peak max v(xcol.xc15.qb) from=120n to=130n
+meas tran q0_before find v(xcol.xc0_q) at=99n
+meas tran q0_peak max v(xcol.xc0_q) from=100n to=110n
+meas tran qb15_before find v(xcol.xc15_qb) at=119n
+meas tran qb15_peak max v(xcol.xc15_qb) from=120n to=130n
 let rise0 = q0_peak - q0_before
 let rise1 = qb15_peak - qb15_before
 let node_rise = 1000 * ((rise0 gt rise1) ? rise0 : rise1)
 print rise0 rise1 node_rise
+
+* array ground under the read of a whole word
+meas tran vssa_read0 max v(vssa) from=100n to=110n
+meas tran vssa_read1 max v(vssa) from=120n to=130n
+let vssa_rise = 1000 * ((vssa_read0 gt vssa_read1) ? vssa_read0 : vssa_read1)
+print vssa_rise
+
+* run time and size for the log
+rusage time space
 .endc
 
 .end

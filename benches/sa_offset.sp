@@ -22,9 +22,11 @@ xsa bl blb sae dout vddp vdd 0 agoram_sense_amp
 * output isolation gate, as a load
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_2
 
-* Every decision starts with the SR latch holding 0, so that a 1 must flip it. Left to the
-* operating point, the held value is arbitrary.
-.nodeset v(dout)=0 v(xsa.dout_b)={vdd}
+* The SR latch's held value loads the two latch nodes a little differently, so the offset is
+* found twice, once from each held value, and the worse one is kept. The initial condition sets
+* the held value at the start of every decision.
+.param held=0
+.ic v(dout)={held * vdd} v(xsa.dout_b)={(1 - held) * vdd}
 
 .control
 save v(vdd) v(dout) v(xsa.dout_b) v(xsa.out_bl) v(xsa.out_blb)
@@ -36,59 +38,90 @@ set common = $&common
 set rail_low = $&rail_low
 set rail_high = $&rail_high
 
-* Bisection on the split bl - blb. Fourteen halvings from 100 mV reach 200 mV either way
-* and end within 15 uV.
-set diff = 0
-set step = 0.1
-set ones = 0
-set zeros = 0
-set unsettled = 0
-repeat 14
-  let bl_level = $common + $diff / 2
-  let blb_level = $common - $diff / 2
-  alter vbl dc = $&bl_level
-  alter vblb dc = $&blb_level
-  tran 10p 4n
+set worst = 0
+set have = 0
+set failed = 0
+foreach held 0 1
+  alterparam held = $held
+  reset
 
-  * a decision counts only with both latches settled on opposite rails
-  let last = length(v(dout)) - 1
-  let dout_end = v(dout)[last]
-  let dout_b_end = v(xsa.dout_b)[last]
-  let out_bl_end = v(xsa.out_bl)[last]
-  let out_blb_end = v(xsa.out_blb)[last]
-  let read_one = dout_end gt $rail_high and dout_b_end lt $rail_low and out_bl_end lt $rail_low and out_blb_end gt $rail_high
-  let read_zero = dout_end lt $rail_low and dout_b_end gt $rail_high and out_bl_end gt $rail_high and out_blb_end lt $rail_low
-  if read_one
-    let count = $ones + 1
-    set ones = $&count
-    let next = $diff - $step
-  else
-    if read_zero
-      let count = $zeros + 1
-      set zeros = $&count
-      let next = $diff + $step
-    else
-      let count = $unsettled + 1
-      set unsettled = $&count
-      let next = $diff
+  * Bisection on the split bl - blb. Fourteen halvings from 100 mV reach 200 mV either way
+  * and end within 15 uV. A decision that has not settled by the end of the run is taken as the
+  * offset once the step is under 0.1 mV, because the split is then within 0.2 mV of the offset
+  * and the latch is near balance. Earlier, it is an error.
+  set diff = 0
+  set step = 0.1
+  set ones = 0
+  set zeros = 0
+  set unsettled = 0
+  set balanced = 0
+  repeat 14
+    if $balanced eq 0
+      let bl_level = $common + $diff / 2
+      let blb_level = $common - $diff / 2
+      alter vbl dc = $&bl_level
+      alter vblb dc = $&blb_level
+      tran 10p 4n
+
+      * a decision counts only with both latches settled on opposite rails
+      let last = length(v(dout)) - 1
+      let dout_end = v(dout)[last]
+      let dout_b_end = v(xsa.dout_b)[last]
+      let out_bl_end = v(xsa.out_bl)[last]
+      let out_blb_end = v(xsa.out_blb)[last]
+      let read_one = dout_end gt $rail_high and dout_b_end lt $rail_low and out_bl_end lt $rail_low and out_blb_end gt $rail_high
+      let read_zero = dout_end lt $rail_low and dout_b_end gt $rail_high and out_bl_end gt $rail_high and out_blb_end lt $rail_low
+      if read_one
+        let count = $ones + 1
+        set ones = $&count
+        let next = $diff - $step
+      else
+        if read_zero
+          let count = $zeros + 1
+          set zeros = $&count
+          let next = $diff + $step
+        else
+          if $step lt 1e-4
+            set balanced = 1
+          else
+            let count = $unsettled + 1
+            set unsettled = $&count
+          end
+          let next = $diff
+        end
+      end
+      set diff = $&next
+      let halved = $step / 2
+      set step = $&halved
+      destroy all
     end
   end
-  set diff = $&next
-  let halved = $step / 2
-  set step = $&halved
-  destroy all
+
+  * offset in mV, positive when bl must sit above blb to read 1
+  if $unsettled gt 0
+    echo "Error: sa_offset: holding $held, $unsettled decisions left a latch unsettled, no offset"
+    set failed = 1
+  else
+    if $ones eq 0 or $zeros eq 0
+      echo "Error: sa_offset: holding $held, every decision read the same value, the offset is beyond 200 mV"
+      set failed = 1
+    else
+      let offset_now = $diff * 1000
+      echo "offset_held_$held = $&offset_now"
+      if $have eq 0
+        set worst = $&offset_now
+        set have = 1
+      else
+        if abs(offset_now) gt abs($worst)
+          set worst = $&offset_now
+        end
+      end
+    end
+  end
 end
 
-* offset in mV, positive when bl must sit above blb to read 1
-if $unsettled gt 0
-  echo "Error: sa_offset: $unsettled decisions left a latch unsettled, no offset"
-else
-  if $ones eq 0 or $zeros eq 0
-    echo "Error: sa_offset: every decision read the same value, the offset is beyond 200 mV"
-  else
-    let offset_mv = $diff * 1000
-    echo "offset = $&offset_mv"
-  end
+if $failed eq 0
+  echo "offset = $worst"
 end
 .endc
 
