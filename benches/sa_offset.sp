@@ -123,6 +123,9 @@ end
 if $failed eq 0
   echo "offset = $worst"
 end
+
+* run time and size for the log
+rusage time space
 .endc
 
 .end
