@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write crossings test clean
+.PHONY: all build layout picture macro reset-write hold-sweep crossings test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 3 CPU minutes, 2.5 GB)."
@@ -50,6 +50,10 @@ macro: build
 reset-write: build
 	@echo "Running RST_N during a write at ff_hot, then all 16 words read back (about 9 CPU minutes, 2.5 GB)."
 	signoff sim $(CONFIG) reset_write --corner ff_hot --out build/recorded/reset_write
+
+hold-sweep: build
+	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns (about 10 CPU minutes on 3 cores)."
+	$(PYTHON) scripts/hold_sweep.py -j 3
 
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 80 CPU minutes on 3 cores)."

@@ -5,7 +5,7 @@
 * input stage drives the clkf and ck stages, about 7 um of gate
 xmckip ckn clk vddp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmckin ckn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clkf, for the io clock inverter (4.5 um)
+* clkf, for the io clock inverter (9 um)
 xmcfp clkf ckn vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcfn clkf ckn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ck, for the precharge, SAE and delay-chain gates (about 8 um)

@@ -1,11 +1,14 @@
 * AGORAM input flip-flops and output isolation
 .subckt agoram_io clkf a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ce we aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 ceq weq sleep dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddp vdd vss
 
-* local clock for the 22 flops, each phase about 40 um of flop gates
-xmckbp ckb clkf vddp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmckbn ckb clkf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmckp ck ckb vddp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* local clock for the 22 flops, each phase about 37 um of flop gates
+* The stage is tapered from the 4.5 um clkf driver (9 um, then 12 um) so that the masters close
+* sooner after CLK. With 3/1.5 and 4/2 here they closed 0.316 ns after CLK at ss_cold, leaving
+* 0.206 ns of hold margin against an input launched 0.5 ns after the edge.
+xmckbp ckb clkf vddp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmckbn ckb clkf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmckp ck ckb vddp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input flops
 xff_a0 a0 ck ckb aq0 vddp vdd vss agoram_io_flop

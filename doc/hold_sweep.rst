@@ -1,0 +1,89 @@
+Input hold sweep
+================
+
+Every input of the io block changes a given time (the launch) after each CLK edge, in both
+directions, over four edges. Written by ``make hold-sweep`` (``scripts/hold_sweep.py``), which
+runs ``benches/io_hold.sp`` at each corner and launch. Errors count wrong captures out of 88.
+The margin is the data's arrival at the master's pass gates less the master's closing, both
+from the CLK edge at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Launch (ns)
+     - Errors
+     - Master closes (ns)
+     - Data arrives (ns)
+     - Margin (ns)
+     - CPU (s)
+   * - ss_cold
+     - 0.3
+     - 0
+     - 0.255
+     - 0.322
+     - 0.067
+     - 47
+   * - ss_cold
+     - 0.35
+     - 0
+     - 0.255
+     - 0.372
+     - 0.117
+     - 31
+   * - ss_cold
+     - 0.4
+     - 0
+     - 0.255
+     - 0.422
+     - 0.167
+     - 34
+   * - ss_cold
+     - 0.45
+     - 0
+     - 0.255
+     - 0.472
+     - 0.216
+     - 45
+   * - ss_cold
+     - 0.5
+     - 0
+     - 0.255
+     - 0.521
+     - 0.266
+     - 38
+   * - ff_hot
+     - 0.3
+     - 0
+     - 0.158
+     - 0.305
+     - 0.147
+     - 36
+   * - ff_hot
+     - 0.35
+     - 0
+     - 0.158
+     - 0.355
+     - 0.198
+     - 41
+   * - ff_hot
+     - 0.4
+     - 0
+     - 0.158
+     - 0.405
+     - 0.248
+     - 41
+   * - ff_hot
+     - 0.45
+     - 0
+     - 0.158
+     - 0.456
+     - 0.298
+     - 38
+   * - ff_hot
+     - 0.5
+     - 0
+     - 0.158
+     - 0.506
+     - 0.348
+     - 49
