@@ -62,7 +62,9 @@ The first ``sa_offset`` left the SR latch's held value to the operating point, s
 in two groups about 75 mV apart. Its bisection also reached only 100 mV either way and took any
 final voltage as a decision. The bench now sets the held value before each decision, searches
 200 mV either way, and prints an error and no figure when a decision does not settle on both
-rails.
+rails. It finds the offset from each held value and keeps the worse. Holding 1 moves the offset
+by about -1.3 mV in each sample at the typical corner, and the sigma of the worse offset is
+5.97 mV there and 5.22 mV at ss_cold.
 
 A read SNM from a cut-short sweep
 ---------------------------------
@@ -203,3 +205,44 @@ cell in the same deck did not finish in four minutes. The hold bench therefore t
 butterfly in a transient, on a cell that sits on copies of VSSA and the bitlines, and gives every
 node of the array a nodeset near its sleep level, which cut the operating point from 20.6 s to
 7.1 s at tt.
+
+Write trip under its limit at fs and 85 C
+-----------------------------------------
+
+The first-cut cell (pull-down 0.84/0.15, access 0.42/0.15, pull-up 0.42/0.23) gave a write trip
+of 296.6 mV, mean minus three sigma of 30 samples, at fs, 1.62 V and 85 C, against 300 mV. The
+mean was fine. The sigma was 43 mV, because the kit's threshold mismatch grows steeply below
+about 0.5 um of width. The bench also drove the wordline at VDD, while the macro's wordline only
+reaches VDDP behind the headers.
+
+Fix: every device is 1.5 times wider at the same length (pull-down 1.26/0.15, access 0.63/0.15,
+pull-up 0.63/0.23), which keeps the cell ratio at 2 and the pull-up ratio at 1.53. ``cell_write``
+now takes its wordline from VDDP behind the power block, held 31 mV under VDD as the macro's was
+while a cell flipped, and ``cell_snm`` takes the unloaded VDDP. That was the first attempt, and
+it was enough. With 30 samples the write trip is 386.6 mV at fs_cold and 85 C (mean 463.7 mV,
+sigma 25.7 mV) and 399.8 mV at -20 C, and the lowest at the other corners is 452.3 mV (ss_cold,
+85 C). The read SNM at sf_hot is 268.8 mV at 85 C and 290.5 mV at -20 C.
+
+Footer current left out of read_access
+--------------------------------------
+
+``read_access`` carried the other fifteen columns as gate and wire loads, so only one cell's read
+current went through the footer. In the whole macro a read puts sixteen cells' current through
+it, and VSSA rose 58 mV at ff_hot. Each other column is now a cut-down column on the bench's two
+words (a cell on each, the other access junctions merged, the extracted bitline wire, and its own
+precharge, write driver and sense amplifier), with its own data in and data out. VSSA now rises
+51.1 mV at tt and 77.2 mV at ff_hot during a read, and node_rise is 169.7 mV and 219.4 mV, against
+147.4 mV and 187.3 mV in run 4f6935e. The split at the typical corner went from 714 mV (gate loads
+and extracted wire) to 941 mV with the fifteen real sense amplifiers on SAE, and access_time from
+1.615 ns to 1.644 ns. The cause of the larger split was not looked into.
+
+Input flip-flop hold margin
+---------------------------
+
+The io clock inverters (3/1.5 for ckb, 4/2 for ck) drove about 37 um of flop gates a phase, and
+the masters closed 0.316 ns after CLK at ss_cold. ``make hold-sweep`` then gave a margin of
+0.206 ns with the inputs launched 0.5 ns after the edge, and 7 ps at 0.3 ns. No input was
+captured wrong, but the margin left nothing for the hub's own skew. Fix: the stage is tapered
+from the 4.5 um clkf driver to 6/3 and then 8/4. The masters close 0.255 ns after CLK at ss_cold
+and 0.158 ns at ff_hot, and the margin at a 0.5 ns launch is 0.266 ns and 0.348 ns.
+``doc/hold_sweep.rst`` has the sweep.
