@@ -10,6 +10,7 @@ SAMPLE = 15.0          # ns after the access edge, where Q is checked
 SAMPLED = 1.0          # ns, end of the sampling of the solved sleep levels, before PD can fall
 RAMP = 10.0            # ns, each edge of the sleep-level preset
 PRESET_SIEMENS = 0.01  # conductance of the preset, a few ns on the periphery's capacitance
+MAX_STEP = 20.0        # ns, so that a quiet dwell takes few time points
 
 
 def pattern(word, inverse=False):
@@ -108,3 +109,14 @@ def sleep_preset(windows):
             f"bpreset_{net} 0 xm.{net} i=v(preset)*{PRESET_SIEMENS}*(v({net}_solved)-v(xm.{net}))",
         ]
     return lines
+
+
+
+def restore_trtol():
+    """Control lines that give a deck with the co-simulated sequencer ngspice's usual trtol."""
+    return [
+        "* ngspice lowers trtol from 7 to 1 for the whole circuit once the deck holds an XSPICE device,",
+        "* here the sequencer's bridges. We set it back to ngspice's default of 7, which takes the macro",
+        "* bench at tt from 1669 to 1027 CPU seconds with every figure within 1%.",
+        "set xtrtol=7",
+    ]

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset
+from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset,
+                      restore_trtol)
 
 FIRST_EDGE = 20.0      # ns
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
@@ -146,7 +147,8 @@ def deck():
         f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) v(pd) v(sleep)",
         "",
         ".control",
-        f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
+        *restore_trtol(),
+        f"tran 0.2n {times['stop']:.1f}n 0 {MAX_STEP:.0f}n",
         "",
         "* supply current over the alternating reads and writes",
         f"meas tran i_active avg i(vmacro) from={times['alternating'][0]:.1f}n to={times['alternating'][1]:.1f}n",

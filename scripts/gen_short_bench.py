@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, hub_and_macro, pattern, read_checks
+from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, hub_and_macro, pattern, read_checks, restore_trtol
 
 FIRST_EDGE = 20.0      # ns
 
@@ -72,9 +72,10 @@ def deck():
         f".save {saved} v(vdd)",
         "",
         ".control",
+        *restore_trtol(),
         "* uic skips the operating point, which took 177 of 457 CPU seconds in an 18-cycle run at tt;",
         "* the words read here are set by .ic and the periphery settles before the first edge.",
-        f"tran 0.2n {stop:.1f}n 0 0.5n uic",
+        f"tran 0.2n {stop:.1f}n 0 {MAX_STEP:.0f}n uic",
         "",
         "* read-back, a bit counts within 20% of its rail",
         f"meas tran rail find v(vdd) at={edge_time(1):.1f}n",

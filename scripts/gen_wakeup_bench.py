@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import (ADDRESS_BITS, BITS, LAUNCH, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks,
-                      sleep_preset)
+from benchgen import (ADDRESS_BITS, BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks,
+                      sleep_preset, restore_trtol)
 
 SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
 
@@ -184,7 +184,8 @@ def deck():
         f".save {saved} v(en) v(pd) v(vdd) v(xm.vddp) v(xm.vssa) v(vddp_solved) v(vssa_solved)",
         "",
         ".control",
-        f"tran 0.2n {times['stop']:.1f}n 0 0.5n",
+        *restore_trtol(),
+        f"tran 0.2n {times['stop']:.1f}n 0 {MAX_STEP:.0f}n",
         f"meas tran rail find v(vdd) at={RESET_EDGE:.1f}n",
         "",
         "* power-down state before the first wake",
