@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset,
-                      restore_trtol)
+                      restore_trtol, skip_plain_newton)
 
 FIRST_EDGE = 20.0      # ns
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
@@ -140,6 +140,7 @@ def deck():
         "* current and the drift are measured.",
     ]
     lines += sleep_preset([times["preset"]])
+    lines += ["", *skip_plain_newton()]
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     window = times["window"]
     lines += [

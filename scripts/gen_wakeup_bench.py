@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benchgen import (ADDRESS_BITS, BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks,
-                      sleep_preset, restore_trtol)
+                      sleep_preset, restore_trtol, skip_plain_newton)
 
 SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
 
@@ -167,6 +167,7 @@ def deck():
         "* microseconds at ff_hot and far longer cold to get there.",
     ]
     lines += sleep_preset([times["late_preset"], times["write_preset"]])
+    lines += ["", *skip_plain_newton()]
     lines += [
         "",
         "* stored checkerboard",
