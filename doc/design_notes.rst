@@ -246,3 +246,120 @@ captured wrong, but the margin left nothing for the hub's own skew. Fix: the sta
 from the 4.5 um clkf driver to 6/3 and then 8/4. The masters close 0.255 ns after CLK at ss_cold
 and 0.158 ns at ff_hot, and the margin at a 0.5 ns launch is 0.266 ns and 0.348 ns.
 ``doc/hold_sweep.rst`` has the sweep.
+
+Whole-macro benches too slow for CI
+-----------------------------------
+
+At commit e3379fc the macro bench took 1669 CPU seconds at tt and 1805 at ss_cold, and the wakeup
+bench 308 at tt and 518 at ss_cold. Five corners of both would have used most of CI's 150 CPU
+minutes. ngspice's own counts (``rusage all``) on the tt run showed two causes, and neither was
+the circuit.
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a deck holds an XSPICE device,
+and the bridges of the co-simulated sequencer are such devices. The log says so ("Reducing trtol
+to 1 for xspice 'A' devices"). The tighter truncation test roughly doubled the time points of
+every clock cycle and added many rejected steps. The decks now set ``xtrtol=7``, which is ngspice's
+ordinary trtol. The 0.5 ns maximum step then held the 4.3 us dwell to at least 8,700 time points,
+more than half of the run once trtol was restored, so the maximum step is now 20 ns. The dwell
+then takes 267 points, and the clocked cycles, whose edges set their own steps, take about as many
+as before. The earlier finding that a 20 ns step bought nothing was made with trtol at 1, which
+kept the dwell's steps short anyway.
+
+The operating point asleep never converges by plain Newton, and ngspice spent 100 iterations
+finding that out before it started gmin stepping. The decks now skip that try
+(``.options noopiter``).
+
+Each change was measured on its own. Every run shared the machine with two to five other ngspice
+runs, so CPU times of the same deck vary by about 10% (the operating point of one deck took 73 s
+in one run and 116 s in another).
+
+.. list-table:: Macro bench
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - CPU s
+     - Time points (rejected)
+     - Newton iterations
+   * - e3379fc
+     - tt
+     - 1669
+     - 23,930 (4,803)
+     - 99,495
+   * - trtol 7
+     - tt
+     - 1027
+     - 16,298 (1,158)
+     - 59,513
+   * - trtol 7, 20 ns step (2078eab)
+     - tt
+     - 649
+     - 6,669 (1,170)
+     - 39,080
+   * - e66ea0a, without plain Newton
+     - tt
+     - 680
+     -
+     -
+   * - e3379fc
+     - ss_cold
+     - 1805
+     -
+     -
+   * - trtol 7, 20 ns step (2078eab)
+     - ss_cold
+     - 841
+     - 6,553 (1,031)
+     - 40,369
+   * - e66ea0a, without plain Newton
+     - ss_cold
+     - 731
+     -
+     -
+
+.. list-table:: Wakeup bench
+   :header-rows: 1
+
+   * - Deck
+     - tt CPU s
+     - ss_cold CPU s
+   * - e3379fc
+     - 308
+     - 518
+   * - trtol 7, 20 ns step (2078eab)
+     - 223
+     - 373
+   * - e66ea0a, without plain Newton
+     - 208
+     - 390
+
+The short macro bench went from 185 to 89 CPU seconds at tt with the first two changes (it has no
+operating point). Every run, old and new, peaks at 2.66 GB.
+
+The figures stay put. Against e3379fc, at tt the new decks give supply_current 178.01 uA against
+176.25 (1.0% up), powerdown_current 3.290 nA against 3.327 nA (1.1% down), VSSA 304.89 mV against
+304.86 mV and VDDP 566.79 mV against 566.55 mV. At ss_cold they give 156.88 uA against 156.86,
+2.863 nA against 2.869 nA, and VSSA and VDDP within 0.4 mV. Both drifts stay under 0.2 mV, and
+every run reads 512 bits with 256 retained. Skipping plain Newton left every figure at ss_cold
+equal to the last digit printed. The wakeup bench gives 22.068 ns against 22.036 ns at tt and
+23.109 ns against 22.904 ns at ss_cold (0.9% up), with 16 written bits in each run. The wake-up
+time is taken at the first time point after the last wrong bit, so it moves with the time steps.
+
+Some levers bought nothing and were left out. Nodesets from the sleep bench made the operating
+point take 516 iterations against 436 at tt, still through gmin stepping. Gear integration took
+7,626 iterations over the short bench against 5,754 with trap, and ``bypass=1`` took 5,569 in the
+same CPU time. Source stepping, and gmin stepping in ten fixed steps, were slower at tt or failed
+at ss_cold. The co-simulation itself costs little: the short bench with fixed sources in place of
+the sequencer took 5,516 iterations against 5,754.
+
+What is left is the clock cycles and the operating point. A cycle takes about 90 accepted points,
+a third of them in the nanosecond after the clock edge and the input launch, at five to six Newton
+iterations a point, whether or not the sequencer is co-simulated. An iteration of the operating
+point costs about 14 times one of the transient (165 ms against 12 ms at tt), nearly all of it in
+device loading, and we have not found out why. At ss_cold dynamic gmin stepping fails and ngspice
+falls back to ordinary gmin stepping, so the operating point takes about 860 iterations there.
+
+Memory did not change. The peak is reached while the netlist is expanded, before the analysis: a
+run stopped after 1 ns peaks at the same 2.66 GB. The expanded deck has 560,830 lines, because each
+kit transistor is a subcircuit with its own copy of its bin's model card. The co-simulation adds
+about 80 MB.
