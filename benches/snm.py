@@ -57,26 +57,31 @@ def read_curve(path):
     return checked_curve(path, data[:, 0], data[:, 1])
 
 
-def split_trace(path):
-    """The two half-butterfly curves from one transient trace of the hold bench.
+def split_trace(path, cells=1):
+    """The two half-butterfly curves of each cell from one transient trace of the hold bench.
 
-    Columns: time, force, force_q, force_qb, q, qb. A curve takes the rows where its own gate is on
-    and the force has risen past every row kept before, so the return to 0 after a ramp drops out.
-    Of the rows held at one level, the last is kept, because the first may come before the other
-    node has settled from the previous ramp.
+    Columns: time, force, force_q, force_qb, then q and qb of each cell. A curve takes the rows where
+    its own gate is on and the force has risen past every row kept before, so the return to 0 after
+    a ramp drops out. Of the rows held at one level, the last is kept, because the first may come
+    before the other node has settled from the previous ramp.
     """
-    data = read_table(path, 6)
-    force, gate_q, gate_qb, q, qb = data[:, 1:].T
-    curves = []
-    for gate, response in ((gate_q, qb), (gate_qb, q)):
+    data = read_table(path, 4 + 2 * cells)
+    force, gate_q, gate_qb = data[:, 1:4].T
+    rows = []
+    for gate in (gate_q, gate_qb):
         kept = []
         for index in np.nonzero(gate > 0.5)[0]:
             if not kept or force[index] > force[kept[-1]]:
                 kept.append(index)
             elif force[index] == force[kept[-1]]:
                 kept[-1] = index
-        curves.append(checked_curve(path, force[kept], response[kept]))
-    return curves
+        rows.append(kept)
+    butterflies = []
+    for cell in range(cells):
+        q, qb = data[:, 4 + 2 * cell], data[:, 5 + 2 * cell]
+        butterflies.append((checked_curve(path, force[rows[0]], qb[rows[0]]),
+                            checked_curve(path, force[rows[1]], q[rows[1]])))
+    return butterflies if cells > 1 else butterflies[0]
 
 
 def check_span(curve_q, curve_qb, tolerance=0.01):
@@ -134,27 +139,48 @@ def main(arguments=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--figure", default="read_snm", help="name of the printed margin")
     parser.add_argument("--trace", help="one transient trace holding both curves, in place of the two curve files")
+    parser.add_argument("--cells", type=int, default=1,
+                        help="cells in the trace; above 1, the figure is their mean minus three sigma")
     options = parser.parse_args(arguments)
     folder = options.folder
     if not folder:
         print("snm.py: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
         return 1
 
+    if options.cells < 1 or (options.cells > 1 and not options.trace):
+        print("snm.py: --cells needs a trace and at least one cell", file=sys.stderr)
+        return 1
+
     try:
         if options.trace:
-            curve_q, curve_qb = split_trace(os.path.join(folder, options.trace))
+            butterflies = split_trace(os.path.join(folder, options.trace), options.cells)
+            if options.cells == 1:
+                butterflies = [butterflies]
         else:
-            curve_q = read_curve(os.path.join(folder, CURVE_Q))
-            curve_qb = read_curve(os.path.join(folder, CURVE_QB))
-        check_span(curve_q, curve_qb)
-        q_low, q_high = lobe_margins(curve_q, curve_qb)
+            butterflies = [(read_curve(os.path.join(folder, CURVE_Q)), read_curve(os.path.join(folder, CURVE_QB)))]
+        margins = []
+        for curve_q, curve_qb in butterflies:
+            check_span(curve_q, curve_qb)
+            margins.append(lobe_margins(curve_q, curve_qb))
     except CurveError as error:
         print(f"snm.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"snm_q_low = {q_low * 1e3:.2f}")
-    print(f"snm_q_high = {q_high * 1e3:.2f}")
-    print(f"{options.figure} = {min(q_low, q_high) * 1e3:.2f}")
+    if len(margins) == 1:
+        q_low, q_high = margins[0]
+        print(f"snm_q_low = {q_low * 1e3:.2f}")
+        print(f"snm_q_high = {q_high * 1e3:.2f}")
+        print(f"{options.figure} = {min(q_low, q_high) * 1e3:.2f}")
+        return 0
+
+    # one figure from many cells: mean minus three sigma of each cell's worse lobe
+    worse = np.array([min(pair) for pair in margins]) * 1e3
+    mean, sigma = worse.mean(), worse.std(ddof=1)
+    print(f"{options.figure}_cells = {len(worse)}")
+    print(f"{options.figure}_mean = {mean:.2f}")
+    print(f"{options.figure}_sigma = {sigma:.2f}")
+    print(f"{options.figure}_worst = {worse.min():.2f}")
+    print(f"{options.figure} = {mean - 3 * sigma:.2f}")
     return 0
 
 

@@ -206,6 +206,36 @@ butterfly in a transient, on a cell that sits on copies of VSSA and the bitlines
 node of the array a nodeset near its sleep level, which cut the operating point from 20.6 s to
 7.1 s at tt.
 
+Hold margin bench too slow with mismatch, and too fast a ramp
+--------------------------------------------------------------
+
+The first hold bench forced one cell per run, so each of its 30 samples a corner solved the whole
+array's sleep operating point again. With mismatch that operating point failed dynamic gmin
+stepping and fell back to true gmin stepping, and a run took 88 to 192 s of analysis at ss_cold
+(against 23 s at tt without mismatch). Thirty samples at six corner settings would have cost about
+six CPU hours. The bench now carries thirty cells under test in one deck, each its own mismatch
+draw, and ``benches/snm.py --cells 30`` prints their mean minus three sigma. The row runs two
+seeded decks a corner, the fewest that signoff takes for a mismatch row, and each deck must meet
+the limit by itself. The power block and the array then have one mismatch draw a deck instead of
+thirty, so the spread of VSSA from their own mismatch is sampled twice, not thirty times. Between
+the two decks VSSA moved by 0.4 mV at ss_cold and 4.3 mV at fs, 85 C.
+
+The 180 ns ramps were also too fast at ss_cold. The node left free rose to 1.633 V, 13 mV above
+VDD, just before the cell flipped, and ``snm.py`` refused the curve because the sweep no longer
+spanned its response. The ramps now take 540 ns, which moved the margin at tt from 635.3 mV to
+625.3 mV.
+
+Two ways to let the sleep levels settle in a transient failed. Starting from guessed levels
+without an operating point kicked every node in the first step, above VDD, and flipped cells.
+Starting powered and raising PD, with steps of up to 1 ms or 20 us over a 20 ms settling, was
+cheap (about 40 s), but now and then a step landed on the metastable point of a cell (both nodes
+near 1.1 V), which implicit integration with steps far longer than the cell's own time constant
+then holds. An array that settles never passes that point, so these runs were wrong, and at
+ss_cold and 85 C one of them lost 174 cells. The bench keeps the operating point that holds each
+high node, and prints ``array_kept``, the cells still holding the pattern when the ramps start.
+The settlings also showed that VDDP asleep has more than one level. At ss_cold one seed settled
+at 0.485 V from the powered state, while the operating point of the same deck gives 0.774 V.
+
 Write trip under its limit at fs and 85 C
 -----------------------------------------
 

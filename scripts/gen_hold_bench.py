@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
-"""Write benches/hold_margin.sp, one cell's hold butterfly on the sleep levels of the power block and the array."""
+"""Write benches/hold_margin.sp, the hold butterflies of thirty cells on the sleep levels of the power block and the array."""
 import sys
 from pathlib import Path
 
 import gen_top
 from benchgen import BITS, WORDS
-from gen_sleep_bench import high_node, sleep_nodesets
+from gen_sleep_bench import high_node, kept_cells, low_node, sleep_nodesets
 
 KEPT = ("xpower", "xcol", "cwire_")
 START = 20.0           # ns, the first ramp starts once the released cells have settled
-RAMP = 180.0           # ns for each ramp, 10 mV a nanosecond at 1.8 V
+RAMP = 540.0           # ns for each ramp, 3 mV a nanosecond at 1.8 V
 GAP = 20.0             # ns between the ramps
 EDGE = 1.0             # ns, the force's return to 0 and each switch of the forcing
-STEP = 2.0             # ns, the largest time step, so a ramp has a point every 22 mV or less
+STEP = 6.0             # ns, the largest time step, so a ramp has a point every 20 mV or less
 TRACE = "hold_trace.data"
 GUESS = 0.3            # V, starting guess for VSSA, VDDP and every low storage node
+CELLS = 30             # cells under test, each with its own mismatch draw
 
 
 def power_and_array():
@@ -78,27 +79,38 @@ def deck():
     lines += sleep_nodesets(GUESS)
     lines += [
         "",
-        "* cell under test",
-        "* It sits beside the array on copies of VSSA and of one column's bitlines, so forcing its nodes",
-        "* cannot pull the array ground, and its wordline has a clamp of its own.",
+        "* cells under test",
+        "* Each sits beside the array on copies of VSSA and of one column's bitlines, so forcing its nodes",
+        "* cannot pull the array ground. Thirty cells in one deck give thirty mismatch draws for the price",
+        "* of one operating point of the array, which is most of the bench's time.",
         "evssa_copy dut_vssa 0 vssa 0 1",
         "ebl_copy dut_bl 0 xcol0.bl 0 1",
         "eblb_copy dut_blb 0 xcol0.blb 0 1",
         "xmclamp_dut dut_wl slp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xdut dut_bl dut_blb dut_wl vdd dut_vssa 0 agoram_bitcell",
+    ]
+    lines += [f"xdut{cell} dut_bl dut_blb dut_wl vdd dut_vssa 0 agoram_bitcell" for cell in range(CELLS)]
+    lines += [
         "",
-        "* butterfly",
-        "* Each half is traced by ramping one storage node of the same cell through a 1 kS bench",
-        "* conductance, q in the first ramp and qb in the second, so both curves carry one mismatch draw.",
-        "* The ramps are slow next to the cell's own nodes, so each point is a DC point.",
+        "* butterflies",
+        "* Each half is traced by ramping one storage node of every cell through a 1 kS bench",
+        "* conductance, q in the first ramp and qb in the second, so both curves of a cell carry one draw.",
+        "* The ramps are slow next to the cell's own nodes, so each point is a DC point. At 9 mV a",
+        "* nanosecond the node left free rose 13 mV above VDD at ss_cold before the cell flipped.",
         f"vforce force 0 pwl({force_points()})",
         f"vforce_q force_q 0 pwl({gate_points(0)})",
         f"vforce_qb force_qb 0 pwl({gate_points(1)})",
-        "bforce_q 0 xdut.q i=v(force_q)*1e3*(v(force)-v(xdut.q))",
-        "bforce_qb 0 xdut.qb i=v(force_qb)*1e3*(v(force)-v(xdut.qb))",
+    ]
+    for cell in range(CELLS):
+        lines += [f"bforce_q{cell} 0 xdut{cell}.q i=v(force_q)*1e3*(v(force)-v(xdut{cell}.q))",
+                  f"bforce_qb{cell} 0 xdut{cell}.qb i=v(force_qb)*1e3*(v(force)-v(xdut{cell}.qb))"]
+    lines += [
         "",
         ".control",
-        "save v(vdd) v(vssa) v(vddp) v(xcol0.bl) v(force) v(force_q) v(force_qb) v(xdut.q) v(xdut.qb)",
+        "save v(vdd) v(vssa) v(vddp) v(xcol0.bl) v(force) v(force_q) v(force_qb) " + cell_nodes(),
+    ]
+    for word in range(WORDS):
+        lines.append("save " + " ".join(f"v({high_node(word, bit)}) v({low_node(word, bit)})" for bit in range(BITS)))
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         "* Device bypass skips the array, which holds still through both ramps. It gave the same margin",
@@ -116,7 +128,13 @@ def deck():
         "let bl_hold = bl_level * 1000",
         "print vssa_hold vddp_hold bl_hold",
         "",
-        f"wrdata {TRACE} v(force) v(force_q) v(force_qb) v(xdut.q) v(xdut.qb)",
+        "* array cells still holding the pattern when the ramps start",
+    ]
+    lines += kept_cells("array_kept", START)
+    lines += [
+        "print array_kept",
+        "",
+        f"wrdata {TRACE} v(force) v(force_q) v(force_qb) " + cell_nodes(),
         "",
         "* run time and memory for the log",
         "rusage time space",
@@ -125,6 +143,10 @@ def deck():
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def cell_nodes():
+    return " ".join(f"v(xdut{cell}.q) v(xdut{cell}.qb)" for cell in range(CELLS))
 
 
 def ramps():

@@ -50,10 +50,13 @@ def test_hold_bench_keeps_the_power_block_and_every_column_only():
     assert all("vss" not in line.split() for line in kept)
 
 
-def test_hold_bench_forces_a_cell_of_its_own_one_node_per_ramp():
+def test_hold_bench_forces_cells_of_its_own_one_node_per_ramp():
     deck = gen_hold_bench.deck()
     assert "evssa_copy dut_vssa 0 vssa 0 1" in deck
-    assert "xdut dut_bl dut_blb dut_wl vdd dut_vssa 0 agoram_bitcell" in deck
+    for cell in range(gen_hold_bench.CELLS):
+        assert f"xdut{cell} dut_bl dut_blb dut_wl vdd dut_vssa 0 agoram_bitcell" in deck
+        assert f"bforce_q{cell} 0 xdut{cell}.q i=v(force_q)*1e3*(v(force)-v(xdut{cell}.q))" in deck
+    assert gen_hold_bench.CELLS == 30
     assert len(re.findall(r"^xmclamp\d+ wl\d+ slp 0 0 ", deck, re.M)) == WORDS
     (first_start, first_end), (second_start, second_end) = gen_hold_bench.ramps()
     assert first_end < second_start and gen_hold_bench.stop() == second_end

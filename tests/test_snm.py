@@ -277,3 +277,46 @@ def test_trace_with_a_garbled_row_fails(tmp_path):
 
     assert result.returncode != 0
     assert "columns" in result.stderr
+
+
+def join_traces(path, traces):
+    """One trace holding several cells: the shared time and force columns, then q and qb of each."""
+    tables = [np.loadtxt(trace, skiprows=1) for trace in traces]
+    names = " ".join(f"v(xdut{cell}.q) v(xdut{cell}.qb)" for cell in range(len(tables)))
+    with open(path, "w") as handle:
+        handle.write(f" time v(force) v(force_q) v(force_qb) {names}\n")
+        for rows in zip(*tables):
+            values = list(rows[0][:4]) + [value for row in rows for value in row[4:]]
+            handle.write(" ".join(f"{value:.10e}" for value in values) + "\n")
+
+
+def test_many_cells_give_mean_minus_three_sigma(tmp_path):
+    shapes = [(0.80, 0.30, 0.90, 0.35), (0.90, 0.35, 0.80, 0.30), (0.85, 0.25, 0.85, 0.25), (0.95, 0.40, 0.90, 0.40)]
+    traces, alone = [], []
+    for index, (m1, l1, m2, l2) in enumerate(shapes):
+        folder = tmp_path / f"cell{index}"
+        folder.mkdir()
+        traces.append(folder / "trace.data")
+        write_trace(traces[-1], step_inverter(m1, l1), step_inverter(m2, l2))
+        result = run_trace(folder)
+        assert result.returncode == 0, result.stderr
+        alone.append(printed(result.stdout, "hold_snm"))
+    join_traces(tmp_path / "trace.data", traces)
+
+    result = run_trace(tmp_path, "--cells", str(len(shapes)))
+
+    assert result.returncode == 0, result.stderr
+    expected = np.mean(alone) - 3 * np.std(alone, ddof=1)
+    assert printed(result.stdout, "hold_snm") == pytest.approx(expected, abs=0.05)
+    assert printed(result.stdout, "hold_snm_worst") == pytest.approx(min(alone), abs=0.05)
+    assert printed(result.stdout, "hold_snm_cells") == len(shapes)
+
+
+def test_many_cells_with_a_missing_column_fail(tmp_path):
+    write_trace(tmp_path / "trace.data", step_inverter(0.8, 0.3), step_inverter(0.9, 0.35))
+
+    result = run_trace(tmp_path, "--cells", "2")
+
+    assert result.returncode != 0
+    assert "columns" in result.stderr
+    assert "hold_snm" not in result.stdout
