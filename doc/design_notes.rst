@@ -212,13 +212,13 @@ Hold margin bench too slow with mismatch, and too fast a ramp
 The first hold bench forced one cell per run, so each of its 30 samples a corner solved the whole
 array's sleep operating point again. With mismatch that operating point failed dynamic gmin
 stepping and fell back to true gmin stepping, and a run took 88 to 192 s of analysis at ss_cold
-(against 23 s at tt without mismatch). Thirty samples at six corner settings would have cost about
-six CPU hours. The bench now carries thirty cells under test in one deck, each its own mismatch
+(measured on the thirty-cell deck below, against 18 s at tt for one cell without mismatch). Thirty
+samples at six corner settings would have cost several CPU hours. The bench now carries thirty cells under test in one deck, each its own mismatch
 draw, and ``benches/snm.py --cells 30`` prints their mean minus three sigma. The row runs two
 seeded decks a corner, the fewest that signoff takes for a mismatch row, and each deck must meet
 the limit by itself. The power block and the array then have one mismatch draw a deck instead of
 thirty, so the spread of VSSA from their own mismatch is sampled twice, not thirty times. Between
-the two decks VSSA moved by 0.4 mV at ss_cold and 4.3 mV at fs, 85 C.
+the two decks VSSA moved by 0.4 mV at fs_cold and 4.3 mV at fs, 85 C.
 
 The 180 ns ramps were also too fast at ss_cold. The node left free rose to 1.633 V, 13 mV above
 VDD, just before the cell flipped, and ``snm.py`` refused the curve because the sweep no longer
