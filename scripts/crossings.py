@@ -53,7 +53,8 @@ def table(results):
         "",
         "Each block's shortest bench was run once at each crossing below, with the fixed-seed mismatch",
         "samples of its rows. A figure is the row's worst at that crossing, mean minus or plus three sigma",
-        "where the row says so. Misses are kept in the table. The runs were "
+        "where the row says so, and Worst at names the setting that gave it. A row with temperatures of its",
+        "own runs at both of them whatever the crossing's temperature. Misses are kept in the table. The runs were "
         + ", ".join(f"``{run}``" for run in runs) + " (commit and start time).",
         "",
         ".. list-table::",
@@ -64,6 +65,7 @@ def table(results):
         "     - Figure",
         "     - Limit",
         "     - Status",
+        "     - Worst at",
         "     - Run",
     ]
     for entry in results:
@@ -74,6 +76,7 @@ def table(results):
                 f"     - {row['value']} {row['unit']}".rstrip(),
                 f"     - {row['limit']}",
                 f"     - {row['status']}",
+                f"     - {row['where']}",
                 f"     - {entry['run']}",
             ]
     return "\n".join(lines) + "\n"
