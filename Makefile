@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write hold-sweep crossings test clean
+.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 3 CPU minutes, 2.5 GB)."
@@ -54,6 +54,10 @@ reset-write: build
 hold-sweep: build
 	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns (about 10 CPU minutes on 3 cores)."
 	$(PYTHON) scripts/hold_sweep.py -j 3
+
+sleep-leakage: build
+	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 30 CPU minutes, 2.5 GB a run, 2 at once)."
+	$(PYTHON) scripts/sleep_table.py -j 2
 
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 180 CPU minutes, 6 runs at once)."

@@ -40,8 +40,8 @@ cases.
    * - Reset raised PD and SLEEP together, so the footer opened under a wordline still high.
      - serious
      - Reset forces CLAMP, so SLEEP rises at once and PD only at the next edge.
-     - The sequencer RTL. The sequencer bench and the recorded macro run with RST_N falling during a write at ff_hot are not
-       built yet.
+     - The sequencer RTL, and ``make reset-write``, a recorded macro run with RST_N falling during a write at ff_hot and
+       all 16 words read back, in the README. The sequencer bench is not built yet.
    * - The planted write-driver fault (a minimum-width driver) could not fail any row.
      - serious
      - The faults are the write driver's legs swapped, a cell with the pull-down at the access width, a missing contact in
@@ -51,13 +51,12 @@ cases.
    * - VSSA needs 2 to 4 us to reach its sleep level at ff_hot, far longer than the first power-down window.
      - serious
      - The ``macro`` bench holds CLK low for 4.5 us and takes the current over the last 1 us.
-     - ``macro`` bench, which prints ``vssa_sleep`` and ``vssa_drift`` over that microsecond. Still open: at ff_hot VSSA
-       reached only 79 mV and moved 19.8 mV in the last microsecond, so the case is listed in ``signoff/pending``.
+     - ``macro`` bench, which prints ``vssa_sleep`` and ``vssa_drift`` over that microsecond. The dwell alone did not
+       reach the bias, so the bench now presets VSSA and VDDP to their solved sleep levels (see Review of the first whole macro).
    * - The CPU budget left out the faults and the drawn column's own configuration.
      - minor
      - The budget is about 170 CPU minutes.
-     - The CPU time of each bench is recorded beside the results in the README. The first full run took about 230 CPU
-       minutes, most of it in the macro bench, and the overrun is listed in ``signoff/pending``.
+     - The CPU time and peak memory of each bench are recorded beside the results in the README (see Review of the first whole macro).
    * - An input held high could feed VDDP through a pass gate while VDDP is off.
      - minor
      - Every input meets an inverter before any pass gate.
@@ -74,3 +73,77 @@ cases.
      - After every reset the hub must give at least one CLK edge with RST_N high and EN low before it holds CLK low. The
        rule is stated under Ports in the README.
      - The benches keep the rule. The sequencer bench that checks PD after such an edge is not built yet.
+
+Review of the first whole macro
+-------------------------------
+
+The first whole macro (run 4f6935e) was read and partly rerun by reviewers with the same brief.
+Their findings 11 to 20 are below, with the fix made here and what now covers each. The figures
+that these benches give are in the README under Results, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Retention was judged after a 4.5 us dwell, with VSSA still near ground (-12.7 mV at tt, 79 mV at ff_hot) against
+       settled levels of 318 and 378 mV.
+     - serious
+     - The macro bench solves its operating point asleep, presets VSSA and VDDP to those levels after the clock stops,
+       releases them 3 us before a 1 us window, and reads all 16 words back after the wake. The pattern read back is
+       the inverse that the same run wrote.
+     - ``macro`` at every corner: ``powerdown_current`` and ``retained_bits`` on the settled bias, and the project rows
+       ``vssa_drift`` and ``vddp_drift`` (at most 1 mV over the window).
+   * - No retention margin with mismatch, and no bench at fs and 85 C, where VSSA settles highest.
+     - serious
+     - ``hold_margin``: thirty cells under test beside the power block and the whole array in one deck, on the sleep
+       levels that the deck solves, wordlines clamped. Each deck gives the mean minus three sigma of its thirty cells.
+     - Project rows ``hold_margin`` (every corner) and ``hold_margin_fs_hot`` (fs_cold at 85 C), two seeded decks a
+       corner. The bench also prints ``array_kept``, the array's cells that still hold the pattern.
+   * - write_trip was 296.6 mV at fs, 1.62 V, 85 C, and the cell benches drove the wordline at VDD.
+     - serious
+     - Every cell device 1.5 times wider at the same length (cell ratio 2, pull-up ratio 1.53). ``cell_write`` takes its
+       wordline from VDDP behind the power block and ``cell_snm`` from the unloaded VDDP.
+     - Locked rows ``write_trip`` and ``read_snm`` at five corners and both ends of the temperature range.
+   * - read_access put one cell's read current through the footer, where the macro puts sixteen.
+     - serious
+     - The fifteen other columns are cut-down columns on the bench's two words, each with a cell on both wordlines, the
+       merged junctions of the other access devices, the extracted bitline wire, and its own precharge, write driver
+       and sense amplifier. The bench prints ``vssa_rise``.
+     - ``read_access`` at every corner (rows ``storage_node_rise``, ``access_time``, ``bitline_split``).
+   * - The late wake and the first-write wake followed short dwells with VDDP still high.
+     - serious
+     - Both dwells now preset VSSA and VDDP to their solved sleep levels before the clock restarts, so both wakes start
+       from the collapsed periphery.
+     - ``wakeup`` at every corner (rows ``wakeup_time`` and ``wake_write_bits``).
+   * - CI took 42 minutes against 30, and each whole-macro run held about 2.45 GB.
+     - serious
+     - The KLU solver, the hold bench's thirty cells a deck in place of thirty decks, and the cheaper macro bench set
+       out in the design notes. Every generated deck prints its CPU time and peak size, and
+       ``scripts/bench_costs.py`` sums them from a run.
+     - The recorded CI run in the README, with each bench's CPU time and peak memory. Where CI is still over, the
+       overrun is listed in ``signoff/pending``.
+   * - sa_offset started every decision holding 0.
+     - minor
+     - Each sample finds its offset from both held values of the SR latch and keeps the worse.
+     - ``sa_offset`` (row ``sa_offset_sigma``).
+   * - The input flip-flops' hold margin was not measured.
+     - minor
+     - The io clock stage is tapered from the clkf driver to 6/3 and then 8/4 um.
+     - ``make hold-sweep``, recorded in ``doc/hold_sweep.rst``: 0.266 ns of margin at ss_cold and 0.348 ns at ff_hot
+       with the inputs launched 0.5 ns after the edge.
+   * - SAE fires from the dummy wordline through two gates, so no chain is sized to the split.
+     - minor
+     - Not a failure of any row. The model is to show the split from the cell current, the bitline capacitance and the
+       SAE delay, and the datasheet to state the sense margin in sigmas.
+     - Not built yet: the model and the datasheet stand in ``signoff/pending``.
+   * - The sixteen output isolation NORs' standard-threshold PMOS set the power-down current (0.49 of 0.61 uA at
+       ff_hot).
+     - serious
+     - The NOR's PMOS on SLEEP is hvt, with the reason beside it. ``sleep_leakage`` meters each block's supply on the
+       settled levels and runs the array again with VSSA at ground for the source bias's cut.
+     - ``macro`` row ``powerdown_current`` and its stretch row on the settled bias, and ``make sleep-leakage``,
+       recorded in ``doc/sleep_leakage.rst``. The cut is far below the 90% aimed at, and stands in ``signoff/pending``.
