@@ -48,7 +48,7 @@ macro: build
 
 # recorded runs, not part of CI
 reset-write: build
-	@echo "Running RST_N during a write at ff_hot, then all 16 words read back (about 9 CPU minutes, 2.5 GB)."
+	@echo "Running RST_N during a write at ff_hot, then all 16 words read back (about 12 CPU minutes, 2.7 GB)."
 	signoff sim $(CONFIG) reset_write --corner ff_hot --out build/recorded/reset_write
 
 hold-sweep: build
@@ -56,11 +56,11 @@ hold-sweep: build
 	$(PYTHON) scripts/hold_sweep.py -j 3
 
 sleep-leakage: build
-	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 30 CPU minutes, 2.5 GB a run, 2 at once)."
+	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 5 CPU minutes a corner at tt and far more cold, 2.5 GB a run, 2 at once)."
 	$(PYTHON) scripts/sleep_table.py -j 2
 
 crossings: build
-	@echo "Running each block's shortest bench at the corner crossings (about 180 CPU minutes, 6 runs at once)."
+	@echo "Running each block's shortest bench at the corner crossings (about 3 CPU hours, 6 runs at once)."
 	$(PYTHON) scripts/crossings.py -j 6
 
 # klayout.db is in the EDA Python, not in requirements.txt

@@ -146,12 +146,17 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 
 ## Commands
 
-| Command | What it does |
-|---|---|
-| `make` | builds the co-simulation object and the generated netlists, then runs the macro bench at the typical corner through `signoff sim` and prints its figures |
-| `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db |
-| `make picture` | renders `doc/agoram_column.png` from that GDS |
-| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml` and `column.toml`), and prints `signoff/pending` |
+| Command | What it does | Cost |
+|---|---|---|
+| `make` | builds the co-simulation object, the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 1.5 CPU minutes, 2.7 GB |
+| `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 11 CPU minutes, 2.7 GB |
+| `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
+| `make picture` | renders `doc/agoram_column.png` from that GDS | seconds |
+| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml` and `column.toml`), and prints `signoff/pending` | see CPU time and memory below |
+| `make reset-write` | recorded run: RST_N falls during a write at ff_hot, then all 16 words are read back | about 12 CPU minutes, 2.7 GB |
+| `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, written to `doc/hold_sweep.rst` | about 10 CPU minutes |
+| `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | about 5 CPU minutes a corner at tt, far more cold |
+| `make crossings` | recorded run: each block's shortest bench at the corner crossings, written to `doc/crossings.rst` | about 3 hours of CPU, 6 runs at once |
 
 The project needs the sign-off command `signoff`, which is installed on the build machine. It runs
 the benches at every corner, with the fixed-seed mismatch samples, and holds each figure to its
