@@ -115,8 +115,8 @@ def sleep_preset(windows):
 def skip_plain_newton():
     """Deck lines that start the operating point asleep with gmin stepping."""
     return [
-        "* The operating point asleep never converged by plain Newton (macro and wakeup at tt and",
-        "* ss_cold), and that first try spent 100 iterations, a tenth to a quarter of the solution. It is",
+        "* The operating point asleep never converged by plain Newton (macro and wakeup at tt and ss_cold,",
+        "* hold at fs_cold), and that first try spent 100 iterations, a tenth to a quarter of the solution. It is",
         "* skipped, so the solution starts with gmin stepping.",
         ".options noopiter",
     ]

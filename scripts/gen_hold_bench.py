@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS
+from benchgen import BITS, WORDS, skip_plain_newton
 from gen_sleep_bench import high_node, kept_cells, low_node, sleep_nodesets
 
 KEPT = ("xpower", "xcol", "cwire_")
@@ -77,6 +77,7 @@ def deck():
     for word in range(WORDS):
         lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
     lines += sleep_nodesets(GUESS)
+    lines += ["", *skip_plain_newton()]
     lines += [
         "",
         "* cells under test",
