@@ -19,7 +19,7 @@ CORNERS = [
     ("fs_cold", "fs_cold", {}),
     ("fs, 85 C", "fs_cold", {"temp": "85"}),
 ]
-SUMMARY = re.compile(r"^sleep_leakage \S+[^:]*: (?P<figures>.*)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 SIZE = re.compile(r"^Maximum ngspice program size = ([0-9.]+) MB")
 
@@ -31,25 +31,27 @@ def run(config, corner, settings, folder):
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
+    return read_run(folder)
+
+
+def read_run(folder):
+    """Figures from the run's own log, which also holds the ones that signoff's summary leaves out."""
     figures = {}
-    for line in result.stdout.splitlines():
-        found = SUMMARY.match(line.strip())
-        if found:
-            for pair in found.group("figures").split(", "):
-                name, _, value = pair.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    pass
-    for log in folder.glob("spec/sleep_leakage/*/run.log"):
-        for line in log.read_text(errors="replace").splitlines():
-            if (found := TIME.match(line.strip())):
-                figures["seconds"] = float(found.group(1))
-            elif (found := SIZE.match(line.strip())):
-                figures["megabytes"] = float(found.group(1))
-    if result.returncode != 0 or "leakage_cut" not in figures:
-        tail = result.stdout.strip().splitlines()[-1:] or ["no output"]
-        figures["error"] = f"exit {result.returncode}: {tail[0]}"
+    logs = list(folder.glob("spec/sleep_leakage/*/run.log"))
+    if not logs:
+        return {"error": "no run log"}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        line = line.strip()
+        if (found := TIME.match(line)):
+            figures["seconds"] = float(found.group(1))
+        elif (found := SIZE.match(line)):
+            figures["megabytes"] = float(found.group(1))
+        elif (found := FIGURE.match(line)):
+            figures[found.group(1)] = float(found.group(2))
+    summary = folder.parent / f"{folder.name}.log"
+    if "leakage_cut" not in figures:
+        said = summary.read_text().splitlines()[:1] if summary.exists() else []
+        figures["error"] = said[0] if said else "no leakage_cut in the run log"
     return figures
 
 
@@ -83,12 +85,13 @@ def table(results, run_name):
         "     - cut (%)",
         "     - cells kept",
         "     - CPU (s)",
+        "     - Note",
     ]
     for label, figures in results:
         lines.append(f"   * - {label}")
-        if "error" in figures:
-            lines.append(f"     - failed, {figures['error']}")
-            lines += ["     -"] * (len(GROUP_ORDER) + 7)
+        if "error" in figures and "vssa_sleep" not in figures:
+            lines.append(f"     - failed: {figures['error']}")
+            lines += ["     -"] * (len(GROUP_ORDER) + 8)
             continue
         lines += [f"     - {cell(figures, 'vssa_sleep')}", f"     - {cell(figures, 'vddp_sleep')}"]
         lines += [f"     - {cell(figures, f'leak_{group}', 1.0, 2)}" for group in GROUP_ORDER]
@@ -98,6 +101,7 @@ def table(results, run_name):
             f"     - {cell(figures, 'leakage_cut')}",
             f"     - {cell(figures, 'bits_kept', 1.0, 0)}",
             f"     - {cell(figures, 'seconds', 1.0, 0)}",
+            f"     - {figures.get('error', '')}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -108,6 +112,7 @@ def main():
     parser.add_argument("--out", default="build/recorded/sleep_leakage")
     parser.add_argument("--doc", default="doc/sleep_leakage.rst")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="corners at once, about 2.5 GB each")
+    parser.add_argument("--table-only", metavar="RUN", help="rewrite the table from the runs already in --out, naming them RUN")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -117,10 +122,14 @@ def main():
         commit += "+changes"
     run_name = f"{commit} {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}"
 
-    with ThreadPoolExecutor(args.jobs) as pool:
-        futures = [pool.submit(run, args.config, corner, settings, out / f"{number}_{corner}")
-                   for number, (_, corner, settings) in enumerate(CORNERS)]
-        results = [(label, future.result()) for (label, _, _), future in zip(CORNERS, futures)]
+    if args.table_only:
+        run_name = args.table_only
+        results = [(label, read_run(out / f"{number}_{corner}")) for number, (label, corner, _) in enumerate(CORNERS)]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            futures = [pool.submit(run, args.config, corner, settings, out / f"{number}_{corner}")
+                       for number, (_, corner, settings) in enumerate(CORNERS)]
+            results = [(label, future.result()) for (label, _, _), future in zip(CORNERS, futures)]
 
     Path(args.doc).write_text(table(results, run_name))
     failed = [label for label, figures in results if "error" in figures]
