@@ -54,7 +54,10 @@ def table(results):
         "Each block's shortest bench was run once at each crossing below, with the fixed-seed mismatch",
         "samples of its rows. A figure is the row's worst at that crossing, mean minus or plus three sigma",
         "where the row says so, and Worst at names the setting that gave it. A row with temperatures of its",
-        "own runs at both of them whatever the crossing's temperature. Misses are kept in the table. The runs were "
+        "own runs at both of them whatever the crossing's temperature. The column has no kit resistor or",
+        "capacitor, and its extracted wire capacitance does not change with the corner's res and cap, so the",
+        "two crossings of passives against transistors give the figures of ff_hot and ss_cold again.",
+        "Misses are kept in the table. The runs were "
         + ", ".join(f"``{run}``" for run in runs) + " (commit and start time).",
         "",
         ".. list-table::",
@@ -102,6 +105,7 @@ def main():
                         help="kept results; a run replaces the entries of the benches that it runs")
     parser.add_argument("--benches", nargs="+", help="run only these benches (default: all)")
     parser.add_argument("-j", "--cores", type=int, default=2)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the kept results and run nothing")
     parser.add_argument("--column", default="signoff/column.toml")
     args = parser.parse_args()
 
@@ -126,7 +130,7 @@ def main():
 
     plan = crossings(build_column_config(Path(args.column), out))
     for number, (label, config, bench, corner, settings) in enumerate(plan):
-        if bench not in chosen:
+        if bench not in chosen or args.table_only:
             continue
         rows = run(config, [bench], corner, settings, out / f"{number:02d}_{bench}", args.cores)
         kept[(label, bench)] = {"label": label, "bench": bench, "run": f"{commit} {started}", "rows": rows}
