@@ -89,7 +89,8 @@ def table(results, run_name):
     ]
     for label, figures in results:
         lines.append(f"   * - {label}")
-        if "error" in figures and "vssa_sleep" not in figures:
+        # a transient that stopped early leaves its measures at zero, so those figures are not shown
+        if "error" in figures and not (figures.get("bits_kept", 0) > 0 and figures.get("vssa_sleep", 0) > 0):
             lines.append(f"     - failed: {figures['error']}")
             lines += ["     -"] * (len(GROUP_ORDER) + 8)
             continue
