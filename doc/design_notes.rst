@@ -393,3 +393,15 @@ Memory did not change. The peak is reached while the netlist is expanded, before
 run stopped after 1 ns peaks at the same 2.66 GB. The expanded deck has 560,830 lines, because each
 kit transistor is a subcircuit with its own copy of its bin's model card. The co-simulation adds
 about 80 MB.
+
+Sleep-leakage runs that did not finish
+--------------------------------------
+
+``make sleep-leakage`` (run 188174f) gave the whole split at tt and sf_hot only. At ff_hot the
+second transient, with VSSA tied to ground through a 1 mOhm bench resistor, stopped at 19 ps with
+a time step too small. Tying it through 1 Ohm got that run to 87 ns of its 100 ns, and gear
+integration did not help, so the cause is not found. At ss_cold and fs_cold the runs passed 30
+minutes in true gmin stepping, and at fs, 85 C the first transient stopped at its first time point
+on the control block's delay chain. The biased figures at ss_cold and ff_hot come from the first
+transient, which finished. The bench is a recorded run outside CI, and the missing corners stand
+in ``signoff/pending``.
