@@ -124,8 +124,8 @@ that these benches give are in the README under Results, each with its run.
      - The KLU solver, the hold bench's thirty cells a deck in place of thirty decks, and the cheaper macro bench set
        out in the design notes. Every generated deck prints its CPU time and peak size, and
        ``scripts/bench_costs.py`` sums them from a run.
-     - The recorded CI run in the README, with each bench's CPU time and peak memory. Where CI is still over, the
-       overrun is listed in ``signoff/pending``.
+     - The recorded CI run in the README, with each bench's CPU time and peak memory: run b42c3bc took 19 min 19 s on
+       8 cores and 136.8 CPU minutes.
    * - sa_offset started every decision holding 0.
      - minor
      - Each sample finds its offset from both held values of the SR latch and keeps the worse.

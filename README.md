@@ -35,61 +35,110 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads), each
-naming the run that made it. They predate the drawn column, whose own figures are under Drawn column.
-
-All figures below come from one run, `signoff run signoff/agoram.toml` at commit 4f6935e on
-2026-12-25 (called run 4f6935e here). The mismatch rows give mean minus three sigma, or sigma for
-the offset, over 30 fixed-seed samples a corner.
+The figures in the tables below come from one run of `.ci/run` on a clean clone of commit
+b42c3bc, with an empty HOME, on 2026-12-25 (called run b42c3bc here). The recorded runs are named
+where they are quoted. The column is simulated from its extracted
+netlist in `read_access`, `macro` and `wakeup`, so access_time, storage_node_rise and
+bitline_split are figures of the extracted column. The decoder, control, io and power blocks are
+schematics. The mismatch rows give mean minus three sigma (sigma for the offset) of 30 fixed-seed
+samples, at both ends of the temperature range where the row says so. `signoff run` ended in
+SIGNOFF OPEN for `signoff/agoram.toml`, because the parts not built yet and two planted faults
+that were not caught stand in `signoff/pending`, and in SIGNOFF PASS for `signoff/column.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|---|
 | bits_correct (function) | at least 512 | 512 | 512 | 512 | 512 | 512 | bits |
-| supply_current, 50 MHz | at most 400 | 149.3 | 132.6 | 175.3 | 133.0 | 134.3 | uA |
-| powerdown_current | at most 2 (stretch 0.5) | 0.010 | 0.0024 | 0.435 | 0.029 | 0.0039 | uA |
+| supply_current, 50 MHz | at most 400 | 178.0 | 156.9 | 209.6 | 156.9 | 160.9 | uA |
+| powerdown_current | at most 2 (stretch 0.5) | 0.0033 | 0.0029 | 0.0158 | 0.0063 | 0.0029 | uA |
 | bits_retained | at least 256 | 256 | 256 | 256 | 256 | 256 | bits |
-| access_time | at most 5 (stretch 3.5 at tt) | 1.373 | 2.091 | 1.065 | 1.618 | 1.744 | ns |
-| storage_node_rise | at most 300 | 147.4 | 104.9 | 187.3 | 154.4 | 103.8 | mV |
-| bitline_split | at least 150 | 502.3 | 435.0 | 579.0 | 555.3 | 375.0 | mV |
-| sa_offset_sigma | at most 10 | 5.39 | 5.19 | 5.64 | 6.06 | 4.80 | mV |
-| read_snm | at least 50 | 316.8 | 327.9 | 276.2 | 212.1 | 347.9 | mV |
-| write_trip | at least 300 | 539.5 | 371.4 | 697.5 | 573.1 | 300.6 | mV |
-| wakeup_time | at most 50 | 21.77 | 22.42 | 21.50 | 22.06 | 22.10 | ns |
+| access_time (extracted column) | at most 5 (stretch 3.5 at tt) | 1.644 | 2.526 | 1.282 | 1.936 | 2.097 | ns |
+| storage_node_rise (extracted column) | at most 300 | 169.7 | 128.0 | 219.7 | 166.6 | 124.5 | mV |
+| bitline_split (extracted column) | at least 150 | 946.1 | 881.4 | 1068.3 | 973.3 | 733.0 | mV |
+| sa_offset_sigma | at most 10 | 5.97 | 5.22 | 7.34 | 6.64 | 5.09 | mV |
+| read_snm, -20 C | at least 50 | 372.6 | 347.6 | 373.8 | 290.5 | 371.4 | mV |
+| read_snm, 85 C | at least 50 | 338.9 | 331.9 | 332.8 | 268.8 | 355.7 | mV |
+| write_trip, -20 C | at least 300 | 610.0 | 460.6 | 708.6 | 586.7 | 399.8 | mV |
+| write_trip, 85 C | at least 300 | 592.9 | 452.3 | 700.1 | 580.0 | 386.6 | mV |
+| wakeup_time | at most 50 | 22.07 | 23.11 | 21.73 | 22.42 | 22.47 | ns |
 | wake_write_bits (project row) | at least 16 | 16 | 16 | 16 | 16 | 16 | bits |
+| vssa_drift (project row) | at most 1 | 0.015 | 0.001 | 0.181 | 0.071 | 0.004 | mV |
+| vddp_drift (project row) | at most 1 | 0.200 | 0.002 | 0.111 | 0.073 | 0.065 | mV |
+| hold_margin (project row), worse of two decks | at least 100 | 583.2 | 519.7 | 610.7 | 488.7 | 499.1 | mV |
 
-The goal sense_margin_sigmas (bitline split over offset sigma) is 61.9 against at least 6. Every
-row is met on the schematic, and only the typical corner is required for supply_current and the
-access-time stretch; the other supply_current figures are printed by the same runs. Two figures
-have little room. write_trip at fs_cold is 0.6 mV above its limit, and powerdown_current at
-ff_hot is 0.435 uA against the 0.5 uA stretch.
+The hold margin at fs and 85 C (project row `hold_margin_fs_hot`) is 386.4 mV, the lowest of the
+table, because VSSA settles highest there. The short macro bench (project row `function_short`)
+read 64 of 64 bits at tt. The goal sense_margin_sigmas (bitline split over offset sigma) is 99.8
+against at least 6. Only the typical corner is required for supply_current and the access-time
+stretch, and the other supply_current figures are printed by the same runs.
 
-The macro bench also prints the sleep levels at the end of its 4.5 us dwell. VDDP falls slowly
-behind the hvt headers (1.72 V at tt, 1.09 V at ff_hot), and VSSA has not yet reached its bias
-(-12.7 mV at tt, 79 mV at ff_hot and still rising by 20 mV a microsecond). The settled levels,
-from the operating point of the wakeup bench, are VSSA 318 mV at tt and 378 mV at ff_hot. The
-power-down current above is therefore taken with the array close to ground, where it leaks more
-than on its bias. This gap is listed in `signoff/pending`.
+### Sleep state
 
-CPU time of each bench in run 4f6935e, in minutes a corner. Each ngspice run uses one thread, and
-the time is read from the timestamps of its deck and its log (the wakeup bench also prints
-ngspice's own analysis time, which agrees to within 0.2 minutes). The mismatch benches give the
-sum of their 30 samples.
+The macro bench solves its operating point asleep, with each cell's high node held, presets VSSA
+and VDDP to those levels after the clock stops, releases them 3 us before a 1 us window, and takes
+powerdown_current and the drift of both levels over that window. It then wakes and reads all 16
+words back. The settled levels in run b42c3bc were:
 
-| Bench | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|---|---|---|---|---|---|
-| macro | 34.7 | 41.8 | 30.3 | 31.9 | 38.4 |
-| wakeup | 7.3 | 12.7 | 5.5 | 5.7 | 11.4 |
-| read_access | 1.7 | 1.3 | 1.4 | 1.4 | 1.4 |
-| cell_snm | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| cell_write | 0.2 | 0.2 | 0.2 | 0.2 | 0.2 |
-| sa_offset | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 |
+| Level | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
+|---|---|---|---|---|---|---|
+| VSSA asleep | 304.9 | 320.0 | 353.5 | 263.1 | 323.1 | mV |
+| VDDP asleep | 566.8 | 727.0 | 274.6 | 432.0 | 645.0 | mV |
+| VSSA rise during a read (read_access) | 51.1 | 37.9 | 77.1 | 49.8 | 35.9 | mV |
 
-That is about 231 CPU minutes in all, and 42 minutes of wall time on 8 cores, because the slowest
-macro run sets it. The plan budgeted about 15 minutes a corner for the macro and 30 minutes for
-the whole of CI, so both are over, and `signoff/pending` lists the overrun.
+The power-down current is now set by the array and the io block, and no longer by the output
+isolation gates, whose sleep PMOS is hvt. `make sleep-leakage` meters each block on the settled
+levels, and its table is in `doc/sleep_leakage.rst` (run 188174f). At tt the macro draws 3.17 nA
+asleep, 1.94 nA of it in the array and 0.79 nA in the io block, and at ff_hot 15.5 nA, 12.5 nA
+of it in the array. With VSSA tied to ground the array draws 2.26 nA at tt, so the source bias
+cuts its leakage by 14.1% there and by 63.0% at sf_hot, far from the 90% aimed at. The off
+pull-up sets that floor, as the design notes explain, and the shortfall is listed in
+`signoff/pending`. That recorded run did not finish its comparison at ss_cold and ff_hot, nor any
+figure at fs_cold or at fs and 85 C, which is also listed.
 
-The rows not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI
-prints.
+The hold bench solves the same sleep levels with the power block and the whole array in its
+deck, and forces thirty cells of its own on copies of VSSA and the bitlines. With mismatch, VSSA
+asleep came out at 333.5 and 333.6 mV at tt in its two decks, 314.2 to 315.0 mV at ss_cold and
+fs_cold, 355.6 and 354.2 mV at ff_hot, 270.5 and 266.9 mV at sf_hot, and 492.7 and 488.4 mV at fs
+and 85 C. All 256 cells of the array held their pattern in each of the twelve decks.
+
+### Corners and recorded runs
+
+- `make crossings` ran each block's shortest bench at ss with 1.98 V and -20 C, ff with 1.62 V and
+  85 C, sf and fs at both supplies and both temperature ends, and the column at fast transistors
+  with high R and C and slow with low (run bfe3026). All 103 figures met their rows, and
+  `doc/crossings.rst` lists them. The lowest were read_snm 268.8 mV (sf, 1.62 V, 85 C) and
+  write_trip 386.6 mV (fs, 1.62 V, 85 C).
+- `make reset-write` (run 188174f, ff_hot): RST_N fell 0.3 ns after the edge of a write. The
+  wordline rose 0.736 ns after that edge, SLEEP 1.389 ns, and the wordline fell at 1.980 ns. The
+  write still completed (16 of 16 bits of the new data in the struck word), and the other fifteen
+  words read back intact (240 of 240 bits). It took 11.6 CPU minutes and 2.66 GB.
+- `make hold-sweep`: the input flip-flops keep 0.266 ns of hold margin at ss_cold and 0.348 ns at
+  ff_hot with the inputs launched 0.5 ns after the edge (`doc/hold_sweep.rst`).
+
+### CPU time and memory
+
+Run b42c3bc took 19 min 19 s of wall time on 8 cores and 136.8 CPU minutes in all (user and
+system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. The
+table gives ngspice's own analysis time, summed over a bench's runs at each corner
+(`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. Netlist
+expansion adds about 7 s a run to the big decks. `cell_snm` and `cell_write` print no run time,
+so their figure is the time from each deck's writing to its log's last line, summed over their
+300 runs.
+
+| Bench | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
+|---|---|---|---|---|---|---|---|
+| macro | 1 | 11.0 | 12.6 | 10.9 | 9.9 | 12.7 | 2664 |
+| wakeup | 1 | 3.2 | 6.3 | 2.2 | 2.1 | 4.7 | 2662 |
+| read_access | 1 | 2.3 | 2.4 | 2.6 | 2.3 | 2.4 | 1385 |
+| hold_margin | 2 (4 at fs_cold) | 6.8 | 3.2 | 0.9 | 2.9 | 3.9 | 1937 |
+| sa_offset | 30 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
+| macro_short (function_short and three faults) | 1 | 1.4 | | | | | 2661 |
+| cell_snm, all corners | 60 | 11.4 in all | | | | | |
+| cell_write, all corners | 60 | 3.1 in all | | | | | |
+
+The column's own configuration took 0.5 CPU minutes of simulation and a few seconds each for DRC,
+LVS and extraction. A whole-macro ngspice run holds 2.66 GB, almost all of it reached while the
+netlist is expanded, because each kit transistor brings its own copy of its model card. The
+design notes say what each change to the macro and wakeup benches bought.
 
 ## Drawn column
 
@@ -126,18 +175,10 @@ A whole `signoff run signoff/column.toml` takes about 11 s of wall time and 37 s
 
 The macro configuration gives the column its layout, so `read_access`, `macro` and `wakeup`
 simulate its extraction, and `benches/column_loads.inc` carries fifteen times one column's
-extracted wire on each control line and wordline. `read_access` with the extracted column gave:
-
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
-|---|---|---|---|---|---|---|---|
-| access_time | at most 5 (stretch 3.5 at tt) | 1.616 | 2.481 | 1.258 | 1.901 | 2.061 | ns |
-| storage_node_rise | at most 300 | 125.3 | 95.2 | 152.2 | 123.1 | 93.4 | mV |
-| bitline_split | at least 150 | 836.5 | 760.9 | 982.4 | 869.4 | 637.3 | mV |
-
-Each of these runs took 73 to 91 s of CPU with the KLU solver and held 915 MB. The decoder,
-control, io and power blocks in that bench are still schematics. The cell in all of these figures
-has the sizes now in `cells/agoram_bitcell.sp` (pull-down 1.26/0.15, access 0.63/0.15, pull-up
-0.63/0.23), which no other row of the table under Results has been run with yet.
+extracted wire on each control line and wordline. In `read_access` each of the fifteen other
+columns is a cut-down column on the bench's two words with its own precharge, write driver and
+sense amplifier, so a read puts a whole word's current through the footer. Its figures are in the
+table under Results.
 
 The macro and wakeup benches set each cell's starting value through the extraction's flat node
 names (for example `v(xm.xcol0.xc0_q)`), because signoff maps a schematic probe name into an
@@ -211,8 +252,10 @@ gates its own clock, so no flip-flop toggles in OFF.
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
 | `layout/` | `agoram_column.py` draws the column, `render_column.py` makes its picture |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
-| `benches/` | ngspice decks; `benches/macro.sp` is generated by `scripts/gen_macro_bench.py` |
+| `benches/` | ngspice decks; `macro.sp`, `macro_short.sp`, `wakeup.sp`, `reset_write.sp`, `sleep_leakage.sp` and `hold_margin.sp` are generated by the `scripts/gen_*.py` generators, as the Makefile lists |
+| `scripts/` | the generators, `crossings.py`, `sleep_table.py` and `hold_sweep.py` for the recorded runs, and `bench_costs.py`, which sums each bench's CPU time and peak memory from a run |
 | `signoff/` | the macro's sign-off configuration with the locked limits, the column's own configuration, and the pending list |
-| `doc/design_review.rst` | the findings of the plan's review, with their fixes and covering tests |
+| `doc/design_review.rst` | the findings of the plan's review and of the first whole macro's, with their fixes and covering tests |
 | `doc/design_notes.rst` | the failures met during bring-up, with their causes and fixes |
+| `doc/crossings.rst`, `doc/sleep_leakage.rst`, `doc/hold_sweep.rst` | the recorded runs' tables, each written by its script |
 | `tests/` | pytest cases for the measurement code and the generators, and the planted faults under `tests/faults/` |
