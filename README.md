@@ -163,15 +163,16 @@ deck and Magic's full rules), an LVS match against the column and its four subce
 the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
 buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
 wordline, and takes the worse bitline split. The configuration also plants a missing contact
-(`tests/faults/column_missing_contact.patch`), which LVS must catch.
+(`tests/faults/column_missing_contact.patch`), which LVS must catch. In run b42c3bc the
+configuration ended in SIGNOFF PASS, with the fault caught:
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|---|
 | column_split (extracted) | at least 150 | 775.0 | 557.0 | 1043.6 | 664.4 | 531.5 | mV |
 | sense delay, sae to dout (printed only) | | 0.435 | 0.699 | 0.320 | 0.483 | 0.610 | ns |
 
-A whole `signoff run signoff/column.toml` takes about 11 s of wall time and 37 s of CPU: DRC 4 to
-6 s, LVS 1 to 2 s, and about 7 s of CPU for each column_read run (170 MB).
+There DRC took 4 s, LVS 1 s, extraction 1 s and the five column_read runs 8 s of wall time
+(about 7 s of CPU and 171 MB each).
 
 The macro configuration gives the column its layout, so `read_access`, `macro` and `wakeup`
 simulate its extraction, and `benches/column_loads.inc` carries fifteen times one column's
