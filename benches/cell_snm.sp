@@ -31,6 +31,9 @@ alter rforce_q = 1e12
 alter rforce_qb = 1e-3
 dc vforce 0 $top 5m
 wrdata curve_qb.data v(xcell.q)
+
+* run time and size for the log
+rusage time space
 .endc
 
 .end

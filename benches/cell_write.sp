@@ -34,6 +34,9 @@ let start_mv = start_q * 1000
 echo "held_level = $&start_mv"
 echo "wordline_level = $&wordline_mv"
 echo "write_trip = $&trip_mv"
+
+* run time and size for the log
+rusage time space
 .endc
 
 .end
