@@ -101,6 +101,9 @@ def fixture(title, generator):
         ".nodeset v(xpower.pdn)=0 v(xpower.pdg)={vdd} v(xpower.slpn)=0",
         "",
         *skip_plain_newton(),
+        "* KLU stopped the transient at its first time point at fs, 85 C, on the control block's delay",
+        "* chain sitting near its trip point on a 0.23 V VDDP. ngspice's own sparse solver runs through.",
+        ".options sparse",
     ]
     return lines
 
