@@ -10,10 +10,8 @@ from benchgen import BITS, WORDS, pattern, skip_plain_newton
 GROUPS = {"xpower": "power", "xio": "io", "xdecoder": "decoder", "xcontrol": "control", "xcol": "array"}
 GROUP_ORDER = ["power", "io", "decoder", "control", "array"]
 
-SETTLE = 50.0          # ns after the release of the initial conditions, and after the tie closes
+SETTLE = 50.0          # ns after the release of the initial conditions
 WINDOW = 50.0          # ns of averaged current
-TIE_RAMP = 10.0        # ns over which the VSSA tie closes
-TIE_SIEMENS = 1e-3     # conductance of the closed tie
 
 
 def group_of(instance):
@@ -144,52 +142,52 @@ def saved_nodes():
 def leakage_deck():
     lines = fixture("AGORAM power-down current on the settled sleep state, split by block",
                     "scripts/gen_sleep_bench.py")
-    biased = (SETTLE, SETTLE + WINDOW)
-    closed = biased[1] + TIE_RAMP
-    grounded = (closed + SETTLE, closed + SETTLE + WINDOW)
-    stop = grounded[1]
+    start, end = SETTLE, SETTLE + WINDOW
+    average = f"from={start:.1f}n to={end:.1f}n"
     lines += [
         "",
-        "* VSSA tie for the grounded comparison",
-        "* The cut is taken against the same array with VSSA tied to ground later in the same transient.",
-        "* A second operating point with the tie closed fell into true gmin stepping at ss_cold, and a",
-        "* 1 mOhm tie stopped the transient at ff_hot, so the tie is a conductance ramped in after the",
-        f"* biased window. At {TIE_SIEMENS:g} S it leaves VSSA within a millivolt of ground for microamps.",
-        f"vtie tie 0 pwl(0 0 {biased[1]:.1f}n 0 {closed:.1f}n 1)",
-        f"btie vssa 0 i=v(tie)*{TIE_SIEMENS:g}*v(vssa)",
+        "* The cut is taken against the same array with VSSA tied to ground. The tie is a bench",
+        "* resistor, open (1e15 ohm) for the sleep state and closed only for that comparison. The second",
+        "* transient solves its own operating point, because the array had not settled 50 ns after a tie",
+        "* closed within the first transient (1.71 nA against 2.26 nA from its own operating point at tt).",
+        "rground vssa 0 1e15",
         "",
         ".save " + " ".join(saved_nodes()),
         "",
         ".control",
-        f"tran 1n {stop:.1f}n 0 5n",
+        f"tran 1n {end:.1f}n 0 5n",
         "meas tran rail find v(vdd) at=0",
         "",
         "* sleep levels, held through the window",
-        f"meas tran vssa_level avg v(vssa) from={biased[0]:.1f}n to={biased[1]:.1f}n",
-        f"meas tran vddp_level avg v(vddp) from={biased[0]:.1f}n to={biased[1]:.1f}n",
+        f"meas tran vssa_level avg v(vssa) {average}",
+        f"meas tran vddp_level avg v(vddp) {average}",
         "let vssa_sleep = vssa_level * 1000",
         "let vddp_sleep = vddp_level * 1000",
         "print vssa_sleep vddp_sleep",
     ]
-    lines += kept_cells("bits_kept", biased[1])
+    lines += kept_cells("bits_kept", end)
     lines += [
         "print bits_kept",
         "",
         "* split by block, nA",
     ]
     for group in GROUP_ORDER:
-        lines.append(f"meas tran i_{group} avg i(vmeter_{group}) from={biased[0]:.1f}n to={biased[1]:.1f}n")
+        lines.append(f"meas tran i_{group} avg i(vmeter_{group}) {average}")
         lines.append(f"let leak_{group} = i_{group} * 1e9")
     lines += [
-        f"meas tran i_total avg i(vmacro) from={biased[0]:.1f}n to={biased[1]:.1f}n",
+        f"meas tran i_total avg i(vmacro) {average}",
         "let sleep_current = -i_total * 1e6",
         "print " + " ".join(f"leak_{group}" for group in GROUP_ORDER) + " sleep_current",
         "",
         "* source-bias cut, the array's current on the settled VSSA against VSSA at ground",
-        f"meas tran i_grounded avg i(vmeter_array) from={grounded[0]:.1f}n to={grounded[1]:.1f}n",
-        f"meas tran vssa_tied avg v(vssa) from={grounded[0]:.1f}n to={grounded[1]:.1f}n",
+        "* The second transient starts a new plot, so the biased figure is carried in a variable.",
+        "set biased = $&leak_array",
+        "alter rground = 1e-3",
+        f"tran 1n {end:.1f}n 0 5n",
+        f"meas tran i_grounded avg i(vmeter_array) {average}",
+        f"meas tran vssa_tied avg v(vssa) {average}",
         "let vssa_grounded = vssa_tied * 1000",
-        "let array_biased = leak_array",
+        "let array_biased = $biased",
         "let array_grounded = i_grounded * 1e9",
         "let leakage_cut = 100 * (1 - array_biased / array_grounded)",
         "print vssa_grounded array_biased array_grounded leakage_cut",

@@ -37,13 +37,10 @@ def test_the_split_adds_up_to_the_meters_and_the_cut_compares_the_same_array():
     assert [first for first, second in meters] == gen_sleep_bench.GROUP_ORDER
     assert all(first == second for first, second in meters)
     assert len(re.findall(r"^\.ic ", deck, re.M)) == WORDS
-    assert len(re.findall(r"^tran ", deck, re.M)) == 1
-    assert "alter" not in deck
-    assert "meas tran i_array avg i(vmeter_array) from=50.0n to=100.0n" in deck
-    assert "vtie tie 0 pwl(0 0 100.0n 0 110.0n 1)" in deck
-    assert "meas tran i_grounded avg i(vmeter_array) from=160.0n to=210.0n" in deck
+    biased, grounded = deck.index("set biased = $&leak_array"), deck.index("alter rground = 1e-3")
+    assert biased < grounded < deck.index("meas tran i_grounded avg i(vmeter_array)")
     assert "let leakage_cut = 100 * (1 - array_biased / array_grounded)" in deck
-    assert "btie vssa 0 i=v(tie)*0.001*v(vssa)" in deck
+    assert "rground vssa 0 1e15" in deck
 
 
 def test_hold_bench_keeps_the_power_block_and_every_column_only():
