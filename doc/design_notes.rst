@@ -400,8 +400,31 @@ Sleep-leakage runs that did not finish
 ``make sleep-leakage`` (run 188174f) gave the whole split at tt and sf_hot only. At ff_hot the
 second transient, with VSSA tied to ground through a 1 mOhm bench resistor, stopped at 19 ps with
 a time step too small. Tying it through 1 Ohm got that run to 87 ns of its 100 ns, and gear
-integration did not help, so the cause is not found. At ss_cold and fs_cold the runs passed 30
-minutes in true gmin stepping, and at fs, 85 C the first transient stopped at its first time point
-on the control block's delay chain. The biased figures at ss_cold and ff_hot come from the first
-transient, which finished. The bench is a recorded run outside CI, and the missing corners stand
-in ``signoff/pending``.
+integration did not help. At ss_cold and fs_cold the runs passed 30 minutes in true gmin stepping,
+and at fs, 85 C the first transient stopped at its first time point on the control block's delay
+chain. The biased figures at ss_cold and ff_hot come from the first transient, which finished.
+
+The failures at fs, 85 C and ff_hot came from KLU. The operating point at fs, 85 C converged in
+dynamic gmin stepping, with VDDP at 0.230 V and the control block's delay chain sitting near its
+trip point (every stage between 0.222 V and 0.230 V). From that point KLU stopped the first time
+point again, with or without ``itl4=100``, while ngspice's own sparse solver ran the same deck
+through, with VSSA at 490.5 mV and all 256 cells kept. With the sparse solver the grounded
+transient at ff_hot also finished, after dynamic gmin stepping alone (run 9194148). The bench now
+uses the sparse solver and skips plain Newton (``noopiter``), as the macro and hold benches do,
+and keeps nodesets only on the pins driven from the rails. The sparse solver is slower, and tt
+now takes 387 s of analysis against 268 s.
+
+We also tried the grounded comparison later in the same transient, with VSSA tied to ground
+through 1 mS ramped in over 10 ns after the biased window, to avoid a second operating point.
+VSSA reached 4 uV, but 50 ns later the array drew 1.71 nA at tt against 2.26 nA from the grounded
+operating point, so the array had not settled and the cut came out negative. The comparison is
+therefore back on its own operating point.
+
+The operating point at fs_cold is still open. There dynamic and true gmin stepping both failed
+with KLU, with and without the rail nodesets, and source stepping had not finished after a few
+minutes when those runs were stopped. With the sparse solver the run at fs_cold was stopped in
+true gmin stepping. At ss_cold the sparse solver needed true gmin stepping for both operating
+points, and the run took 1078 s of analysis, but it finished with all 256 cells kept. Its biased
+split (2.57 nA in all) is far below that of run 188174f (11.69 nA) at the same VSSA and VDDP, and
+the cause was not looked into. The bench is a recorded run outside CI, and fs_cold stands in
+``signoff/pending``.
