@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS, pattern
+from benchgen import BITS, WORDS, pattern, skip_plain_newton
 
 # block groups of the split, by instance name in the top netlist
 GROUPS = {"xpower": "power", "xio": "io", "xdecoder": "decoder", "xcontrol": "control", "xcol": "array"}
@@ -88,14 +88,21 @@ def fixture(title, generator):
         "* stored pattern",
         "* Each cell has its high node held at VDD while the operating point is solved, which picks the",
         "* stored bit and lets the low node settle on VSSA. The operating point is solved asleep, so VDDP",
-        "* and VSSA start where their leakage balances. Nodesets with a plain operating point did not",
-        "* converge at ff_hot (gmin and source stepping both failed), so the bench runs a short transient.",
-        "* The nodesets below only start the solution near the sleep state. Without them a solution at",
-        "* fs_cold came out of gmin stepping with SLEEP and PD at half the rail.",
+        "* and VSSA start where their leakage balances. Only the pins driven from the rails get nodesets.",
+        "* Without them a solution at fs_cold came out of gmin stepping with SLEEP and PD at half the rail,",
+        "* and a guess for VSSA, VDDP and the low nodes is wrong at some corner whatever its value.",
     ]
     for word in range(WORDS):
         lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
-    lines += sleep_nodesets()
+    lines += [
+        ".nodeset v(sleep)={vdd} v(pd)={vdd} v(slp)={vdd}",
+        ".nodeset v(xpower.pdn)=0 v(xpower.pdg)={vdd} v(xpower.slpn)=0",
+        "",
+        *skip_plain_newton(),
+        "* KLU stopped the transient at its first time point at fs, 85 C, on the control block's delay",
+        "* chain sitting near its trip point on a 0.23 V VDDP. ngspice's own sparse solver runs through.",
+        ".options sparse",
+    ]
     return lines
 
 
@@ -140,7 +147,9 @@ def leakage_deck():
     lines += [
         "",
         "* The cut is taken against the same array with VSSA tied to ground. The tie is a bench",
-        "* resistor, open (1e15 ohm) for the sleep state and closed only for that comparison.",
+        "* resistor, open (1e15 ohm) for the sleep state and closed only for that comparison. The second",
+        "* transient solves its own operating point, because the array had not settled 50 ns after a tie",
+        "* closed within the first transient (1.71 nA against 2.26 nA from its own operating point at tt).",
         "rground vssa 0 1e15",
         "",
         ".save " + " ".join(saved_nodes()),
@@ -176,10 +185,12 @@ def leakage_deck():
         "alter rground = 1e-3",
         f"tran 1n {end:.1f}n 0 5n",
         f"meas tran i_grounded avg i(vmeter_array) {average}",
+        f"meas tran vssa_tied avg v(vssa) {average}",
+        "let vssa_grounded = vssa_tied * 1000",
         "let array_biased = $biased",
         "let array_grounded = i_grounded * 1e9",
         "let leakage_cut = 100 * (1 - array_biased / array_grounded)",
-        "print array_biased array_grounded leakage_cut",
+        "print vssa_grounded array_biased array_grounded leakage_cut",
         "",
         "* run time and memory for the log",
         "rusage time space",
