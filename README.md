@@ -86,13 +86,16 @@ words back. The settled levels in run b42c3bc were:
 
 The power-down current is now set by the array and the io block, and no longer by the output
 isolation gates, whose sleep PMOS is hvt. `make sleep-leakage` meters each block on the settled
-levels, and its table is in `doc/sleep_leakage.rst` (run 188174f). At tt the macro draws 3.17 nA
-asleep, 1.94 nA of it in the array and 0.79 nA in the io block, and at ff_hot 15.5 nA, 12.5 nA
-of it in the array. With VSSA tied to ground the array draws 2.26 nA at tt, so the source bias
-cuts its leakage by 14.1% there and by 63.0% at sf_hot, far from the 90% aimed at. The off
-pull-up sets that floor, as the design notes explain, and the shortfall is listed in
-`signoff/pending`. That recorded run did not finish its comparison at ss_cold and ff_hot, nor any
-figure at fs_cold or at fs and 85 C, which is also listed.
+levels, and its table is in `doc/sleep_leakage.rst` (run 9194148, each corner run alone). At tt
+the macro draws 3.17 nA asleep, 1.94 nA of it in the array and 0.79 nA in the io block, and at
+ff_hot 15.5 nA, 12.5 nA of it in the array. With VSSA tied to ground the array draws 2.26 nA at
+tt, so the source bias cuts its leakage by 14.1% there, 8.2% at ss_cold, 54.6% at ff_hot, 63.0%
+at sf_hot and 23.8% at fs and 85 C, far from the 90% aimed at. The off pull-up sets that floor, as
+the design notes explain, and the shortfall is listed in `signoff/pending`. The bench's operating
+point did not converge at fs_cold, which is listed too. Its VSSA agrees with the macro bench's
+within 4 mV, but its VDDP is 32 to 189 mV lower. Asleep, VDDP is held only by leakage and can
+settle at more than one level (the hold bench's notes show the same), and which state each bench
+reaches was not looked into.
 
 The hold bench solves the same sleep levels with the power block and the whole array in its
 deck, and forces thirty cells of its own on copies of VSSA and the bitlines. With mismatch, VSSA
