@@ -120,12 +120,14 @@ and 85 C. All 256 cells of the array held their pattern in each of the twelve de
 ### CPU time and memory
 
 Run b42c3bc took 19 min 19 s of wall time on 8 cores and 136.8 CPU minutes in all (user and
-system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. The
+system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. A
+second `.ci/run` on a clean clone of commit 3a4415f, after the sleep-leakage bench (which CI does
+not run) and the run-time lines of `cell_snm` and `cell_write` had changed, gave every figure of
+`spec/values.csv` unchanged, in 20 min 30 s and 145.0 CPU minutes. The
 table gives ngspice's own analysis time, summed over a bench's runs at each corner
 (`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. Netlist
-expansion adds about 7 s a run to the big decks. `cell_snm` and `cell_write` print no run time,
-so their figure is the time from each deck's writing to its log's last line, summed over their
-300 runs.
+expansion adds about 7 s a run to the big decks. `cell_snm` and `cell_write` printed no run time
+in run b42c3bc, so their figures are from run 3a4415f.
 
 | Bench | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
 |---|---|---|---|---|---|---|---|
@@ -135,8 +137,8 @@ so their figure is the time from each deck's writing to its log's last line, sum
 | hold_margin | 2 (4 at fs_cold) | 6.8 | 3.2 | 0.9 | 2.9 | 3.9 | 1937 |
 | sa_offset | 30 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
 | macro_short (function_short and three faults) | 1 | 1.4 | | | | | 2661 |
-| cell_snm, all corners | 60 | 11.4 in all | | | | | |
-| cell_write, all corners | 60 | 3.1 in all | | | | | |
+| cell_snm (run 3a4415f) | 60 | 1.2 | 0.6 | 4.5 | 2.9 | 0.7 | 54 |
+| cell_write (run 3a4415f) | 60 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 54 |
 
 The column's own configuration took 0.5 CPU minutes of simulation and a few seconds each for DRC,
 LVS and extraction. A whole-macro ngspice run holds 2.66 GB, almost all of it reached while the
