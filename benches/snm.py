@@ -81,7 +81,7 @@ def split_trace(path, cells=1):
         q, qb = data[:, 4 + 2 * cell], data[:, 5 + 2 * cell]
         butterflies.append((checked_curve(path, force[rows[0]], qb[rows[0]]),
                             checked_curve(path, force[rows[1]], q[rows[1]])))
-    return butterflies if cells > 1 else butterflies[0]
+    return butterflies
 
 
 def check_span(curve_q, curve_qb, tolerance=0.01):
@@ -154,8 +154,6 @@ def main(arguments=None):
     try:
         if options.trace:
             butterflies = split_trace(os.path.join(folder, options.trace), options.cells)
-            if options.cells == 1:
-                butterflies = [butterflies]
         else:
             butterflies = [(read_curve(os.path.join(folder, CURVE_Q)), read_curve(os.path.join(folder, CURVE_QB)))]
         margins = []

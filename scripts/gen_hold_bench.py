@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gen_top
 from benchgen import BITS, WORDS, skip_plain_newton
-from gen_sleep_bench import high_node, kept_cells, low_node, sleep_nodesets
+from gen_sleep_bench import high_node, kept_cells, sleep_nodesets, storage_nodes
 
 KEPT = ("xpower", "xcol", "cwire_")
 START = 20.0           # ns, the first ramp starts once the released cells have settled
@@ -108,10 +108,7 @@ def deck():
         "",
         ".control",
         "save v(vdd) v(vssa) v(vddp) v(xcol0.bl) v(force) v(force_q) v(force_qb) " + cell_nodes(),
-    ]
-    for word in range(WORDS):
-        lines.append("save " + " ".join(f"v({high_node(word, bit)}) v({low_node(word, bit)})" for bit in range(BITS)))
-    lines += [
+        "save " + " ".join(storage_nodes()),
         "set wr_singlescale",
         "set wr_vecnames",
         "* Device bypass skips the array, which holds still through both ramps. It gave the same margin",

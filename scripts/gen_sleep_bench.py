@@ -133,10 +133,14 @@ def kept_cells(total, at):
     return lines
 
 
+def storage_nodes():
+    """Both storage nodes of every cell, as the vectors that kept_cells reads."""
+    return [f"v({node(word, bit)})" for word in range(WORDS) for bit in range(BITS) for node in (high_node, low_node)]
+
+
 def saved_nodes():
     nodes = ["v(vdd)", "v(vssa)", "v(vddp)", "i(vmacro)"] + [f"i(vmeter_{group})" for group in GROUP_ORDER]
-    nodes += [f"v({node(word, bit)})" for word in range(WORDS) for bit in range(BITS) for node in (high_node, low_node)]
-    return nodes
+    return nodes + storage_nodes()
 
 
 def leakage_deck():

@@ -118,15 +118,14 @@ def main():
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip():
-        commit += "+changes"
-    run_name = f"{commit} {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}"
-
     if args.table_only:
         run_name = args.table_only
         results = [(label, read_run(out / f"{number}_{corner}")) for number, (label, corner, _) in enumerate(CORNERS)]
     else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+        if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip():
+            commit += "+changes"
+        run_name = f"{commit} {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}"
         with ThreadPoolExecutor(args.jobs) as pool:
             futures = [pool.submit(run, args.config, corner, settings, out / f"{number}_{corner}")
                        for number, (_, corner, settings) in enumerate(CORNERS)]

@@ -250,7 +250,7 @@ def test_trace_splits_into_the_same_butterfly(tmp_path, m1, l1, m2, l2, q_low, q
 
 def test_trace_keeps_only_the_rising_part_of_each_ramp(tmp_path):
     write_trace(tmp_path / "trace.data", step_inverter(0.8, 0.3), step_inverter(0.9, 0.35))
-    (forced_q, _), (forced_qb, _) = snm.split_trace(tmp_path / "trace.data")
+    [((forced_q, _), (forced_qb, _))] = snm.split_trace(tmp_path / "trace.data")
     for forced in (forced_q, forced_qb):
         assert forced[0] == 0 and forced[-1] == pytest.approx(VDD)
         assert np.all(np.diff(forced) > 0)
