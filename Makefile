@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings test clean
+.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings vssa-settling wakeup-trace \
+        datasheet plots test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 1.5 CPU minutes, 2.7 GB)."
@@ -12,7 +13,8 @@ all: build
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
 build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp \
-       benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp layout
+       benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp benches/vssa_settle.sp \
+       benches/wakeup_trace.sp layout
 
 layout: build/layout/agoram_column.gds
 
@@ -41,6 +43,12 @@ benches/sleep_leakage.sp: scripts/gen_sleep_bench.py scripts/benchgen.py cells/a
 benches/hold_margin.sp: scripts/gen_hold_bench.py scripts/benchgen.py cells/agoram.sp
 	$(PYTHON) $< $@
 
+benches/vssa_settle.sp: scripts/gen_settle_bench.py scripts/gen_hold_bench.py scripts/gen_sleep_bench.py cells/agoram.sp
+	$(PYTHON) $< $@
+
+benches/wakeup_trace.sp: scripts/gen_wakeup_trace.py scripts/gen_wakeup_bench.py scripts/benchgen.py
+	$(PYTHON) $< $@
+
 macro: build
 	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 11 CPU minutes, 2.7 GB)."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
@@ -62,6 +70,34 @@ sleep-leakage: build
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 3 CPU hours, 6 runs at once)."
 	$(PYTHON) scripts/crossings.py -j 6
+
+# datasheet: its plots and the table of figures, from recorded runs and a sign-off run (RUN names it)
+RUN ?= $(shell git rev-parse --short HEAD)
+SIGNOFF_DIR ?= build/signoff
+SETTLE_CORNERS := tt ff_hot ss_cold
+
+vssa-settling: build
+	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) (2.3 GB a run, 2 at once)."
+	printf '%s\n' $(SETTLE_CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) vssa_settle --corner {} --out build/recorded/vssa_settle_{}
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) settling doc/plots/vssa_settling.png \
+	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner))
+
+wakeup-trace: build
+	@echo "Running the wakeup bench at tt with its first wake written out (about 4 CPU minutes, 2.7 GB)."
+	signoff sim $(CONFIG) wakeup_trace --corner tt --out build/recorded/wakeup_trace
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) wakeup build/recorded/wakeup_trace/spec/wakeup_trace/tt doc/plots/wakeup.png
+
+# from the sign-off run in $(SIGNOFF_DIR), after make test or CI
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --table $(CONFIG) $(SIGNOFF_DIR)/agoram/spec/values.csv \
+	  --table signoff/column.toml $(SIGNOFF_DIR)/column/spec/values.csv
+
+plots: doc/plots/timing.png
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) read-butterfly $(SIGNOFF_DIR)/agoram/spec/cell_snm doc/plots/read_butterfly.png
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) hold-butterfly $(SIGNOFF_DIR)/agoram/spec/hold_margin doc/plots/hold_butterfly.png
+
+doc/plots/timing.png: scripts/timing_diagram.py
+	$(PYTHON) $< $@
 
 # klayout.db is in the EDA Python, not in requirements.txt
 build/layout/agoram_column.gds: layout/agoram_column.py
