@@ -76,13 +76,18 @@ RUN ?= $(shell git rev-parse --short HEAD)
 SIGNOFF_DIR ?= build/signoff
 SETTLE_CORNERS := tt ff_hot ss_cold
 
-vssa-settling: build
+vssa-settling: build build/plot-packages
 	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) (2.3 GB a run, 2 at once)."
 	printf '%s\n' $(SETTLE_CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) vssa_settle --corner {} --out build/recorded/vssa_settle_{}
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) settling doc/plots/vssa_settling.png \
 	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner))
 
-wakeup-trace: build
+# matplotlib draws the plots only, so CI does not install it
+build/plot-packages: doc/requirements.txt
+	$(PYTHON) -m pip install -q -r $<
+	mkdir -p $(@D) && touch $@
+
+wakeup-trace: build build/plot-packages
 	@echo "Running the wakeup bench at tt with its first wake written out (about 4 CPU minutes, 2.7 GB)."
 	signoff sim $(CONFIG) wakeup_trace --corner tt --out build/recorded/wakeup_trace
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) wakeup build/recorded/wakeup_trace/spec/wakeup_trace/tt doc/plots/wakeup.png
@@ -92,11 +97,11 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --table $(CONFIG) $(SIGNOFF_DIR)/agoram/spec/values.csv \
 	  --table signoff/column.toml $(SIGNOFF_DIR)/column/spec/values.csv
 
-plots: doc/plots/timing.png
+plots: build/plot-packages doc/plots/timing.png
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) read-butterfly $(SIGNOFF_DIR)/agoram/spec/cell_snm doc/plots/read_butterfly.png
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) hold-butterfly $(SIGNOFF_DIR)/agoram/spec/hold_margin doc/plots/hold_butterfly.png
 
-doc/plots/timing.png: scripts/timing_diagram.py
+doc/plots/timing.png: scripts/timing_diagram.py build/plot-packages
 	$(PYTHON) $< $@
 
 # klayout.db is in the EDA Python, not in requirements.txt

@@ -428,3 +428,20 @@ points, and the run took 1078 s of analysis, but it finished with all 256 cells 
 split (2.57 nA in all) is far below that of run 188174f (11.69 nA) at the same VSSA and VDDP, and
 the cause was not looked into. The bench is a recorded run outside CI, and fs_cold stands in
 ``signoff/pending``.
+
+VSSA settling run that lost every cell
+--------------------------------------
+
+The first ``vssa_settle`` runs, with the power block and the array starting awake and PD rising
+once, took the transient's largest step as 2 to 5 us. At ff_hot VSSA settled at 355 mV after
+about 115 us, then rose to 873 mV within one step at 270 us, with every cell at its metastable
+point. At tt it went from 242 to 561 mV in one step at 1.70 ms, VDDP rose from 0.78 to 1.53 V
+with the headers off, and half the cells flipped. Nothing in the circuit moves that fast in
+retention, and the same deck with a 1 us step (and a 0.2 us step over the first 60 us) showed
+none of it, so we take the jumps as the solver's. The bench now holds the step to 1 us. Run over
+10 ms, VSSA then settled at 306.7 mV at tt and 355.4 mV at ff_hot, within 2 mV of the levels
+that the operating point asleep gives, with all 256 cells kept.
+
+The first of those runs also started with VDDP 74 mV low, because gmin stepping left the sense
+amplifiers' SR latches at half VDDP and they drew current through the headers. Each latch now
+gets an initial state, as the cells do.

@@ -6,10 +6,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import matplotlib
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import gen_settle_bench
+import gen_wakeup_trace
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import snm  # noqa: E402
@@ -22,6 +21,16 @@ DPI = 110
 
 class PlotError(Exception):
     pass
+
+
+def pyplot():
+    """matplotlib is needed only to draw, so the trace readers and their tests run without it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
 
 
 def logged(folder, names):
@@ -76,6 +85,7 @@ def read_cell_samples(folder, corner_folder):
 
 
 def read_butterfly(options):
+    plt = pyplot()
     settings = options.setting or ["tt_temp_85", "sf_hot_temp_85"]
     figure, axes = plt.subplots(1, len(settings), figsize=(3.2 * len(settings), 3.6))
     for axis, setting in zip(np.atleast_1d(axes), settings):
@@ -84,6 +94,7 @@ def read_butterfly(options):
 
 
 def hold_butterfly(options):
+    plt = pyplot()
     settings = options.setting or ["tt_sample_1", "fs_cold_temp_85_sample_1"]
     figure, axes = plt.subplots(1, len(settings), figsize=(3.2 * len(settings), 3.6))
     for axis, setting in zip(np.atleast_1d(axes), settings):
@@ -121,11 +132,11 @@ def read_trace(path, columns):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
 
 
-WAKEUP_COLUMNS = ["v(clk)", "v(en)", "v(pd)", "v(sleep)", "v(xm.vddp)", "v(xm.vssa)", "v(xm.wl5)", "v(xm.sae)",
-                  "v(q0)", "v(q1)"]
+WAKEUP_COLUMNS = gen_wakeup_trace.SIGNALS
 
 
 def wakeup(options):
+    plt = pyplot()
     folder = Path(options.folder)
     time, signals = read_trace(folder / "wakeup_trace.data", WAKEUP_COLUMNS)
     figures = logged(folder, ["en_first", "first_settled", "wake_first"])
@@ -159,25 +170,32 @@ SETTLE_COLUMNS = ["v(pd)", "v(vssa)", "v(vddp)", "v(xcol0.bl)"]
 
 
 def settling(options):
+    plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))
     for folder in options.folders:
         folder = Path(folder)
         corner = folder.name
         time, signals = read_trace(folder / "settle_trace.data", SETTLE_COLUMNS)
         figures = logged(folder, ["vssa_final", "vssa_settle_us", "bits_kept"])
-        axes[0].plot(time * 1e6, signals["v(vssa)"] * 1e3, linewidth=1.0,
-                     label=f"{corner}: {figures['vssa_final']:.0f} mV, 90% at {figures['vssa_settle_us']:.0f} us")
-        axes[1].plot(time * 1e6, signals["v(vddp)"] * 1e3, linewidth=1.0, label=corner)
+
+        # time from the rise of PD, on a log axis so that ff_hot and the cold corners share one plot
+        after = time - gen_settle_bench.PD_RISE * 1e-9
+        shown = after >= 1e-7
+        axes[0].plot(after[shown] * 1e3, signals["v(vssa)"][shown] * 1e3, linewidth=1.0,
+                     label=f"{corner}: {figures['vssa_final']:.0f} mV, 90% at {figures['vssa_settle_us'] / 1e3:.2f} ms")
+        axes[1].plot(after[shown] * 1e3, signals["v(vddp)"][shown] * 1e3, linewidth=1.0, label=corner)
     axes[0].set_ylabel("VSSA (mV)")
     axes[1].set_ylabel("VDDP (mV)")
     for axis in axes:
-        axis.set_xlabel("time after PD rises (us)")
-        axis.grid(alpha=0.3)
+        axis.set_xscale("log")
+        axis.set_xlabel("time after PD rises (ms)")
+        axis.grid(alpha=0.3, which="both")
         axis.legend(fontsize=7, frameon=False)
     finish(figure, options, "array ground and periphery supply after power-down, power block and array")
 
 
 def finish(figure, options, what):
+    plt = pyplot()
     figure.suptitle(f"{what} (run {options.run})", fontsize=8)
     figure.tight_layout()
     options.png.parent.mkdir(parents=True, exist_ok=True)

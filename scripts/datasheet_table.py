@@ -24,6 +24,7 @@ SOURCES = {
     "sequencer_flow": "routed netlist",
 }
 
+COUNTS = {"bits", "failures", "outputs", "violations"}
 BEGIN = ".. begin figures table"
 END = ".. end figures table"
 WHERE = re.compile(r"^(?P<corner>\w+)(?: temp=(?P<temp>-?[0-9.]+))?(?:, .*| sample \d+)?$")
@@ -95,7 +96,9 @@ def met(spec, value):
     return margin(spec, value) >= 0
 
 
-def number(value):
+def number(value, unit=""):
+    if unit in COUNTS:
+        return f"{value:.0f}"
     if value == 0 or abs(value) >= 100:
         return f"{value:.1f}"
     return f"{value:.3g}" if abs(value) < 1 else f"{value:.2f}"
@@ -127,8 +130,10 @@ def row_lines(spec, corners, values, run):
         value = figures[corner]
         kind = "stretch, " if spec.get("stretch") else ""
         status = kind + ("met" if met(spec, value) else "not met")
-        lines.append([label, limit_text(spec), *[number(figures[name]) if name in figures else "" for name in corners],
-                      f"{number(value)} ({corner})", f"{number(margin(spec, value))} {spec['unit']}", status,
+        unit = spec["unit"]
+        place = corner + (f", {temp} C" if temp is not None else "")
+        lines.append([label, limit_text(spec), *[number(figures[name], unit) if name in figures else "" for name in corners],
+                      f"{number(value, unit)} ({place})", f"{number(margin(spec, value), unit)} {unit}", status,
                       source_of(spec), run])
     return lines
 

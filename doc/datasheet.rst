@@ -1,0 +1,773 @@
+AGORAM datasheet
+================
+
+AGORAM is a 256-bit synchronous SRAM hard macro on SKY130, organised as 16 words of 16 bits, with
+a retention mode for a sensor hub that sleeps between sample bursts. It reads in 2.53 ns at the
+slowest corner and keeps its data through power-down on 3 to 16 nA. Every block is
+hand-written SPICE on the kit's 1.8 V devices, and a small SystemVerilog sequencer orders
+power-down and wake-up.
+
+In retention the periphery supply (VDDP) is cut off by PMOS headers, every wordline is clamped to
+ground by the always-on SLEEP signal, and the array holds its data on a raised array ground
+(VSSA). VSSA is set by a diode-connected NMOS footer that carries the array's own leakage, so it
+needs no bias circuit. Raising VSSA back-biases every cell NMOS and puts the access devices at a
+negative gate-source voltage, while each cell keeps a full inverter pair between its nodes.
+
+Every figure quoted here names the run that made it. Run b42c3bc is the last CI run, made by
+`.ci/run` on a clean clone of that commit, whose benches and cells are those of a51eaee.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - in
+     - both
+     - Rising-edge clock, 50 MHz in every bench. Held low while the macro is off.
+   * - CE, WE
+     - in
+     - VDDP
+     - Access and write enable, captured at the rising edge.
+   * - A[3:0]
+     - in
+     - VDDP
+     - Word address, captured at the rising edge.
+   * - D[15:0]
+     - in
+     - VDDP
+     - Write data, captured at the rising edge.
+   * - Q[15:0]
+     - out
+     - VDD
+     - Read data, held until the next read, and 0 while SLEEP is high.
+   * - EN
+     - in
+     - VDD
+     - 1 keeps the macro awake. Must be launched by a flip-flop on CLK.
+   * - RST_N
+     - in
+     - VDD
+     - Asynchronous reset of the sequencer, into the state CLAMP.
+   * - READY
+     - out
+     - VDD
+     - High in the state ON.
+   * - VDD, VSS
+     - supply
+     -
+     - 1.62 to 1.98 V, -20 to 85 C.
+
+The transistor macro ``agoram`` has the pins CLK, CE, WE, A, D, Q, PD, SLEEP, VDD and VSS. The
+sequencer ``agoram_sequencer`` sits between it and the hub: it takes CLK, RST_N, EN and the hub's
+CE, and drives PD, SLEEP, READY and the macro's CE. An input may stay high while the macro is off,
+because every input meets an inverter before any pass gate.
+
+Read and write
+--------------
+
+The input flip-flops capture A, D, CE and WE at the rising edge of CLK. A read precharges the
+bitlines, raises one wordline once the address has settled, and fires the sense amplifiers from
+the far end of a dummy wordline. Sense enable also ends the wordline pulse, and an SR latch holds
+the result on Q until the next read. A write pulls one bitline of each column low during a
+self-timed wordline pulse that ends long before CLK falls. When CLK falls, sense enable drops and
+precharge restores the bitlines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+     - Run
+   * - Clock period
+     - 20 ns (50 MHz) in every bench
+     -
+   * - Input launch after the rising edge
+     - 0.5 ns in every bench. The input flip-flops keep 0.266 ns of hold margin at ss_cold and
+       0.348 ns at ff_hot there (Input hold sweep, ``make hold-sweep``).
+     - 48c2076
+   * - Input setup before the rising edge
+     - Not characterised. The benches launch every input 0.5 ns after the previous edge, which
+       leaves 19.5 ns.
+     -
+   * - Read access, CLK to Q with 10 fF
+     - 2.53 ns at ss_cold, 1.64 ns at tt
+     - b42c3bc
+   * - Supply current at 50 MHz, alternating read and write, tt
+     - 178 uA
+     - b42c3bc
+
+Sleep and wake
+--------------
+
+The sequencer has four states. PD is the only output that EN reaches without a clock edge, so the
+headers start to power the periphery as soon as the hub raises EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - SLEEP
+     - PD
+     - READY
+     - Next when EN is high
+     - Next when EN is low
+   * - OFF
+     - 1
+     - not EN
+     - 0
+     - ON
+     - OFF
+   * - ON
+     - 0
+     - 0
+     - 1
+     - ON
+     - DRAIN
+   * - DRAIN
+     - 0
+     - 0
+     - 0
+     - ON
+     - CLAMP
+   * - CLAMP
+     - 1
+     - 0
+     - 0
+     - ON
+     - OFF
+
+A wake starts when the hub launches EN just after an edge E0. PD falls at once, the headers power
+the periphery and the footer pulls VSSA to ground during the rest of that cycle. At E1 the state
+becomes ON, SLEEP falls, and the first access is taken at that same edge. A power-down takes three
+edges from the one where EN is first seen low: the access taken there ends in DRAIN, CLAMP raises
+SLEEP, and OFF raises PD a full cycle later. The figure below is drawn from the state table by
+``scripts/timing_diagram.py`` (``make plots``) and shows a wake, a write, two reads and a
+power-down.
+
+.. image:: plots/timing.png
+
+The hub must keep these rules:
+
+- EN is launched by a flip-flop on CLK, so it never changes near an edge.
+- CLK is held low while the sequencer is in OFF. The sequencer gates its own clock, but each kit
+  flip-flop left toggling would add about 1.2 uA at ff_hot, which is far more than the whole sleep
+  current.
+- After every reset, including the first one at power-on, the hub gives at least one CLK edge with
+  RST_N high and EN low before it holds CLK low. Reset puts the sequencer in CLAMP, where PD is
+  still 0, and only an edge takes it on to OFF. Without that edge the periphery stays powered and
+  the array never gets its source bias.
+- EN rises at least 3.5 ns before the edge that takes the first access. Launched just after E0, as
+  above, it leads E1 by 19.5 ns.
+
+The 3.5 ns lead is the late wake of the wakeup bench, which starts from the collapsed sleep levels
+and read its word correctly at all five corners in run b42c3bc. At tt a read was still right with
+1.75 ns of lead and wrong at 1.5 ns. The wake-up time, from EN to the first correct read, was at
+most 23.11 ns (ss_cold) against 50 ns, and a write taken as the first access after a wake was read
+back intact at every corner.
+
+Figures
+-------
+
+The table below holds every row of the sign-off configurations, corner by corner, with the worst
+figure and its margin to the specification's limit. The mismatch rows give mean minus three sigma
+of 30 fixed-seed samples, or the sigma for the offset, and a row with two seeded decks gives the
+worse one. Source says what was simulated:
+
+- extracted column: the drawn column from its extraction, driven by the schematic decoder and
+  control (``read_access`` and the column's own ``column_read``).
+- schematic, extracted column: the whole macro with the extracted column in every one of its
+  sixteen places and the other blocks as schematics (``macro``, ``macro_short``, ``wakeup``).
+- schematic: a block bench on schematic cells (``cell_snm``, ``cell_write``, ``sa_offset``,
+  ``hold_margin``).
+- model, RTL or routed netlist: the Python model and the sequencer's own benches.
+
+The model's and the sequencer's rows had no bench in run b42c3bc, so their lines say that they are
+not yet run. The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
+``spec/values.csv`` files, and is refreshed after a CI run with
+``make datasheet RUN=<commit> SIGNOFF_DIR=<the run's build/signoff>``.
+
+.. begin figures table
+.. generated by scripts/datasheet_table.py from run b42c3bc (do not edit by hand)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Worst (corner)
+     - Margin
+     - Status
+     - Source
+     - Run
+   * - function_tt
+     - at least 512
+     - 512
+     -
+     -
+     -
+     -
+     - 512 (tt)
+     - 0 bits
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - function
+     - at least 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512 (tt)
+     - 0 bits
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - supply_current
+     - at most 400
+     - 178.0
+     -
+     -
+     -
+     -
+     - 178.0 (tt)
+     - 222.0 uA
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - access_time
+     - at most 5
+     - 1.64
+     - 2.53
+     - 1.28
+     - 1.94
+     - 2.10
+     - 2.53 (ss_cold)
+     - 2.47 ns
+     - met
+     - extracted column
+     - b42c3bc
+   * - access_time_stretch
+     - at most 3.5
+     - 1.64
+     -
+     -
+     -
+     -
+     - 1.64 (tt)
+     - 1.86 ns
+     - stretch, met
+     - extracted column
+     - b42c3bc
+   * - storage_node_rise
+     - at most 300
+     - 169.7
+     - 128.0
+     - 219.7
+     - 166.6
+     - 124.5
+     - 219.7 (ff_hot)
+     - 80.28 mV
+     - met
+     - extracted column
+     - b42c3bc
+   * - bitline_split
+     - at least 150
+     - 946.1
+     - 881.4
+     - 1068.3
+     - 973.3
+     - 733.0
+     - 733.0 (fs_cold)
+     - 583.0 mV
+     - stretch, met
+     - extracted column
+     - b42c3bc
+   * - sa_offset_sigma
+     - at most 10
+     - 5.97
+     - 5.22
+     - 7.34
+     - 6.64
+     - 5.09
+     - 7.34 (ff_hot)
+     - 2.66 mV
+     - stretch, met
+     - schematic
+     - b42c3bc
+   * - read_snm, -20 C
+     - at least 50
+     - 372.6
+     - 347.6
+     - 373.8
+     - 290.5
+     - 371.4
+     - 290.5 (sf_hot, -20 C)
+     - 240.5 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - read_snm, 85 C
+     - at least 50
+     - 338.9
+     - 331.9
+     - 332.8
+     - 268.8
+     - 355.7
+     - 268.8 (sf_hot, 85 C)
+     - 218.8 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - write_trip, -20 C
+     - at least 300
+     - 610.0
+     - 460.6
+     - 708.6
+     - 586.7
+     - 399.8
+     - 399.8 (fs_cold, -20 C)
+     - 99.79 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - write_trip, 85 C
+     - at least 300
+     - 592.9
+     - 452.3
+     - 700.1
+     - 580.0
+     - 386.6
+     - 386.6 (fs_cold, 85 C)
+     - 86.62 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - powerdown_current
+     - at most 2
+     - 0.00329
+     - 0.00286
+     - 0.0158
+     - 0.00634
+     - 0.00287
+     - 0.0158 (ff_hot)
+     - 1.98 uA
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - powerdown_current_stretch
+     - at most 0.5
+     - 0.00329
+     - 0.00286
+     - 0.0158
+     - 0.00634
+     - 0.00287
+     - 0.0158 (ff_hot)
+     - 0.484 uA
+     - stretch, met
+     - schematic, extracted column
+     - b42c3bc
+   * - retained_bits
+     - at least 256
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256 (tt)
+     - 0 bits
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - wakeup_time
+     - at most 50
+     - 22.07
+     - 23.11
+     - 21.73
+     - 22.42
+     - 22.47
+     - 23.11 (ss_cold)
+     - 26.89 ns
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - model_access_agreement
+     - at most 15
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - model
+     -
+   * - sequencer_bench
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - RTL
+     -
+   * - sequencer_reset
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - RTL
+     -
+   * - sequencer_setup_slack
+     - at least 0
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - routed netlist
+     -
+   * - sequencer_hold_slack
+     - at least 0
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - routed netlist
+     -
+   * - sequencer_route_violations
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     - not yet run
+     -
+     -
+     - routed netlist
+     -
+   * - wake_write_bits
+     - at least 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16 (tt)
+     - 0 bits
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - function_short
+     - at least 64
+     - 64
+     -
+     -
+     -
+     -
+     - 64 (tt)
+     - 0 bits
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - vssa_drift
+     - at most 1
+     - 0.0151
+     - 0.001
+     - 0.18
+     - 0.071
+     - 0.0036
+     - 0.18 (ff_hot)
+     - 0.82 mV
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - vddp_drift
+     - at most 1
+     - 0.2
+     - 0.0024
+     - 0.111
+     - 0.0731
+     - 0.0648
+     - 0.2 (tt)
+     - 0.8 mV
+     - met
+     - schematic, extracted column
+     - b42c3bc
+   * - hold_margin
+     - at least 100
+     - 583.2
+     - 519.7
+     - 610.7
+     - 488.7
+     - 499.1
+     - 488.7 (sf_hot)
+     - 388.7 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - hold_margin_fs_hot, 85 C
+     - at least 100
+     -
+     -
+     -
+     -
+     - 386.4
+     - 386.4 (fs_cold, 85 C)
+     - 286.4 mV
+     - met
+     - schematic
+     - b42c3bc
+   * - sense_margin_sigmas (goal)
+     - at least 6
+     - 158.4
+     - 168.7
+     - 145.5
+     - 146.6
+     - 143.9
+     - 99.81 (worst over worst)
+     - 93.81
+     - met
+     - extracted column and schematic
+     - b42c3bc
+   * - column_split
+     - at least 150
+     - 775.0
+     - 557.0
+     - 1043.6
+     - 664.4
+     - 531.5
+     - 531.5 (fs_cold)
+     - 381.5 mV
+     - met
+     - extracted column
+     - b42c3bc
+
+.. end figures table
+
+Sense margin
+------------
+
+The sense amplifiers fire when the bitline split has reached many offset sigmas. We state the
+margin as the split at sense enable (``bitline_split``, extracted column) over the amplifier's
+offset sigma (``sa_offset_sigma``, 30 samples of the schematic amplifier). Corner by corner it is
+144 to 169 sigma, and the worst split over the worst sigma, which is how the sign-off goal
+``sense_margin_sigmas`` takes it, is 733.0 mV over 7.34 mV, or 99.8 sigma, against at least 6.
+
+The split is far above the 150 mV that the plan aimed at, because sense enable is fired from the
+far end of the dummy wordline through two gates and no delay chain is sized to the split. That
+costs access time and bitline energy, not margin. The offset comes from the schematic amplifier,
+so the drawn amplifier's wire imbalance (4.23 fF against 4.12 fF on its two inputs) is not in the
+sigma yet.
+
+Power-down current
+------------------
+
+The power-down current is taken by the macro bench with PD and SLEEP high, CLK low and every
+other input high. The bench solves its operating point asleep, with each cell's high node held,
+presets VSSA and VDDP to those levels after the clock stops, and releases them 3 us before a 1 us
+window, over which it takes the current and the drift of both levels (project rows
+``vssa_drift`` and ``vddp_drift``, at most 1 mV). It was 3.29 nA at tt and 15.8 nA at
+ff_hot (1.98 V, 85 C) in run b42c3bc, against the 2 uA limit and the 0.5 uA stretch row, and all
+256 bits read back intact afterwards at every corner.
+
+The array sets the figure. The sleep-leakage bench meters each block's supply on the settled
+levels (Sleep-state leakage, ``make sleep-leakage``, run 9194148), and the table below is taken
+from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (nA)
+     - tt
+     - ff_hot
+   * - array
+     - 1.94
+     - 12.51
+   * - io (flip-flops and output isolation)
+     - 0.79
+     - 1.62
+   * - decoder
+     - 0.26
+     - 0.46
+   * - control
+     - 0.14
+     - 0.26
+   * - power (headers, footer, buffers)
+     - 0.03
+     - 0.66
+   * - total
+     - 3.17
+     - 15.51
+
+The output isolation gates no longer dominate, because their SLEEP PMOS is hvt. The source bias
+cuts the array's leakage by 14.1% at tt, 8.2% at ss_cold, 54.6% at ff_hot, 63.0% at sf_hot and
+23.8% at fs and 85 C, against the same array with VSSA tied to ground. That is far below the 90%
+aimed at. The off pull-up of each cell keeps VDD on its gate and source whatever VSSA does, and it
+sets a floor that the bias cannot touch. Only a pull-up that leaks less (hvt, or a longer channel)
+would cut more, and that changes the cell and its write margin. The split at fs_cold did not
+finish, and both shortfalls stand in ``signoff/pending``.
+
+Sleep levels and the footer's start-up
+--------------------------------------
+
+There is no feedback amplifier and no bias generator in AGORAM. The one self-biased node is VSSA:
+once PD rises and the footer switch lets go, the array's leakage charges VSSA from ground until
+the diode-connected footer carries exactly that leakage. The ``vssa_settle`` bench shows this
+start-up on the power block and the whole array, with SLEEP high from the start and PD rising
+10 ns in. It runs for 10 ms, because VSSA moves on nanoamperes into the capacitance of the array
+ground and of every cell's low node.
+
+``make vssa-settling`` runs it at tt, ff_hot and ss_cold, two at a time, and draws the plot
+below. In run 8d29332 it took 12.6 CPU minutes in all (8 minutes of wall time), and each run held
+1.83 GB. VSSA came to within 2 mV of the level that the operating point asleep gives, and every
+cell kept its bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VSSA at 10 ms (mV)
+     - 90% of it reached at
+     - VSSA drift over the last 1 ms (mV)
+     - VDDP at 10 ms (mV)
+     - Cells kept
+     - Analysis time (s)
+   * - tt
+     - 306.7
+     - 2.23 ms
+     - 0.007
+     - 506.6
+     - 256
+     - 263
+   * - ff_hot
+     - 355.4
+     - 56 us
+     - 0.000
+     - 234.7
+     - 256
+     - 250
+   * - ss_cold
+     - 320.9
+     - 4.30 ms
+     - 0.87
+     - 483.6
+     - 256
+     - 225
+
+At ff_hot VSSA is at its sleep level 0.1 ms after PD rises, while at tt and ss_cold it takes a few
+milliseconds. The footer always starts from the same state, because the footer switch holds VSSA
+at ground while PD is low, and from there VSSA rose smoothly to a single level at each corner.
+Until VSSA has risen the array leaks as it would with VSSA at ground, which costs current, not
+data.
+
+.. image:: plots/vssa_settling.png
+
+The bench has only the column periphery on VDDP, so its VDDP settles differently from the whole
+macro's. Asleep, VDDP is held only by leakage and can settle at more than one level: the
+sleep-leakage bench's VSSA agrees with the macro bench's within 4 mV, but its VDDP is 32 to
+189 mV lower, and which state each bench reaches was not looked into. The levels that the macro
+bench solves asleep, and on which it takes the power-down current, were (run b42c3bc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - VSSA asleep
+     - 304.9
+     - 320.0
+     - 353.5
+     - 263.1
+     - 323.1
+   * - VDDP asleep
+     - 566.8
+     - 727.0
+     - 274.6
+     - 432.0
+     - 645.0
+
+Retention margin
+----------------
+
+The hold bench places thirty cells with their own mismatch draws beside the power block and the
+whole array, on the sleep levels that the deck solves, with the wordline clamped. VSSA settles
+highest at fs and 85 C (493 mV), and the hold margin is lowest there, 386.4 mV against at least
+100 mV. The butterflies below are from run b42c3bc.
+
+.. image:: plots/hold_butterfly.png
+
+Read stability
+--------------
+
+The read butterflies have the wordline and both bitlines at the VDDP that the macro's own headers
+give. Read SNM is weakest at sf and 85 C (fast NMOS, slow PMOS, 1.62 V), 268.8 mV against at least
+50 mV, in run b42c3bc.
+
+.. image:: plots/read_butterfly.png
+
+Wake-up waveforms
+-----------------
+
+WAKEUP_RESULTS
+
+.. image:: plots/wakeup.png
+
+Drawn column
+------------
+
+The critical column is drawn by ``layout/agoram_column.py`` under the kit's ordinary logic rules.
+It is 2.61 um wide, the pitch at which sixteen columns sit side by side, and 102.34 um tall, with
+the sense amplifier, write driver and precharge at the bottom and the sixteen cells above. It is
+clean in DRC and LVS, and every bench that reads or holds data simulates its extraction. The
+picture is cut into four pieces, from the bottom left to the top right.
+
+.. image:: agoram_column.png
+
+Model
+-----
+
+The Python model of bitline development, access time, read-failure probability and power-down
+leakage is not built yet. Its plots, bitline development against the extracted column and
+power-down current against temperature, belong in this section and will be made by the model's
+own scripts.
+
+Not covered yet
+---------------
+
+- The model and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD
+  flow, and the gate-level sequencer in the macro bench's power-down.
+- The drawn sense amplifier's offset, and the leakage split at fs_cold.
+- A column multiplexer and replica-bitline sense timing, which follow later.

@@ -35,73 +35,29 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 ## Results
 
-The figures in the tables below come from one run of `.ci/run` on a clean clone of commit
-b42c3bc, with an empty HOME, on 2026-12-25 (called run b42c3bc here). The recorded runs are named
-where they are quoted. The column is simulated from its extracted
-netlist in `read_access`, `macro` and `wakeup`, so access_time, storage_node_rise and
-bitline_split are figures of the extracted column. The decoder, control, io and power blocks are
-schematics. The mismatch rows give mean minus three sigma (sigma for the offset) of 30 fixed-seed
-samples, at both ends of the temperature range where the row says so. `signoff run` ended in
-SIGNOFF OPEN for `signoff/agoram.toml`, because the parts not built yet and two planted faults
-that were not caught stand in `signoff/pending`, and in SIGNOFF PASS for `signoff/column.toml`.
+The datasheet (`doc/datasheet.rst`) holds every row corner by corner, with its limit, margin,
+source and run, together with the ports, the sleep and wake sequence, the sense margin, what sets
+the power-down current, and the plots. Its figures come from one run of `.ci/run` on a clean
+clone of commit b42c3bc, with an empty HOME, on 2026-12-25 (called run b42c3bc here). The column
+is simulated from its extracted netlist in `read_access`, `macro` and `wakeup`, and the decoder,
+control, io and power blocks are schematics. `signoff run` ended in SIGNOFF OPEN for
+`signoff/agoram.toml`, because the parts not built yet and two planted faults that were not
+caught stand in `signoff/pending`, and in SIGNOFF PASS for `signoff/column.toml`. The
+specification's rows at their worst corner were:
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
-|---|---|---|---|---|---|---|---|
-| bits_correct (function) | at least 512 | 512 | 512 | 512 | 512 | 512 | bits |
-| supply_current, 50 MHz | at most 400 | 178.0 | 156.9 | 209.6 | 156.9 | 160.9 | uA |
-| powerdown_current | at most 2 (stretch 0.5) | 0.0033 | 0.0029 | 0.0158 | 0.0063 | 0.0029 | uA |
-| bits_retained | at least 256 | 256 | 256 | 256 | 256 | 256 | bits |
-| access_time (extracted column) | at most 5 (stretch 3.5 at tt) | 1.644 | 2.526 | 1.282 | 1.936 | 2.097 | ns |
-| storage_node_rise (extracted column) | at most 300 | 169.7 | 128.0 | 219.7 | 166.6 | 124.5 | mV |
-| bitline_split (extracted column) | at least 150 | 946.1 | 881.4 | 1068.3 | 973.3 | 733.0 | mV |
-| sa_offset_sigma | at most 10 | 5.97 | 5.22 | 7.34 | 6.64 | 5.09 | mV |
-| read_snm, -20 C | at least 50 | 372.6 | 347.6 | 373.8 | 290.5 | 371.4 | mV |
-| read_snm, 85 C | at least 50 | 338.9 | 331.9 | 332.8 | 268.8 | 355.7 | mV |
-| write_trip, -20 C | at least 300 | 610.0 | 460.6 | 708.6 | 586.7 | 399.8 | mV |
-| write_trip, 85 C | at least 300 | 592.9 | 452.3 | 700.1 | 580.0 | 386.6 | mV |
-| wakeup_time | at most 50 | 22.07 | 23.11 | 21.73 | 22.42 | 22.47 | ns |
-| wake_write_bits (project row) | at least 16 | 16 | 16 | 16 | 16 | 16 | bits |
-| vssa_drift (project row) | at most 1 | 0.015 | 0.001 | 0.181 | 0.071 | 0.004 | mV |
-| vddp_drift (project row) | at most 1 | 0.200 | 0.002 | 0.111 | 0.073 | 0.065 | mV |
-| hold_margin (project row), worse of two decks | at least 100 | 583.2 | 519.7 | 610.7 | 488.7 | 499.1 | mV |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| access_time | at most 5 ns (stretch 3.5 at tt) | 2.53 ns (1.64 at tt) | ss_cold | extracted column |
+| storage_node_rise | at most 300 mV | 219.7 mV | ff_hot | extracted column |
+| read_snm | at least 50 mV | 268.8 mV | sf_hot, 85 C | schematic |
+| write_trip | at least 300 mV | 386.6 mV | fs_cold, 85 C | schematic |
+| powerdown_current | at most 2 uA (stretch 0.5) | 0.0158 uA | ff_hot | schematic, extracted column |
+| wakeup_time | at most 50 ns | 23.11 ns | ss_cold | schematic, extracted column |
+| supply_current, 50 MHz | at most 400 uA at tt | 178.0 uA | tt | schematic, extracted column |
+| sense_margin_sigmas (goal) | at least 6 | 99.8 | worst split over worst sigma | extracted column and schematic |
 
-The hold margin at fs and 85 C (project row `hold_margin_fs_hot`) is 386.4 mV, the lowest of the
-table, because VSSA settles highest there. The short macro bench (project row `function_short`)
-read 64 of 64 bits at tt. The goal sense_margin_sigmas (bitline split over offset sigma) is 99.8
-against at least 6. Only the typical corner is required for supply_current and the access-time
-stretch, and the other supply_current figures are printed by the same runs.
-
-### Sleep state
-
-The macro bench solves its operating point asleep, with each cell's high node held, presets VSSA
-and VDDP to those levels after the clock stops, releases them 3 us before a 1 us window, and takes
-powerdown_current and the drift of both levels over that window. It then wakes and reads all 16
-words back. The settled levels in run b42c3bc were:
-
-| Level | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
-|---|---|---|---|---|---|---|
-| VSSA asleep | 304.9 | 320.0 | 353.5 | 263.1 | 323.1 | mV |
-| VDDP asleep | 566.8 | 727.0 | 274.6 | 432.0 | 645.0 | mV |
-| VSSA rise during a read (read_access) | 51.1 | 37.9 | 77.1 | 49.8 | 35.9 | mV |
-
-The power-down current is now set by the array and the io block, and no longer by the output
-isolation gates, whose sleep PMOS is hvt. `make sleep-leakage` meters each block on the settled
-levels, and its table is in `doc/sleep_leakage.rst` (run 9194148, each corner run alone). At tt
-the macro draws 3.17 nA asleep, 1.94 nA of it in the array and 0.79 nA in the io block, and at
-ff_hot 15.5 nA, 12.5 nA of it in the array. With VSSA tied to ground the array draws 2.26 nA at
-tt, so the source bias cuts its leakage by 14.1% there, 8.2% at ss_cold, 54.6% at ff_hot, 63.0%
-at sf_hot and 23.8% at fs and 85 C, far from the 90% aimed at. The off pull-up sets that floor, as
-the design notes explain, and the shortfall is listed in `signoff/pending`. The bench's operating
-point did not converge at fs_cold, which is listed too. Its VSSA agrees with the macro bench's
-within 4 mV, but its VDDP is 32 to 189 mV lower. Asleep, VDDP is held only by leakage and can
-settle at more than one level (the hold bench's notes show the same), and which state each bench
-reaches was not looked into.
-
-The hold bench solves the same sleep levels with the power block and the whole array in its
-deck, and forces thirty cells of its own on copies of VSSA and the bitlines. With mismatch, VSSA
-asleep came out at 333.5 and 333.6 mV at tt in its two decks, 314.2 to 315.0 mV at ss_cold and
-fs_cold, 355.6 and 354.2 mV at ff_hot, 270.5 and 266.9 mV at sf_hot, and 492.7 and 488.4 mV at fs
-and 85 C. All 256 cells of the array held their pattern in each of the twelve decks.
+The model's and the sequencer's rows had no bench in that run. `make datasheet RUN=<commit>
+SIGNOFF_DIR=<the run's build/signoff>` rewrites the datasheet's table from a later run.
 
 ### Corners and recorded runs
 
@@ -204,6 +160,10 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 | `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, written to `doc/hold_sweep.rst` | about 10 CPU minutes |
 | `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | about 5 CPU minutes a corner at tt, far more cold |
 | `make crossings` | recorded run: each block's shortest bench at the corner crossings, written to `doc/crossings.rst` | about 3 hours of CPU, 6 runs at once |
+| `make vssa-settling` | recorded run: VSSA from ground to its sleep level after PD rises, power block and array, 10 ms at tt, ff_hot and ss_cold, drawn into `doc/plots/vssa_settling.png` | about 13 CPU minutes, 1.9 GB a run, 2 at once |
+| `make wakeup-trace` | recorded run: the wakeup bench at tt with its first wake written out, drawn into `doc/plots/wakeup.png` | about 4 CPU minutes, 2.7 GB |
+| `make plots` | the timing diagram, and the read and hold butterflies from the sign-off run in `SIGNOFF_DIR` | seconds |
+| `make datasheet` | the datasheet's table of figures from the sign-off run in `SIGNOFF_DIR`, named `RUN` | seconds |
 
 The project needs the sign-off command `signoff`, which is installed on the build machine. It runs
 the benches at every corner, with the fixed-seed mismatch samples, and holds each figure to its
@@ -262,6 +222,7 @@ gates its own clock, so no flip-flop toggles in OFF.
 | `scripts/` | the generators, `crossings.py`, `sleep_table.py` and `hold_sweep.py` for the recorded runs, and `bench_costs.py`, which sums each bench's CPU time and peak memory from a run |
 | `signoff/` | the macro's sign-off configuration with the locked limits, the column's own configuration, and the pending list |
 | `doc/design_review.rst` | the findings of the plan's review and of the first whole macro's, with their fixes and covering tests |
+| `doc/datasheet.rst` | the datasheet, with its plots under `doc/plots/` (each drawn by `scripts/datasheet_plots.py` or `scripts/timing_diagram.py`) |
 | `doc/design_notes.rst` | the failures met during bring-up, with their causes and fixes |
 | `doc/crossings.rst`, `doc/sleep_leakage.rst`, `doc/hold_sweep.rst` | the recorded runs' tables, each written by its script |
 | `tests/` | pytest cases for the measurement code and the generators, and the planted faults under `tests/faults/` |
