@@ -77,7 +77,7 @@ SIGNOFF_DIR ?= build/signoff
 SETTLE_CORNERS := tt ff_hot ss_cold
 
 vssa-settling: build build/plot-packages
-	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) (2.3 GB a run, 2 at once)."
+	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) (about 13 CPU minutes, 1.9 GB a run, 2 at once)."
 	printf '%s\n' $(SETTLE_CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) vssa_settle --corner {} --out build/recorded/vssa_settle_{}
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) settling doc/plots/vssa_settling.png \
 	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner))
@@ -88,7 +88,7 @@ build/plot-packages: doc/requirements.txt
 	mkdir -p $(@D) && touch $@
 
 wakeup-trace: build build/plot-packages
-	@echo "Running the wakeup bench at tt with its first wake written out (about 4 CPU minutes, 2.7 GB)."
+	@echo "Running the wakeup bench at tt with its first wake written out (about 3 CPU minutes, 2.7 GB)."
 	signoff sim $(CONFIG) wakeup_trace --corner tt --out build/recorded/wakeup_trace
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) wakeup build/recorded/wakeup_trace/spec/wakeup_trace/tt doc/plots/wakeup.png
 

@@ -741,7 +741,37 @@ give. Read SNM is weakest at sf and 85 C (fast NMOS, slow PMOS, 1.62 V), 268.8 m
 Wake-up waveforms
 -----------------
 
-WAKEUP_RESULTS
+``make wakeup-trace`` runs the wakeup bench at tt with its first wake written out and draws the
+plot below. In run 8d29332 it took 2.6 CPU minutes and held 2.66 GB, and the wake-up time came
+out at 22.07 ns, as in run b42c3bc. The edge E0 is at 20 ns and E1 at 40 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event (tt)
+     - Time (ns)
+   * - EN rises, launched after E0
+     - 20.61
+   * - PD falls (sequencer output delay and buffer)
+     - 21.64
+   * - VSSA back under 30 mV
+     - 22.10
+   * - VDDP at 90% of VDD
+     - 22.77
+   * - SLEEP falls after E1
+     - 41.11
+   * - WL5 rises
+     - 41.71
+   * - SAE rises
+     - 41.93
+   * - WL5 falls, ended by SAE
+     - 42.53
+   * - Q correct (every bit within 10% of its rail)
+     - 42.68
+
+Note that Q is not valid when SLEEP falls. The isolation gates let go of Q at once, and the sense
+latches show whatever state they powered up in (1 on both bits plotted here) until the first read
+resolves about 1.2 ns later. The hub must take Q only after the access time.
 
 .. image:: plots/wakeup.png
 

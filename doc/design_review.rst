@@ -118,7 +118,8 @@ that these benches give are in the README under Results, each with its run.
      - serious
      - Both dwells now preset VSSA and VDDP to their solved sleep levels before the clock restarts, so both wakes start
        from the collapsed periphery.
-     - ``wakeup`` at every corner (rows ``wakeup_time`` and ``wake_write_bits``).
+     - ``wakeup`` at every corner (rows ``wakeup_time`` and ``wake_write_bits``). The late wake's 3.5 ns EN lead is
+       stated as the hub's minimum in the datasheet's Sleep and wake section.
    * - CI took 42 minutes against 30, and each whole-macro run held about 2.45 GB.
      - serious
      - The KLU solver, the hold bench's thirty cells a deck in place of thirty decks, and the cheaper macro bench set
@@ -139,11 +140,13 @@ that these benches give are in the README under Results, each with its run.
      - minor
      - Not a failure of any row. The model is to show the split from the cell current, the bitline capacitance and the
        SAE delay, and the datasheet to state the sense margin in sigmas.
-     - Not built yet: the model and the datasheet stand in ``signoff/pending``.
+     - The datasheet's Sense margin section gives the split over the offset sigma at each corner (144 to 169 sigma in
+       run b42c3bc). The model is not built yet and stands in ``signoff/pending``.
    * - The sixteen output isolation NORs' standard-threshold PMOS set the power-down current (0.49 of 0.61 uA at
        ff_hot).
      - serious
      - The NOR's PMOS on SLEEP is hvt, with the reason beside it. ``sleep_leakage`` meters each block's supply on the
        settled levels and runs the array again with VSSA at ground for the source bias's cut.
      - ``macro`` row ``powerdown_current`` and its stretch row on the settled bias, and ``make sleep-leakage``,
-       recorded in ``doc/sleep_leakage.rst``. The cut is far below the 90% aimed at, and stands in ``signoff/pending``.
+       recorded in ``doc/sleep_leakage.rst``. The datasheet's Power-down current section says what sets the figure.
+       The cut is far below the 90% aimed at, and stands in ``signoff/pending``.

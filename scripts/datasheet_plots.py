@@ -139,8 +139,10 @@ def wakeup(options):
     plt = pyplot()
     folder = Path(options.folder)
     time, signals = read_trace(folder / "wakeup_trace.data", WAKEUP_COLUMNS)
-    figures = logged(folder, ["en_first", "first_settled", "wake_first"])
-    start, stop = figures["en_first"] * 1e9 - 2.5, figures["first_settled"] * 1e9 + 5.0
+    figures = logged(folder, ["en_first", "wake_first"])
+    enable = figures["en_first"] * 1e9
+    settled = enable + figures["wake_first"]
+    start, stop = enable - 2.5, settled + 5.0
     shown = (time * 1e9 >= start) & (time * 1e9 <= stop)
     time = time[shown] * 1e9
 
@@ -158,8 +160,8 @@ def wakeup(options):
         axis.set_ylabel("V")
         axis.legend(loc="center right", fontsize=7, frameon=False)
         axis.grid(alpha=0.3)
-        axis.axvline(figures["en_first"] * 1e9, color="grey", linewidth=0.6, linestyle="--")
-        axis.axvline(figures["first_settled"] * 1e9, color="grey", linewidth=0.6, linestyle="--")
+        axis.axvline(enable, color="grey", linewidth=0.6, linestyle="--")
+        axis.axvline(settled, color="grey", linewidth=0.6, linestyle="--")
     axes[0].set_title(f"first wake at tt: EN to the first correct read (word 5) {figures['wake_first']:.2f} ns",
                       fontsize=8)
     axes[-1].set_xlabel("time (ns)")
