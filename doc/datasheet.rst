@@ -14,7 +14,9 @@ needs no bias circuit. Raising VSSA back-biases every cell NMOS and puts the acc
 negative gate-source voltage, while each cell keeps a full inverter pair between its nodes.
 
 Every figure quoted here names the run that made it. Run b42c3bc is the last CI run, made by
-`.ci/run` on a clean clone of that commit, whose benches and cells are those of a51eaee.
+``.ci/run`` on a clean clone of that commit. The commits since then changed only printed run times,
+save lines and benches that CI does not run, and a second CI run on 3a4415f gave every figure
+unchanged.
 
 Ports
 -----
@@ -182,9 +184,10 @@ worse one. Source says what was simulated:
 - extracted column: the drawn column from its extraction, driven by the schematic decoder and
   control (``read_access`` and the column's own ``column_read``).
 - schematic, extracted column: the whole macro with the extracted column in every one of its
-  sixteen places and the other blocks as schematics (``macro``, ``macro_short``, ``wakeup``).
-- schematic: a block bench on schematic cells (``cell_snm``, ``cell_write``, ``sa_offset``,
-  ``hold_margin``).
+  sixteen places and the other blocks as schematics (``macro``, ``macro_short``, ``wakeup``). The
+  hold bench is of this kind too, because its thirty schematic cells sit on the sleep levels of
+  the power block and the extracted array.
+- schematic: a block bench on schematic cells (``cell_snm``, ``cell_write``, ``sa_offset``).
 - model, RTL or routed netlist: the Python model and the sequencer's own benches.
 
 The model's and the sequencer's rows had no bench in run b42c3bc, so their lines say that they are
@@ -532,7 +535,7 @@ not yet run. The table is written by ``scripts/datasheet_table.py`` from a sign-
      - 488.7 (sf_hot)
      - 388.7 mV
      - met
-     - schematic
+     - schematic, extracted column
      - b42c3bc
    * - hold_margin_fs_hot, 85 C
      - at least 100
@@ -544,7 +547,7 @@ not yet run. The table is written by ``scripts/datasheet_table.py`` from a sign-
      - 386.4 (fs_cold, 85 C)
      - 286.4 mV
      - met
-     - schematic
+     - schematic, extracted column
      - b42c3bc
    * - sense_margin_sigmas (goal)
      - at least 6
@@ -576,8 +579,8 @@ not yet run. The table is written by ``scripts/datasheet_table.py`` from a sign-
 Sense margin
 ------------
 
-The sense amplifiers fire when the bitline split has reached many offset sigmas. We state the
-margin as the split at sense enable (``bitline_split``, extracted column) over the amplifier's
+A read is safe when the bitline split at sense enable is many times the sense amplifier's offset
+sigma. We state the margin as the split at sense enable (``bitline_split``, extracted column) over the amplifier's
 offset sigma (``sa_offset_sigma``, 30 samples of the schematic amplifier). Corner by corner it is
 144 to 169 sigma, and the worst split over the worst sigma, which is how the sign-off goal
 ``sense_margin_sigmas`` takes it, is 733.0 mV over 7.34 mV, or 99.8 sigma, against at least 6.
@@ -599,7 +602,7 @@ window, over which it takes the current and the drift of both levels (project ro
 ff_hot (1.98 V, 85 C) in run b42c3bc, against the 2 uA limit and the 0.5 uA stretch row, and all
 256 bits read back intact afterwards at every corner.
 
-The array sets the figure. The sleep-leakage bench meters each block's supply on the settled
+The array sets the figure, with 61% of it at tt and 81% at ff_hot. The sleep-leakage bench meters each block's supply on the settled
 levels (Sleep-state leakage, ``make sleep-leakage``, run 9194148), and the table below is taken
 from it:
 
@@ -639,8 +642,8 @@ finish, and both shortfalls stand in ``signoff/pending``.
 Sleep levels and the footer's start-up
 --------------------------------------
 
-There is no feedback amplifier and no bias generator in AGORAM. The one self-biased node is VSSA:
-once PD rises and the footer switch lets go, the array's leakage charges VSSA from ground until
+There is no feedback amplifier and no bias generator in AGORAM. The one self-biased node is VSSA.
+Once PD rises and the footer switch lets go, the array's leakage charges VSSA from ground until
 the diode-connected footer carries exactly that leakage. The ``vssa_settle`` bench shows this
 start-up on the power block and the whole array, with SLEEP high from the start and PD rising
 10 ns in. It runs for 10 ms, because VSSA moves on nanoamperes into the capacitance of the array
@@ -648,8 +651,8 @@ ground and of every cell's low node.
 
 ``make vssa-settling`` runs it at tt, ff_hot and ss_cold, two at a time, and draws the plot
 below. In run 8d29332 it took 12.6 CPU minutes in all (8 minutes of wall time), and each run held
-1.83 GB. VSSA came to within 2 mV of the level that the operating point asleep gives, and every
-cell kept its bit:
+1.83 GB. VSSA came to within 2 mV of the level at which the macro bench's operating point puts it
+asleep, and every cell kept its bit:
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +695,7 @@ data.
 .. image:: plots/vssa_settling.png
 
 The bench has only the column periphery on VDDP, so its VDDP settles differently from the whole
-macro's. Asleep, VDDP is held only by leakage and can settle at more than one level: the
+macro's. Asleep, VDDP is held only by leakage and can settle at more than one level. The
 sleep-leakage bench's VSSA agrees with the macro bench's within 4 mV, but its VDDP is 32 to
 189 mV lower, and which state each bench reaches was not looked into. The levels that the macro
 bench solves asleep, and on which it takes the power-down current, were (run b42c3bc):
@@ -722,10 +725,10 @@ bench solves asleep, and on which it takes the power-down current, were (run b42
 Retention margin
 ----------------
 
-The hold bench places thirty cells with their own mismatch draws beside the power block and the
-whole array, on the sleep levels that the deck solves, with the wordline clamped. VSSA settles
-highest at fs and 85 C (493 mV), and the hold margin is lowest there, 386.4 mV against at least
-100 mV. The butterflies below are from run b42c3bc.
+The hold bench places thirty schematic cells with their own mismatch draws beside the power block
+and the whole extracted array, on the sleep levels that the deck solves, with the wordline
+clamped. VSSA settles highest at fs and 85 C (493 mV), and the hold margin is lowest there,
+386.4 mV against at least 100 mV. The butterflies below are from run b42c3bc.
 
 .. image:: plots/hold_butterfly.png
 

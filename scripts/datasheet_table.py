@@ -18,7 +18,7 @@ SOURCES = {
     "cell_snm": "schematic",
     "cell_write": "schematic",
     "sa_offset": "schematic",
-    "hold_margin": "schematic",
+    "hold_margin": "schematic, extracted column",
     "model": "model",
     "sequencer": "RTL",
     "sequencer_flow": "routed netlist",
