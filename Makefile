@@ -77,10 +77,12 @@ SIGNOFF_DIR ?= build/signoff
 SETTLE_CORNERS := tt ff_hot ss_cold
 
 vssa-settling: build build/plot-packages
-	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) (about 13 CPU minutes, 1.9 GB a run, 2 at once)."
+	@echo "Running VSSA from ground to its sleep level, power block and array, 10 ms at $(SETTLE_CORNERS) and fs at 85 C (about 17 CPU minutes, 1.9 GB a run, 2 at once)."
 	printf '%s\n' $(SETTLE_CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) vssa_settle --corner {} --out build/recorded/vssa_settle_{}
+	signoff sim $(CONFIG) vssa_settle --corner fs_cold --at temp=85 --out build/recorded/vssa_settle_fs_85
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) settling doc/plots/vssa_settling.png \
-	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner))
+	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner)) \
+	  build/recorded/vssa_settle_fs_85/spec/vssa_settle/fs_cold_temp_85.0
 
 # matplotlib draws the plots only, so CI does not install it
 build/plot-packages: doc/requirements.txt

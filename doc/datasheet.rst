@@ -149,8 +149,9 @@ the periphery and the footer pulls VSSA to ground during the rest of that cycle.
 becomes ON, SLEEP falls, and the first access is taken at that same edge. A power-down takes three
 edges from the one where EN is first seen low: the access taken there ends in DRAIN, CLAMP raises
 SLEEP, and OFF raises PD a full cycle later. The figure below is drawn from the state table by
-``scripts/timing_diagram.py`` (``make plots``) and shows a wake, a write, two reads and a
-power-down.
+``scripts/timing_diagram.py`` (``make plots``). The hub wakes the macro, writes x into word 3 as
+the first access at E1, reads it back at E2, and reads word 5 (y, kept through the sleep) at E3
+while EN is already low. Delays are drawn larger than they are, and the grey spans are don't-care.
 
 .. image:: plots/timing.png
 
@@ -649,10 +650,12 @@ start-up on the power block and the whole array, with SLEEP high from the start 
 10 ns in. It runs for 10 ms, because VSSA moves on nanoamperes into the capacitance of the array
 ground and of every cell's low node.
 
-``make vssa-settling`` runs it at tt, ff_hot and ss_cold, two at a time, and draws the plot
-below. In run 8d29332 it took 12.6 CPU minutes in all (8 minutes of wall time), and each run held
-1.83 GB. VSSA came to within 2 mV of the level at which the macro bench's operating point puts it
-asleep, and every cell kept its bit:
+``make vssa-settling`` runs it at tt, ff_hot and ss_cold, two at a time, then at fs and 85 C, where
+VSSA settles highest, and draws the plot below. The first three are run 8d29332, which took
+12.6 CPU minutes (8 minutes of wall time), and fs at 85 C is run 6be7be6 on the same deck, which
+took 3.7 CPU minutes. Each run held 1.83 GB. VSSA came to within 2 mV of the level at which the
+macro bench's operating point puts it asleep (the sleep-leakage bench's at fs and 85 C), and every
+cell kept its bit:
 
 .. list-table::
    :header-rows: 1
@@ -685,9 +688,16 @@ asleep, and every cell kept its bit:
      - 483.6
      - 256
      - 225
+   * - fs, 85 C
+     - 490.5
+     - 50 us
+     - 0.000
+     - 297.5
+     - 256
+     - 216
 
-At ff_hot VSSA is at its sleep level 0.1 ms after PD rises, while at tt and ss_cold it takes a few
-milliseconds. The footer always starts from the same state, because the footer switch holds VSSA
+At ff_hot and at fs and 85 C VSSA is at its sleep level 0.1 ms after PD rises, while at tt and
+ss_cold it takes a few milliseconds. The footer always starts from the same state, because the footer switch holds VSSA
 at ground while PD is low, and from there VSSA rose smoothly to a single level at each corner.
 Until VSSA has risen the array leaks as it would with VSSA at ground, which costs current, not
 data.
@@ -728,7 +738,8 @@ Retention margin
 The hold bench places thirty schematic cells with their own mismatch draws beside the power block
 and the whole extracted array, on the sleep levels that the deck solves, with the wordline
 clamped. VSSA settles highest at fs and 85 C (493 mV), and the hold margin is lowest there,
-386.4 mV against at least 100 mV. The butterflies below are from run b42c3bc.
+386.4 mV against at least 100 mV. The butterflies below are drawn by ``make plots`` from the hold
+bench's traces in run b42c3bc.
 
 .. image:: plots/hold_butterfly.png
 
@@ -737,7 +748,7 @@ Read stability
 
 The read butterflies have the wordline and both bitlines at the VDDP that the macro's own headers
 give. Read SNM is weakest at sf and 85 C (fast NMOS, slow PMOS, 1.62 V), 268.8 mV against at least
-50 mV, in run b42c3bc.
+50 mV, in run b42c3bc. The plot is drawn by ``make plots`` from that run's curves.
 
 .. image:: plots/read_butterfly.png
 
@@ -785,7 +796,7 @@ The critical column is drawn by ``layout/agoram_column.py`` under the kit's ordi
 It is 2.61 um wide, the pitch at which sixteen columns sit side by side, and 102.34 um tall, with
 the sense amplifier, write driver and precharge at the bottom and the sixteen cells above. It is
 clean in DRC and LVS, and every bench that reads or holds data simulates its extraction. The
-picture is cut into four pieces, from the bottom left to the top right.
+picture (``make picture``) is cut into four pieces, from the bottom left to the top right.
 
 .. image:: agoram_column.png
 

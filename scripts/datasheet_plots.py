@@ -109,8 +109,10 @@ def hold_butterfly(options):
 
 
 def label(setting):
-    """'fs_cold_temp_85_sample_1' as 'fs, 85 C', since the temperature replaces the corner's own."""
-    match = re.match(r"^(\w+?)(?:_temp_(-?\d+))?(?:_sample_\d+)?$", setting)
+    """'fs_cold_temp_85_sample_1' or 'fs_cold_temp_85.0' as 'fs, 85 C', since the temperature replaces the corner's own."""
+    match = re.match(r"^([a-z]+(?:_[a-z]+)?)(?:_temp_(-?\d+)(?:\.0)?)?(?:_sample_\d+)?$", setting)
+    if not match:
+        raise PlotError(f"{setting}: not a corner's run folder")
     corner, temp = match.groups()
     return f"{corner.split('_')[0]}, {temp} C" if temp else corner
 
@@ -176,7 +178,7 @@ def settling(options):
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))
     for folder in options.folders:
         folder = Path(folder)
-        corner = folder.name
+        corner = label(folder.name)
         time, signals = read_trace(folder / "settle_trace.data", SETTLE_COLUMNS)
         figures = logged(folder, ["vssa_final", "vssa_settle_us", "bits_kept"])
 
@@ -187,12 +189,13 @@ def settling(options):
                      label=f"{corner}: {figures['vssa_final']:.0f} mV, 90% at {figures['vssa_settle_us'] / 1e3:.2f} ms")
         axes[1].plot(after[shown] * 1e3, signals["v(vddp)"][shown] * 1e3, linewidth=1.0, label=corner)
     axes[0].set_ylabel("VSSA (mV)")
+    axes[0].set_ylim(top=axes[0].get_ylim()[1] * 1.4)
     axes[1].set_ylabel("VDDP (mV)")
-    for axis in axes:
+    for axis, place in zip(axes, ("upper left", "upper right")):
         axis.set_xscale("log")
         axis.set_xlabel("time after PD rises (ms)")
         axis.grid(alpha=0.3, which="both")
-        axis.legend(fontsize=7, frameon=False)
+        axis.legend(fontsize=7, frameon=False, loc=place)
     finish(figure, options, "array ground and periphery supply after power-down, power block and array")
 
 

@@ -50,6 +50,7 @@ def simulate():
             else:
                 waves["Q"].append((edge + ACCESS, words[hub["A"]]))
 
+        was_asleep = STATES[state][0]
         state = STATES[state][2] if hub["EN"] else STATES[state][3]
         sleep, ready = STATES[state][:2]
         waves["state"].append((edge, state))
@@ -57,6 +58,9 @@ def simulate():
         waves["READY"].append((edge + SEQUENCER, ready))
         if sleep:
             waves["Q"].append((edge + SEQUENCER, "0"))
+        elif was_asleep:
+            # the sense latches hold whatever they powered up in until the first read
+            waves["Q"].append((edge + SEQUENCER, ""))
 
         for name, value in HUB.get(edge, {}).items():
             hub[name] = value

@@ -53,3 +53,11 @@ def test_a_trace_with_other_columns_or_too_few_rows_fails(tmp_path):
     trace.write_text("time v(pd) v(vssa) v(vddp) v(xcol0.bl)\n0 1 2 3 4\n")
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.read_trace(trace, datasheet_plots.SETTLE_COLUMNS)
+
+
+def test_run_folders_are_labelled_by_process_and_temperature():
+    assert datasheet_plots.label("ff_hot") == "ff_hot"
+    assert datasheet_plots.label("fs_cold_temp_85.0") == "fs, 85 C"
+    assert datasheet_plots.label("tt_temp_-20_sample_3") == "tt, -20 C"
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.label("tt sample 1")

@@ -160,7 +160,7 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 | `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, written to `doc/hold_sweep.rst` | about 10 CPU minutes |
 | `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | about 5 CPU minutes a corner at tt, far more cold |
 | `make crossings` | recorded run: each block's shortest bench at the corner crossings, written to `doc/crossings.rst` | about 3 hours of CPU, 6 runs at once |
-| `make vssa-settling` | recorded run: VSSA from ground to its sleep level after PD rises, power block and array, 10 ms at tt, ff_hot and ss_cold, drawn into `doc/plots/vssa_settling.png` | about 13 CPU minutes, 1.9 GB a run, 2 at once |
+| `make vssa-settling` | recorded run: VSSA from ground to its sleep level after PD rises, power block and array, 10 ms at tt, ff_hot, ss_cold and fs at 85 C, drawn into `doc/plots/vssa_settling.png` | about 17 CPU minutes, 1.9 GB a run, 2 at once |
 | `make wakeup-trace` | recorded run: the wakeup bench at tt with its first wake written out, drawn into `doc/plots/wakeup.png` | about 3 CPU minutes, 2.7 GB |
 | `make plots` | the timing diagram, and the read and hold butterflies from the sign-off run in `SIGNOFF_DIR` | seconds |
 | `make datasheet` | the datasheet's table of figures from the sign-off run in `SIGNOFF_DIR`, named `RUN` | seconds |
