@@ -439,8 +439,8 @@ point. At tt it went from 242 to 561 mV in one step at 1.70 ms, VDDP rose from 0
 with the headers off, and half the cells flipped. Nothing in the circuit moves that fast in
 retention, and the same deck with a 1 us step (and a 0.2 us step over the first 60 us) showed
 none of it, so we take the jumps as the solver's. The bench now holds the step to 1 us. Run over
-10 ms, VSSA then settled at 306.7 mV at tt and 355.4 mV at ff_hot, within 2 mV of the levels
-that the operating point asleep gives, with all 256 cells kept.
+10 ms (run 8d29332), VSSA then settled at 306.7 mV at tt and 355.4 mV at ff_hot, within 2 mV of
+the levels that the operating point asleep gives, with all 256 cells kept.
 
 The first of those runs also started with VDDP 74 mV low, because gmin stepping left the sense
 amplifiers' SR latches at half VDDP and they drew current through the headers. Each latch now
