@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings test clean
+.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings model-sweeps test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 1.5 CPU minutes, 2.7 GB)."
@@ -62,6 +62,10 @@ sleep-leakage: build
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 3 CPU hours, 6 runs at once)."
 	$(PYTHON) scripts/crossings.py -j 6
+
+model-sweeps: build
+	@echo "Running the model over supply and temperature, and once with the column at tt (about 20 CPU minutes, 2 runs at once)."
+	$(PYTHON) model/sweeps.py -j 2
 
 # klayout.db is in the EDA Python, not in requirements.txt
 build/layout/agoram_column.gds: layout/agoram_column.py

@@ -109,21 +109,26 @@ def sense_margin_sigmas(split, offset_sigma):
     return split / offset_sigma
 
 
-def read_fail_probability(split, offset_sigma, current_sigma_rel, offset_mean=0.0):
-    """Chance that one read resolves the wrong way, as a normal tail, floored at FAIL_FLOOR.
+def read_margin_sigmas(split, offset_sigma, current_sigma_rel, offset_mean=0.0):
+    """Split over the spread of split less offset, for the read value that the mean offset hurts.
 
     The split of a cell whose current is off by a fraction x is split (1 + x), and the read fails
     when the amplifier's offset is larger than that. Both are taken as normal, so their difference
-    is normal with sigma sqrt(offset_sigma^2 + (split current_sigma_rel)^2). A mean offset helps one
-    read value and hurts the other, and we take the one it hurts.
+    is normal with sigma sqrt(offset_sigma^2 + (split current_sigma_rel)^2).
     """
     if offset_sigma < 0 or current_sigma_rel < 0:
         raise ValueError("a sigma cannot be negative")
     margin = split - abs(offset_mean)
     spread = math.hypot(offset_sigma, split * current_sigma_rel)
     if spread == 0:
-        return FAIL_FLOOR if margin > 0 else 1.0
-    return max(float(stats.norm.sf(margin / spread)), FAIL_FLOOR)
+        return math.inf if margin > 0 else -math.inf
+    return margin / spread
+
+
+def read_fail_probability(split, offset_sigma, current_sigma_rel, offset_mean=0.0):
+    """Chance that one read resolves the wrong way, as a normal tail, floored at FAIL_FLOOR."""
+    sigmas = read_margin_sigmas(split, offset_sigma, current_sigma_rel, offset_mean)
+    return max(float(stats.norm.sf(sigmas)), FAIL_FLOOR)
 
 
 def worst_fail(*probabilities):
@@ -165,3 +170,20 @@ def interpolated(levels, currents):
 def powerdown_current(cell_leakage, cells, header_leakage):
     """Supply current asleep: every cell at the settled VSSA and the power block's own leakage."""
     return cells * cell_leakage + header_leakage
+
+
+def sleep_state(path, cells):
+    """Settled VSSA and the power-down current from a swept sleep table.
+
+    Columns: VSSA, one cell's supply current, one cell's current into VSSA, the footer's current
+    and the power block's supply current, all in A.
+    """
+    table = read_table(path, 5)
+    levels = table[:, 0]
+    array_to_vssa = interpolated(levels, cells * table[:, 2])
+    footer = interpolated(levels, table[:, 3])
+    vssa = settled_vssa(array_to_vssa, footer, levels[0], levels[-1])
+    array = cells * interpolated(levels, table[:, 1])(vssa)
+    power_block = interpolated(levels, table[:, 4])(vssa)
+    return {"vssa": vssa, "array": array, "power_block": power_block,
+            "powerdown": powerdown_current(array / cells, cells, power_block)}

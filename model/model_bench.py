@@ -43,6 +43,7 @@ class Corner:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         self.analysis_seconds = 0.0
         self.peak_mb = 0.0
 
@@ -96,6 +97,11 @@ def run_spice(corner, name, text, expected):
 
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    return read_figures(log, expected, name)
+
+
+def read_figures(log, expected, name):
+    """The figures that a run printed as 'name = value', failing on an error line or a missing name."""
     errors = [line for line in log.splitlines() if re.search(r"\berror\b|failed", line, re.I)]
     if errors:
         raise BenchError(f"{name}: {errors[0].strip()}")
@@ -533,12 +539,13 @@ def amplifier_offsets(corner):
 def fit(corner, column=True):
     write_spiceinit(corner.folder)
     kit_cells(corner.folder)
-    figures = {}
+    figures = {"supply_v": corner.vdd, "temperature_c": corner.temperature}
 
     timing = run_spice(corner, "timing", timing_deck(corner),
                        ["clock_to_wordline", "wordline_to_sae", "precharge_level", "wordline_level", "vssa_read"])
     figures["clock_to_wordline_ns"] = timing["clock_to_wordline"]
     figures["wordline_to_sae_ns"] = timing["wordline_to_sae"]
+    figures["precharge_v"] = timing["precharge_level"]
 
     cell = run_spice(corner, "cell_dc", cell_dc_deck(corner, timing), ["cell_read_current"])
     i_cell = cell["cell_read_current"]
@@ -578,20 +585,15 @@ def fit(corner, column=True):
     offset_mean = np.mean(offsets)
     figures["sa_offset_mean_mv"] = 1000 * offset_mean
     figures["sa_offset_sigma_mv"] = 1000 * offset_sigma
-    figures["sense_margin_sigmas"] = model.sense_margin_sigmas(split, offset_sigma)
+    figures["model_sense_sigmas"] = model.sense_margin_sigmas(split, offset_sigma)
+    figures["read_fail_sigmas"] = model.read_margin_sigmas(split, offset_sigma, current_sigma_rel, offset_mean)
     figures["read_fail_per_read"] = model.read_fail_probability(split, offset_sigma, current_sigma_rel, offset_mean)
 
-    sleep = model.read_table(corner.folder / "sleep_leakage.data", 5)
-    levels = sleep[:, 0]
-    array_to_vssa = model.interpolated(levels, CELLS * sleep[:, 2])
-    footer = model.interpolated(levels, sleep[:, 3])
-    vssa = model.settled_vssa(array_to_vssa, footer, levels[0], levels[-1])
-    cell_leakage = model.interpolated(levels, sleep[:, 1])(vssa)
-    header_leakage = model.interpolated(levels, sleep[:, 4])(vssa)
-    figures["vssa_sleep_mv"] = 1000 * vssa
-    figures["powerdown_na"] = 1e9 * model.powerdown_current(cell_leakage, CELLS, header_leakage)
-    figures["array_sleep_na"] = 1e9 * CELLS * cell_leakage
-    figures["header_sleep_na"] = 1e9 * header_leakage
+    sleep = model.sleep_state(corner.folder / "sleep_leakage.data", CELLS)
+    figures["vssa_sleep_mv"] = 1000 * sleep["vssa"]
+    figures["powerdown_na"] = 1e9 * sleep["powerdown"]
+    figures["array_sleep_na"] = 1e9 * sleep["array"]
+    figures["header_sleep_na"] = 1e9 * sleep["power_block"]
 
     if column:
         measured = run_spice(corner, "column", column_deck(corner),
