@@ -491,7 +491,7 @@ alter vblb{k} dc = $&level""")
     saved = " ".join(f"v(dout{k}) v(xsa{k}.dout_b) v(xsa{k}.out_bl) v(xsa{k}.out_blb)" for k in range(count))
     search = f"""set step = {OFFSET_FIRST_STEP}
 repeat {OFFSET_DECISIONS}
-tran 10p 2.5n
+tran 10p 4n
 {chr(10).join(decisions)}
 let halved = $step / 2
 set step = $&halved
