@@ -428,3 +428,24 @@ points, and the run took 1078 s of analysis, but it finished with all 256 cells 
 split (2.57 nA in all) is far below that of run 188174f (11.69 nA) at the same VSSA and VDDP, and
 the cause was not looked into. The bench is a recorded run outside CI, and fs_cold stands in
 ``signoff/pending``.
+
+Cell-ratio fault passes read_snm
+--------------------------------
+
+The planted fault that draws the cell's pull-downs at the access width (cell ratio 1 in place of
+2) was meant to fail read_snm. At sf_hot, the weakest corner for reads, the faulty cell still kept
+123.0 mV of read SNM at 85 C (mean minus three sigma of 30 samples, sigma 18.9 mV), against the
+50 mV limit, on a patched copy of commit 9c7c089. With the wordline at VDDP and the long-channel
+pull-up, a cell ratio of 1 still leaves a mean margin near 180 mV. No fix: the cell is not made
+weaker so that the fault is caught, and the fault stays as a listed miss. It does move the model,
+whose cell current at tt falls from 185.3 to 143.4 uA.
+
+Model split above the column's
+------------------------------
+
+The model's split at SAE, I_cell t / C_bit with t from the wordline's 50% point, is 34 to 48%
+above the extracted column's. The cell current follows the wordline's 0.18 ns rise, so less charge
+leaves the bitline than the model assumes. The access time is not affected, because it sums the
+measured split time and not the split, and the sense delay changes little once the split is a few
+hundred millivolts. The model's margin in sigmas is optimistic by the same ratio, and the model
+document gives the column's margin next to it.
