@@ -284,7 +284,17 @@ temperature at tt, and over temperature at tt and ff_hot for the power-down curr
 full bench once at tt for the bitline plot. ``model/sweeps.py`` writes the figures of every run
 into ``doc/model_sweeps.csv`` and draws the plots below.
 
-SWEEP_TEXT
+The runs below are from ``make model-sweeps`` at commit 3768495, 26 runs in 18 minutes with two at
+a time (31.4 CPU minutes).
+
+At tt the read margin grows with the supply, from about 14.4 sigmas at 1.62 V to about 20 at
+1.98 V, and hardly depends on temperature. The spread of the cell current (5 to 8%) sets it, since
+the split is more than a hundred offset sigmas, so the margin is close to the inverse of that
+spread. The probability of a failed read is below the 1e-12 floor at every point.
+
+Asleep, the model's VSSA settles between 290 and 370 mV. The array and the power block draw about
+2.3 nA at tt from -20 to 25 C and 6.4 nA at 85 C, and 13.7 nA at ff with 1.98 V and 85 C, which is
+the specification's condition for the 2 uA limit.
 
 .. image:: model_read_fail.png
 
@@ -299,4 +309,44 @@ Planted cell fault
 (0.63/0.15), so the cell ratio falls from 2 to 1. It stands in ``signoff/agoram.toml`` as a
 fault on ``read_snm``.
 
-FAULT_TEXT
+On a patched copy of commit 9c7c089, ``signoff sim signoff/agoram.toml cell_snm --corner
+sf_hot`` (the weakest corner for reads, 30 samples at each temperature end) gave read_snm of
+123.0 mV at 85 C, the row's figure, against at least 50 mV. The faulty cell still has a mean read
+margin near 180 mV there, so the row does not catch the fault, and it stands in
+``signoff/pending`` as a listed miss. The design notes say more.
+
+The model bench on a patched copy of commit 3768495 at tt shows the cell current moving. The
+extracted column is drawn by the layout script, which the patch does not touch. Only the fifteen
+schematic read loads beside it change, and its access time moves by 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - commit 3768495
+     - patched copy
+     - Unit
+   * - cell_current_ua
+     - 185.3
+     - 143.4
+     - uA
+   * - split_mv
+     - 1347
+     - 1043
+     - mV
+   * - model_sense_sigmas
+     - 159
+     - 123
+     -
+   * - model_access_ns
+     - 1.566
+     - 1.566
+     - ns
+   * - column_access_ns
+     - 1.677
+     - 1.676
+     - ns
+   * - access_error_pct
+     - 6.64
+     - 6.52
+     - %

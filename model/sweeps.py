@@ -105,7 +105,7 @@ def plot_powerdown(sleep_runs):
     for label, rows in sleep_runs:
         points = sorted((row["temperature_c"], row["powerdown_na"]) for row in rows)
         temperatures, currents = zip(*points)
-        axis.semilogy(temperatures, currents, marker="o", label=label)
+        axis.plot(temperatures, currents, marker="o", label=label)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("power-down current (nA)")
     axis.legend(fontsize=8)
