@@ -434,9 +434,9 @@ Cell-ratio fault passes read_snm
 
 The planted fault that draws the cell's pull-downs at the access width (cell ratio 1 in place of
 2) was meant to fail read_snm. At sf_hot, the weakest corner for reads, the faulty cell still kept
-123.0 mV of read SNM at 85 C (mean minus three sigma of 30 samples, sigma 18.9 mV), against the
-50 mV limit, on a patched copy of commit 9c7c089. With the wordline at VDDP and the long-channel
-pull-up, a cell ratio of 1 still leaves a mean margin near 180 mV. No fix: the cell is not made
+123.0 mV of read SNM at 85 C (mean minus three sigma of 30 samples, mean 179.6 mV, sigma
+18.9 mV), against the 50 mV limit, on a patched copy of commit 3768495. With the wordline at VDDP
+and the long-channel pull-up, a cell ratio of 1 still leaves that much margin. No fix: the cell is not made
 weaker so that the fault is caught, and the fault stays as a listed miss. It does move the model,
 whose cell current at tt falls from 185.3 to 143.4 uA.
 

@@ -309,11 +309,11 @@ Planted cell fault
 (0.63/0.15), so the cell ratio falls from 2 to 1. It stands in ``signoff/agoram.toml`` as a
 fault on ``read_snm``.
 
-On a patched copy of commit 9c7c089, ``signoff sim signoff/agoram.toml cell_snm --corner
+On a patched copy of commit 3768495, ``signoff sim signoff/agoram.toml cell_snm --corner
 sf_hot`` (the weakest corner for reads, 30 samples at each temperature end) gave read_snm of
-123.0 mV at 85 C, the row's figure, against at least 50 mV. The faulty cell still has a mean read
-margin near 180 mV there, so the row does not catch the fault, and it stands in
-``signoff/pending`` as a listed miss. The design notes say more.
+141.1 mV at -20 C and 123.0 mV at 85 C (mean minus three sigma), against at least 50 mV. The
+faulty cell still has a mean read margin of 179.6 mV at 85 C, so the row does not catch the fault,
+and it stands in ``signoff/pending`` as a listed miss. The design notes say more.
 
 The model bench on a patched copy of commit 3768495 at tt shows the cell current moving. The
 extracted column is drawn by the layout script, which the patch does not touch. Only the fifteen
