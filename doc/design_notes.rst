@@ -440,6 +440,10 @@ and the long-channel pull-up, a cell ratio of 1 still leaves that much margin. N
 weaker so that the fault is caught, and the fault stays as a listed miss. It does move the model,
 whose cell current at tt falls from 185.3 to 143.4 uA.
 
+The same slip made in the layout script as well (its pull-down constant at 0.63 um) is caught by
+another row. ``read_access`` at ff_hot on such a copy of commit a95a1aa gave a storage-node rise
+of 343.4 mV against at most 300, with the access time at 1.282 ns.
+
 Model split above the column's
 ------------------------------
 

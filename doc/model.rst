@@ -11,13 +11,13 @@ Relations
 ---------
 
 The bitline falls from the precharge level at a constant rate once the wordline rises, following
-the textbook relation I_cell = C_bit dV/dt ("Read operation of the 6T SRAM cell", Ex. 8.2):
+the textbook relation I_cell = C_bit dV/dt ("Read operation of the 6T SRAM cell", Ex. 8.2)::
 
    V(t) = V_pre - I_cell t / C_bit
 
 We take t from the wordline's 50% crossing. SAE fires from the dummy wordline, so the interval
 from the wordline to SAE (the split time) is set by the control block, and the split at SAE is
-I_cell t_split / C_bit, at most V_pre. The access time is the sum of five delays:
+I_cell t_split / C_bit, at most V_pre. The access time is the sum of five delays::
 
    t_access = t_clk-wl + t_split + t_sense + t_latch + t_out
 
@@ -29,13 +29,13 @@ values are timed, and the slower one is the model's access time.
 The sense margin is the split over the amplifier's offset sigma. For the read-failure probability
 we also let the cell current vary, since a weak cell gives a smaller split. A cell whose current
 is off by a fraction x gives a split of split (1 + x), and the read fails when the offset exceeds
-it. Both are taken as normal, so a read fails with probability
+it. Both are taken as normal, so a read fails with probability::
 
    P = Q((split - |mean offset|) / sqrt(sigma_offset^2 + (split sigma_I / I_cell)^2))
 
 where Q is the upper tail of the standard normal. This is a normal tail, and far out it says more
-about the shape we assumed than about real cells, so the model prints nothing below 1e-12 and
-gives the number of sigmas (``read_fail_sigmas``) as well.
+about the shape we assumed than about real cells. The model therefore prints 1e-12 for anything
+below that, and gives the number of sigmas (``read_fail_sigmas``) as well.
 
 Asleep, the array's leakage into VSSA flows out through the diode footer. The model sweeps both
 against VSSA and solves for the level where they are equal (scipy's ``brentq``). The power-down
@@ -61,9 +61,9 @@ mismatch from the header's fixed seed, so thirty instances in one deck give thir
      - t_clk-wl, t_split, the precharge level (VDDP at the wordline's rise), the wordline's level
        and VSSA when SAE fires
    * - cell_dc
-     - one bitcell holding 0, at the timing deck's wordline, precharge and VSSA levels; one
+     - one bitcell holding 0, at the timing deck's wordline, precharge and VSSA levels, then one
        bitcell asleep (wordline low, bitlines at VDD) and the power block asleep (VDDP held at
-       ground), VSSA swept from 0 to 0.8 V
+       ground) with VSSA swept from 0 to 0.8 V
      - I_cell, and the sleep table
    * - cell_mismatch
      - thirty bitcells with mismatch, biased as in cell_dc
@@ -253,10 +253,10 @@ signoff/agoram.toml model --corner NAME`` at commit 3768495, one corner at a tim
      - 1385
      - MB
 
-The model is faster than the column at every corner, by 4 to 8%. Most of it is in the latch
-stage, because the sense deck uses the schematic amplifier while the column's amplifier carries
-its extracted wire (at tt the column takes about 0.19 ns from the latch node to dout against the
-model's 0.15 ns).
+The model is faster than the column at every corner, by 4 to 8%. The difference is in the sense
+and latch stages, about 0.04 ns each at tt (from the waveforms of a copy of ``read_access`` at
+commit a51eaee with more nodes saved), because the sense deck uses the schematic amplifier while
+the column's amplifier carries its extracted wire.
 
 The model's split is 34 to 48% above the column's. The wordline takes about 0.18 ns to rise at
 tt and the cell current follows it, so less charge leaves the bitline than I_cell t_split, which
@@ -273,8 +273,8 @@ thirty-sample sigma alone. Its cause was not found. The model uses its own, larg
 
 The model's power-down current leaves out the io, decoder and control blocks, which drew about
 1.2 nA of the 3.17 nA of the whole macro asleep at tt in the sleep-leakage split (run 9194148).
-Its settled VSSA agrees with the macro bench's to within 2 mV at tt and ff_hot (304.9 and 353.5
-mV in run b42c3bc).
+Its settled VSSA agrees with the macro bench's to within 2.1 mV at every corner (304.9 mV at tt
+and 353.5 mV at ff_hot in run b42c3bc).
 
 Sweeps
 ------
