@@ -139,7 +139,9 @@ that these benches give are in the README under Results, each with its run.
      - minor
      - Not a failure of any row. The model is to show the split from the cell current, the bitline capacitance and the
        SAE delay, and the datasheet to state the sense margin in sigmas.
-     - Not built yet: the model and the datasheet stand in ``signoff/pending``.
+     - The ``model`` bench prints the split from I_cell, C_bit and the split time, and the margin in offset sigmas, at
+       every corner (``doc/model.rst``, commit 3768495): 1099 to 1453 mV and 149 to 171 sigmas, against 742 to 1083 mV
+       split by the extracted column. The datasheet is not written yet.
    * - The sixteen output isolation NORs' standard-threshold PMOS set the power-down current (0.49 of 0.61 uA at
        ff_hot).
      - serious
