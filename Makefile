@@ -64,7 +64,7 @@ crossings: build
 	$(PYTHON) scripts/crossings.py -j 6
 
 model-sweeps: build
-	@echo "Running the model over supply and temperature, and once with the column at tt (about 20 CPU minutes, 2 runs at once)."
+	@echo "Running the model over supply and temperature, and once with the column at tt (about 30 CPU minutes, 2 runs at once)."
 	$(PYTHON) model/sweeps.py -j 2
 
 # klayout.db is in the EDA Python, not in requirements.txt

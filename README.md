@@ -223,7 +223,7 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 | `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, written to `doc/hold_sweep.rst` | about 10 CPU minutes |
 | `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | about 5 CPU minutes a corner at tt, far more cold |
 | `make crossings` | recorded run: each block's shortest bench at the corner crossings, written to `doc/crossings.rst` | about 3 hours of CPU, 6 runs at once |
-| `make model-sweeps` | recorded run: the model over supply and temperature, written to `doc/model_sweeps.csv` with the plots of `doc/model.rst` | about 20 CPU minutes, 2 runs at once |
+| `make model-sweeps` | recorded run: the model over supply and temperature, written to `doc/model_sweeps.csv` with the plots of `doc/model.rst` | about 30 CPU minutes, 2 runs at once |
 
 The project needs the sign-off command `signoff`, which is installed on the build machine. It runs
 the benches at every corner, with the fixed-seed mismatch samples, and holds each figure to its
