@@ -3,8 +3,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings vssa-settling wakeup-trace \
-        datasheet plots test clean
+.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings model-sweeps vssa-settling \
+        wakeup-trace datasheet plots test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 1.5 CPU minutes, 2.7 GB)."
@@ -70,6 +70,10 @@ sleep-leakage: build
 crossings: build
 	@echo "Running each block's shortest bench at the corner crossings (about 3 CPU hours, 6 runs at once)."
 	$(PYTHON) scripts/crossings.py -j 6
+
+model-sweeps: build build/plot-packages
+	@echo "Running the model over supply and temperature, and once with the column at tt (about 30 CPU minutes, 2 runs at once)."
+	$(PYTHON) model/sweeps.py -j 2
 
 # datasheet: its plots and the table of figures, from recorded runs and a sign-off run (RUN names it)
 RUN ?= $(shell git rev-parse --short HEAD)

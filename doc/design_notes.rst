@@ -445,3 +445,28 @@ the levels that the operating point asleep gives, with all 256 cells kept.
 The first of those runs also started with VDDP 74 mV low, because gmin stepping left the sense
 amplifiers' SR latches at half VDDP and they drew current through the headers. Each latch now
 gets an initial state, as the cells do.
+
+Cell-ratio fault passes read_snm
+--------------------------------
+
+The planted fault that draws the cell's pull-downs at the access width (cell ratio 1 in place of
+2) was meant to fail read_snm. At sf_hot, the weakest corner for reads, the faulty cell still kept
+123.0 mV of read SNM at 85 C (mean minus three sigma of 30 samples, mean 179.6 mV, sigma
+18.9 mV), against the 50 mV limit, on a patched copy of commit 3768495. With the wordline at VDDP
+and the long-channel pull-up, a cell ratio of 1 still leaves that much margin. No fix: the cell is not made
+weaker so that the fault is caught, and the fault stays as a listed miss. It does move the model,
+whose cell current at tt falls from 185.3 to 143.4 uA.
+
+The same slip made in the layout script as well (its pull-down constant at 0.63 um) is caught by
+another row. ``read_access`` at ff_hot on such a copy of commit a95a1aa gave a storage-node rise
+of 343.4 mV against at most 300, with the access time at 1.282 ns.
+
+Model split above the column's
+------------------------------
+
+The model's split at SAE, I_cell t / C_bit with t from the wordline's 50% point, is 34 to 48%
+above the extracted column's. The cell current follows the wordline's 0.18 ns rise, so less charge
+leaves the bitline than the model assumes. The access time is not affected, because it sums the
+measured split time and not the split, and the sense delay changes little once the split is a few
+hundred millivolts. The model's margin in sigmas is optimistic by the same ratio, and the model
+document gives the column's margin next to it.

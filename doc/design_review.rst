@@ -140,8 +140,10 @@ that these benches give are in the README under Results, each with its run.
      - minor
      - Not a failure of any row. The model is to show the split from the cell current, the bitline capacitance and the
        SAE delay, and the datasheet to state the sense margin in sigmas.
-     - The datasheet's Sense margin section gives the split over the offset sigma at each corner (144 to 169 sigma in
-       run b42c3bc). The model is not built yet and stands in ``signoff/pending``.
+     - The ``model`` bench prints the split from I_cell, C_bit and the split time, and the margin in offset sigmas, at
+       every corner (``doc/model.rst``, commit 3768495): 1099 to 1453 mV and 149 to 171 sigmas, against 742 to 1083 mV
+       split by the extracted column. The datasheet's Sense margin section gives the column's split over the offset
+       sigma at each corner (144 to 169 sigma in run b42c3bc).
    * - The sixteen output isolation NORs' standard-threshold PMOS set the power-down current (0.49 of 0.61 uA at
        ff_hot).
      - serious
