@@ -305,15 +305,19 @@ the specification's condition for the 2 uA limit.
 Planted cell fault
 ------------------
 
-``tests/faults/cell_pulldown.patch`` draws the bitcell's pull-downs at the access width
-(0.63/0.15), so the cell ratio falls from 2 to 1. It stands in ``signoff/agoram.toml`` as a
-fault on ``read_snm``.
+``tests/faults/cell_pulldown.patch`` puts the bitcell's pull-downs at the access width
+(0.63/0.15) in its netlist, so the cell ratio falls from 2 to 1. It stands in
+``signoff/agoram.toml`` as a fault on ``read_snm``. ``tests/faults/cell_pulldown_drawn.patch``
+makes the same slip in the layout script too, so the extracted column carries it, and stands as a
+fault on ``storage_node_rise``.
 
 On a patched copy of commit 3768495, ``signoff sim signoff/agoram.toml cell_snm --corner
 sf_hot`` (the weakest corner for reads, 30 samples at each temperature end) gave read_snm of
 141.1 mV at -20 C and 123.0 mV at 85 C (mean minus three sigma), against at least 50 mV. The
 faulty cell still has a mean read margin of 179.6 mV at 85 C, so the row does not catch the fault,
-and it stands in ``signoff/pending`` as a listed miss. The design notes say more.
+and it stands in ``signoff/pending`` as a listed miss. The design notes say more. The drawn
+slip is caught: ``read_access`` at ff_hot on such a copy of commit a95a1aa gave a storage-node
+rise of 343.4 mV against at most 300.
 
 The model bench on a patched copy of commit 3768495 at tt shows the cell current moving. The
 extracted column is drawn by the layout script, which the patch does not touch. Only the fifteen
