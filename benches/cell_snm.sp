@@ -16,6 +16,17 @@ vforce force 0 0
 rforce_q force xcell.q 1e-3
 rforce_qb force xcell.qb 1e12
 
+* In HSPICE mode (ngbehavior=hsa) ngspice solves every DC point from scratch, not from the point
+* before. From that cold start the power block did not converge at -20 C at ff, sf and tt, and every
+* point fell back to gmin stepping, at 7 s a sample against 0.5 s. The nodesets start the power block
+* awake, as the sources hold it.
+.nodeset v(vddp)={vdd} v(vssa)=0 v(slp)=0
+.nodeset v(xpower.pdn)={vdd} v(xpower.pdg)=0 v(xpower.slpn)={vdd}
+
+* Started from the nodesets, Newton stopped up to 0.9 mV short on VDDP at the default reltol of 1e-3.
+* At 1e-5 the figures equal those reached through gmin stepping, for about a tenth more time.
+.options reltol=1e-5
+
 .control
 save v(vdd) v(vddp) v(force) v(xcell.q) v(xcell.qb)
 set wr_singlescale
