@@ -77,6 +77,14 @@ def deck():
     for word in range(WORDS):
         lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
     lines += sleep_nodesets(GUESS)
+    lines += [
+        "",
+        "* sense latches",
+        "* Each SR latch is held low while the sleep levels are solved. Left free, the latches sat at half",
+        "* VDDP, dynamic gmin stepping failed, and true gmin stepping took 140 s at tt and left PD and SLEEP",
+        "* near half the rail, with VDDP at 1.5 V and VSSA still 29 mV high when the ramps started.",
+        ".ic " + " ".join(f"v(dout{bit})=0" for bit in range(BITS)),
+    ]
     lines += ["", *skip_plain_newton()]
     lines += [
         "",
