@@ -445,3 +445,78 @@ the levels that the operating point asleep gives, with all 256 cells kept.
 The first of those runs also started with VDDP 74 mV low, because gmin stepping left the sense
 amplifiers' SR latches at half VDDP and they drew current through the headers. Each latch now
 gets an initial state, as the cells do.
+
+Cell benches spending their time in gmin stepping
+-------------------------------------------------
+
+In run b42c3bc ``cell_snm`` took 8.9 CPU minutes, 4.1 of them at ff_hot, and ``hold_margin`` took
+15.7, with single runs anywhere from 16 s to 177 s. Nearly all of it went into gmin stepping.
+
+signoff's start-up file sets ``ngbehavior=hsa``. In that mode ngspice solves every point of a DC
+sweep as a fresh operating point from the junction guess, instead of starting from the point
+before. At -20 C at ff, sf and tt, Newton from that guess did not converge in the power block, so
+each of the 794 points of a read butterfly fell back to dynamic gmin stepping (7.2 s a sample at
+ff_hot against 0.6 s at 85 C). Without the start-up file the same deck needed gmin stepping at 7
+points. A larger ``itl1`` only made each failed try longer. Nodesets are applied at every point in
+this mode, so ``cell_snm`` now gives the power block's nodes their awake levels, and no point needs
+gmin stepping. Started that way, Newton stopped up to 0.9 mV short on VDDP at the default reltol,
+so the deck also sets reltol to 1e-5. Every figure of the 300 runs (commit f17197c) is within
+0.01 mV of run b42c3bc.
+
+The hold bench's operating point asleep failed dynamic gmin stepping at tt, ss_cold, fs_cold and
+in one of the two ff_hot decks. True gmin stepping then took 30 to 170 s, against about 7 s for
+the whole transient, and ended on a false state: PD and SLEEP near half the rail behind their
+buffers, VDDP at 1.4 to 1.6 V and the sense amplifiers' SR latches at half VDDP. The transient
+pulled PD and SLEEP up at once, but VSSA and VDDP were still moving when the ramps began at 20 ns.
+At tt VSSA was 333 mV there, against 305 mV in the macro bench. The latches now start low, as in
+the VSSA settling bench, and dynamic gmin stepping alone reaches the operating point. VSSA at the
+start of the ramps is then within 5 mV of the macro bench's sleep level at tt, ss_cold, ff_hot and
+fs_cold. The hold margins of the affected decks moved, because they are now taken on settled levels
+(run 57bf6c0 against run b42c3bc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - VSSA before (mV)
+     - VSSA now (mV)
+     - hold_snm before (mV)
+     - hold_snm now (mV)
+   * - tt, seed 1
+     - 333.5
+     - 308.5
+     - 583.20
+     - 590.74
+   * - tt, seed 2
+     - 333.6
+     - 304.5
+     - 583.78
+     - 592.47
+   * - ss_cold, seed 1
+     - 314.2
+     - 322.0
+     - 521.02
+     - 514.63
+   * - ss_cold, seed 2
+     - 314.5
+     - 321.7
+     - 519.67
+     - 513.72
+   * - fs_cold, seed 1
+     - 315.0
+     - 323.3
+     - 499.14
+     - 492.27
+   * - fs_cold, seed 2
+     - 314.6
+     - 323.1
+     - 500.54
+     - 495.84
+   * - ff_hot, seed 1
+     - 355.6
+     - 358.2
+     - 610.74
+     - 610.38
+
+The decks at sf_hot, at fs and 85 C, and the second at ff_hot already converged and gave the same
+margins to 0.01 mV. The row's lowest figure (386.46 mV at fs and 85 C) did not change.

@@ -85,15 +85,22 @@ table gives ngspice's own analysis time, summed over a bench's runs at each corn
 expansion adds about 7 s a run to the big decks. `cell_snm` and `cell_write` printed no run time
 in run b42c3bc, so their figures are from run 3a4415f.
 
+The `hold_margin` and `cell_snm` rows come from `signoff sim` at each corner, one bench at a time,
+after both benches stopped falling back to gmin stepping. In run b42c3bc they took 15.7 and 8.9
+CPU minutes, against 4.9 and 4.1 now. The design notes give the cause. The machine was shared with
+other runs, which inflates these times. Run one at a time, five `cell_snm` samples at each corner and
+temperature took 22.2 s with the new deck against 76.4 s with run b42c3bc's decks, and no sample
+took more than 0.7 s.
+
 | Bench | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
 |---|---|---|---|---|---|---|---|
 | macro | 1 | 11.0 | 12.6 | 10.9 | 9.9 | 12.7 | 2664 |
 | wakeup | 1 | 3.2 | 6.3 | 2.2 | 2.1 | 4.7 | 2662 |
 | read_access | 1 | 2.3 | 2.4 | 2.6 | 2.3 | 2.4 | 1385 |
-| hold_margin | 2 (4 at fs_cold) | 6.8 | 3.2 | 0.9 | 2.9 | 3.9 | 1937 |
+| hold_margin (run 57bf6c0) | 2 (4 at fs_cold) | 0.6 | 2.2 | 0.5 | 0.5 | 1.1 | 1937 |
 | sa_offset | 30 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
 | macro_short (function_short and three faults) | 1 | 1.4 | | | | | 2661 |
-| cell_snm (run 3a4415f) | 60 | 1.2 | 0.6 | 4.5 | 2.9 | 0.7 | 54 |
+| cell_snm (run f17197c) | 60 | 0.9 | 0.7 | 1.0 | 0.7 | 0.8 | 54 |
 | cell_write (run 3a4415f) | 60 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 54 |
 
 The column's own configuration took 0.5 CPU minutes of simulation and a few seconds each for DRC,
