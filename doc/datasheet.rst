@@ -803,10 +803,25 @@ picture (``make picture``) is cut into four pieces, from the bottom left to the 
 Model
 -----
 
-The Python model of bitline development, access time, read-failure probability and power-down
-leakage is not built yet. Its plots, bitline development against the extracted column and
-power-down current against temperature, belong in this section and will be made by the model's
-own scripts.
+The Python model (``model/agoram_model.py``, described in ``doc/model.rst``) treats a read as a
+chain of delays and the bitline as C_bit discharged by I_cell. The command bench ``model`` fits it
+at each corner from block runs of its own and simulates the extracted column in the same command,
+and the row ``model_access_agreement`` in the table above holds the two access times within 15%.
+The model's split at SAE is 34 to 48% above the column's, because the cell current follows the
+wordline's rise, so its margin in sigmas is optimistic by that ratio. The column's own split is
+the one that the Sense margin section quotes.
+
+The records too long for CI are model sweeps (``make model-sweeps``, commit 3768495). The
+probability of a failed read stays below the model's 1e-12 floor over the whole supply and
+temperature range, with the margin set by the cell current's spread. The array and the power
+block draw 2.3 nA at tt up to 25 C and 13.7 nA at ff with 1.98 V and 85 C, against 15.8 nA for the
+whole macro in the macro bench at ff_hot. The model leaves the io, decoder and control blocks out.
+
+.. image:: model_bitline.png
+
+.. image:: model_read_fail.png
+
+.. image:: model_powerdown.png
 
 Not covered yet
 ---------------
