@@ -77,7 +77,23 @@ cq15 q15 0 10f
 
 .save v(vssa) v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15_q) v(xcol.xc15_qb) v(xcol.xc0_q) v(xcol.xc0_qb)
 .control
+* The 20 ps step is held only over the two measured reads, and between them the step may grow
+* to tstop/50. ngspice has no time-varying tmax, but it reads nostepsizelimit again at every
+* resume, so each stop switches the limit.
+set nostepsizelimit
+stop when time = 99n
+stop when time = 106n
+stop when time = 119n
+stop when time = 126n
 tran 20p 135n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
 meas tran rail find v(vdd) at=1n
 let half = 0.5 * rail
 
