@@ -77,9 +77,9 @@ cq15 q15 0 10f
 
 .save v(vssa) v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15_q) v(xcol.xc15_qb) v(xcol.xc0_q) v(xcol.xc0_qb)
 .control
-* The 20 ps step is held only over the two measured reads, and between them the step may grow
-* to tstop/50. ngspice has no time-varying tmax, but it reads nostepsizelimit again at every
-* resume, so each stop switches the limit.
+* Hold the 20 ps step only from 1 ns before each measured read to 6 ns after it (past the 5 ns
+* access limit), and let it grow to tstop/50 elsewhere. ngspice has no time-varying tmax, but it
+* reads nostepsizelimit again at every resume, so each stop switches the limit.
 set nostepsizelimit
 stop when time = 99n
 stop when time = 106n
