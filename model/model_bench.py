@@ -224,7 +224,18 @@ xcol {wordlines} pre_b wp sae dq0 dout0 vddp vdd vssa 0 agoram_column
 
 .save v(vdd) v(clk) v(q0) v(wl0) v(sae) v(xcol.bl) v(xcol.blb)
 .control
+* 20 ps step over the two reads only, switched at each stop as in read_access
+set nostepsizelimit
+stop when time = 7n
+stop when time = 14n
+stop when time = 27n
 tran 20p 32n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
 meas tran rail find v(vdd) at=1n
 let half = 0.5 * rail
 meas tran access_fall trig v(clk) val=half rise=1 td=7n targ v(q0) val=half fall=1 td=7n
