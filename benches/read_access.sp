@@ -80,6 +80,8 @@ cq15 q15 0 10f
 * Hold the 20 ps step only from 1 ns before each measured read to 6 ns after it (past the 5 ns
 * access limit), and let it grow to tstop/50 elsewhere. ngspice has no time-varying tmax, but it
 * reads nostepsizelimit again at every resume, so each stop switches the limit.
+* At the cold corners the first stop prints "Too many iterations without convergence". That
+* message is left over from gmin stepping at the operating point, and the run goes on normally.
 set nostepsizelimit
 stop when time = 99n
 stop when time = 106n

@@ -120,6 +120,38 @@ LVS and extraction. A whole-macro ngspice run holds 2.66 GB, almost all of it re
 netlist is expanded, because each kit transistor brings its own copy of its model card. The
 design notes say what each change to the macro and wakeup benches bought.
 
+`read_access` holds its 20 ps step only from 99 to 106 ns and from 119 to 126 ns, around the two
+reads that it measures, and lets the step grow to tstop/50 (2.7 ns) elsewhere. At tt that cuts
+the run from 6866 timepoints to 1275 (counted with `rusage all` on copies of the two decks). The
+model bench's column deck does the same over its own two reads (7 to 14 ns and 27 to 32 ns). We ran
+each corner with `signoff sim`, two runs at a time, before (commit 7b594e4, whose `read_access`
+figures equal run b42c3bc's) and after (commit 862c0a4 for `read_access`, 1539c43 for the model).
+The times are ngspice's analysis time of one run, in seconds:
+
+| Corner | read_access before | after | model column deck before | after | whole model bench before | after |
+|---|---|---|---|---|---|---|
+| tt | 97.2 | 31.5 | 28.0 | 17.2 | 59.8 | 49.9 |
+| ss_cold | 112.0 | 30.6 | 32.2 | 21.2 | 70.0 | 61.0 |
+| ff_hot | 118.2 | 29.2 | 27.5 | 12.7 | 62.4 | 48.6 |
+| sf_hot | 101.1 | 28.1 | 27.4 | 13.7 | 60.9 | 44.8 |
+| fs_cold | 100.5 | 28.4 | 32.0 | 21.1 | 66.3 | 57.2 |
+
+In run b42c3bc, with eight runs sharing the machine, `read_access` had taken 155 to 172 s a corner.
+The peak memory stays at 1385 MB, because it is reached while the netlist is expanded. The figures
+moved as follows (after minus before):
+
+| Corner | access_time (ps) | node_rise (mV) | bitline_split (mV) | vssa_rise (mV) | column_access_ns (ps) | access_error_pct (points) |
+|---|---|---|---|---|---|---|
+| tt | +0.19 | -0.008 | -0.018 | -0.005 | +0.002 | +0.0001 |
+| ss_cold | +0.38 | -0.001 | +0.322 | 0.000 | +0.001 | 0.0000 |
+| ff_hot | +0.14 | -0.027 | -0.036 | -0.001 | -0.001 | -0.0001 |
+| sf_hot | +0.26 | -0.017 | -0.051 | -0.022 | -0.006 | -0.0003 |
+| fs_cold | +1.78 | +0.006 | +0.232 | +0.002 | +0.008 | +0.0004 |
+
+Note that the 20 ps step itself is worth about 11 ps of access time. A copy of the deck of commit
+7b594e4 with a 10 ps step gave 1.633 ns at tt against 1.644 ns, so a finer step would move the
+rows as well as the cost.
+
 ## Drawn column
 
 The critical column (`cells/agoram_column.sp`) is drawn by `layout/agoram_column.py`, a klayout.db
