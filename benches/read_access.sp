@@ -77,7 +77,25 @@ cq15 q15 0 10f
 
 .save v(vssa) v(vdd) v(clk) v(q0) v(sae) v(xcol.bl) v(xcol.blb) v(xcol.xc15_q) v(xcol.xc15_qb) v(xcol.xc0_q) v(xcol.xc0_qb)
 .control
+* Hold the 20 ps step only from 1 ns before each measured read to 6 ns after it (past the 5 ns
+* access limit), and let it grow to tstop/50 elsewhere. ngspice has no time-varying tmax, but it
+* reads nostepsizelimit again at every resume, so each stop switches the limit.
+* At the cold corners the first stop prints "Too many iterations without convergence". That
+* message is left over from gmin stepping at the operating point, and the run goes on normally.
+set nostepsizelimit
+stop when time = 99n
+stop when time = 106n
+stop when time = 119n
+stop when time = 126n
 tran 20p 135n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
 meas tran rail find v(vdd) at=1n
 let half = 0.5 * rail
 
