@@ -36,6 +36,33 @@ def power_and_array():
     return lines
 
 
+
+def array_asleep():
+    """The power block, the array, the wordline clamps and the column controls at their sleep levels."""
+    lines = ["* power block and array, as in the top netlist", *power_and_array()]
+    lines += ["", "* wordline clamps, as in the row decoder"]
+    lines += [f"xmclamp{word} wl{word} slp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+              for word in range(WORDS)]
+    lines += [
+        "",
+        "* column controls at their sleep levels, precharge on and the write and sense paths off",
+        "vtie_pre_b pre_b 0 0",
+        "vtie_wp wp 0 0",
+        "vtie_sae sae 0 0",
+    ]
+    lines += [f"vtie_dq{bit} dq{bit} 0 0" for bit in range(BITS)]
+    return lines
+
+
+def stored_pattern():
+    """One .ic line a word that holds each cell's high node at VDD."""
+    return [".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)) for word in range(WORDS)]
+
+
+def latches_low():
+    """An .ic line that starts every sense amplifier's SR latch at 0."""
+    return ".ic " + " ".join(f"v(dout{bit})=0" for bit in range(BITS))
+
 def deck():
     lines = [
         "AGORAM bitcell hold static noise margin on the sleep levels of the power block and the array",
@@ -49,23 +76,8 @@ def deck():
         "xsleep_buf asleep 0 0 vhub vhub sleep sky130_fd_sc_hd__buf_4",
         "xpd_buf asleep 0 0 vhub vhub pd sky130_fd_sc_hd__buf_4",
         "",
-        "* power block and array, as in the top netlist",
     ]
-    lines += power_and_array()
-    lines += [
-        "",
-        "* wordline clamps, as in the row decoder",
-    ]
-    lines += [f"xmclamp{word} wl{word} slp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-              for word in range(WORDS)]
-    lines += [
-        "",
-        "* column controls at their sleep levels, precharge on and the write and sense paths off",
-        "vtie_pre_b pre_b 0 0",
-        "vtie_wp wp 0 0",
-        "vtie_sae sae 0 0",
-    ]
-    lines += [f"vtie_dq{bit} dq{bit} 0 0" for bit in range(BITS)]
+    lines += array_asleep()
     lines += [
         "",
         "* stored pattern, the inverse checkerboard that the macro holds through its sleep",
@@ -74,8 +86,7 @@ def deck():
         "* stepping and took three times as long at tt, and at fs_cold it settled with SLEEP and PD at",
         "* half the rail.",
     ]
-    for word in range(WORDS):
-        lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
+    lines += stored_pattern()
     lines += sleep_nodesets(GUESS)
     lines += [
         "",
@@ -83,7 +94,7 @@ def deck():
         "* Each SR latch is held low while the sleep levels are solved. Left free, the latches sat at half",
         "* VDDP, dynamic gmin stepping failed, and true gmin stepping took 140 s at tt and left PD and SLEEP",
         "* near half the rail, with VDDP at 1.5 V and VSSA still 29 mV high when the ramps started.",
-        ".ic " + " ".join(f"v(dout{bit})=0" for bit in range(BITS)),
+        latches_low(),
     ]
     lines += ["", *skip_plain_newton()]
     lines += [

@@ -3,9 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, WORDS
-from gen_hold_bench import power_and_array
-from gen_sleep_bench import high_node, kept_cells, storage_nodes
+from gen_hold_bench import array_asleep, latches_low, stored_pattern
+from gen_sleep_bench import kept_cells, storage_nodes
 
 PD_RISE = 10.0         # ns, where PD rises and the footer switch lets go of VSSA
 STOP = 10000.0         # us, long enough for tt and the cold corners
@@ -30,23 +29,8 @@ def deck():
         "xsleep_buf asleep 0 0 vhub vhub sleep sky130_fd_sc_hd__buf_4",
         "xpd_buf pd_src 0 0 vhub vhub pd sky130_fd_sc_hd__buf_4",
         "",
-        "* power block and array, as in the top netlist",
     ]
-    lines += power_and_array()
-    lines += [
-        "",
-        "* wordline clamps, as in the row decoder",
-    ]
-    lines += [f"xmclamp{word} wl{word} slp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-              for word in range(WORDS)]
-    lines += [
-        "",
-        "* column controls at their sleep levels",
-        "vtie_pre_b pre_b 0 0",
-        "vtie_wp wp 0 0",
-        "vtie_sae sae 0 0",
-    ]
-    lines += [f"vtie_dq{bit} dq{bit} 0 0" for bit in range(BITS)]
+    lines += array_asleep()
     lines += [
         "",
         "* stored pattern",
@@ -54,14 +38,13 @@ def deck():
         "* headers hold VDDP at VDD, which is the state that the sequencer's last edge leaves. No guess",
         "* of the sleep levels is needed.",
     ]
-    for word in range(WORDS):
-        lines.append(".ic " + " ".join(f"v({high_node(word, bit)})={{vdd}}" for bit in range(BITS)))
+    lines += stored_pattern()
     lines += [
         "",
         "* sense latches",
         "* Each SR latch is given a state too. Left to gmin stepping at ff_hot, the latches sat at half",
         "* VDDP and drew enough through the headers to start VDDP 74 mV low.",
-        ".ic " + " ".join(f"v(dout{bit})=0" for bit in range(BITS)),
+        latches_low(),
     ]
 
     lines += [
