@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro reset-write hold-sweep sleep-leakage crossings test clean
+.PHONY: all build layout picture macro sequencer sequencer-tb sequencer-flow reset-write hold-sweep sleep-leakage crossings \
+        test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 1.5 CPU minutes, 2.7 GB)."
@@ -11,14 +12,23 @@ all: build
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
-build: build/cosim/agoram_sequencer.vvp cells/agoram.sp benches/macro.sp benches/macro_short.sp benches/wakeup.sp \
-       benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp layout
+build: build/cosim/agoram_sequencer.vvp build/sequencer/agoram_sequencer.sp cells/agoram.sp benches/macro.sp \
+       benches/macro_short.sp benches/wakeup.sp benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp layout
 
 layout: build/layout/agoram_column.gds
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The macro benches take the routed netlist rather than the synthesised one, so that they carry the
+# clock tree and the hold and port buffers that the layout holds (about 1 CPU minute).
+SEQUENCER_RESULTS := build/sequencer_flow/results/sky130hd/agoram_sequencer/base
+
+build/sequencer/agoram_sequencer.sp: rtl/agoram_sequencer.sv flow/config.mk flow/agoram_sequencer.sdc flow/report_slack.tcl \
+                                     scripts/sequencer_flow.py scripts/gen_sequencer_gates.py
+	$(PYTHON) scripts/sequencer_flow.py --work build/sequencer_flow
+	$(PYTHON) scripts/gen_sequencer_gates.py $(SEQUENCER_RESULTS)/6_final.v $@ --spef $(SEQUENCER_RESULTS)/6_final.spef
 
 cells/agoram.sp: scripts/gen_top.py
 	$(PYTHON) $< $@
@@ -45,6 +55,20 @@ macro: build
 	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 11 CPU minutes, 2.7 GB)."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
 	echo "macro took $$(( $$(date +%s) - start )) s"; exit $$status
+
+# the sequencer's Icarus benches, as the command bench runs them
+sequencer-tb:
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/agoram_sequencer_tb.vvp tb/agoram_sequencer_tb.sv rtl/agoram_sequencer.sv
+	iverilog -g2012 -o build/tb/agoram_sequencer_reset_tb.vvp tb/agoram_sequencer_reset_tb.sv rtl/agoram_sequencer.sv
+	vvp -n build/tb/agoram_sequencer_tb.vvp
+	vvp -n build/tb/agoram_sequencer_reset_tb.vvp
+
+sequencer:
+	signoff sim $(CONFIG) sequencer
+
+sequencer-flow:
+	signoff sim $(CONFIG) sequencer_flow
 
 # recorded runs, not part of CI
 reset-write: build

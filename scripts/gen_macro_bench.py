@@ -4,9 +4,11 @@ import sys
 from pathlib import Path
 
 from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset,
-                      restore_trtol, skip_plain_newton)
+                      skip_plain_newton)
 
 FIRST_EDGE = 20.0      # ns
+RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
+SEQUENCER = "benches/sequencer_gates.inc"
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
 PRESET_DELAY = 10.0    # ns from the clock stop to the preset of VSSA and VDDP
 PRESET = 300.0         # ns with VSSA and VDDP pulled to their solved levels
@@ -111,13 +113,14 @@ def deck():
     hub += [(f"a{bit}_src", f"a{bit}", signal_points(schedule, "a", bit)) for bit in range(4)]
     hub += [(f"d{bit}_src", f"d{bit}", signal_points(schedule, "d", bit)) for bit in range(BITS)]
     hub += [("en_src", "en", [(0.0, 1), (times["en_fall"], 0), (times["en_rise"], 1)]),
-            ("rst_src", "rst_n", [(0.0, 1), (1.0, 0), (5.0, 1)])]
+            ("rst_src", "rst_n", [(0.0, 0), (RESET_END, 1)])]
     reset_note = [
-        "* RST_N starts high and falls at 1 ns, because the co-simulated RTL sees a level held from time",
-        "* zero as no event and would leave its state unknown.",
+        "* RST_N is low from the start, so the sequencer's flip-flops and latch begin in a known state.",
+        "* Left to the operating point, a kit flip-flop can settle halfway.",
     ]
     lines = hub_and_macro("AGORAM macro at 50 MHz: checkerboard, power-down, wake", "scripts/gen_macro_bench.py",
-                          reset_note, clock(times), [(source, f"{source}_buf", net, points, []) for source, net, points in hub])
+                          reset_note, clock(times), [(source, f"{source}_buf", net, points, []) for source, net, points in hub],
+                          sequencer=SEQUENCER)
     lines += [
         "",
         "* The array starts out holding B, so every write of A flips its cell. Left to the operating",
@@ -145,10 +148,9 @@ def deck():
     window = times["window"]
     lines += [
         "",
-        f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) v(pd) v(sleep)",
+        f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) i(vseq_supply) v(pd) v(sleep)",
         "",
         ".control",
-        *restore_trtol(),
         f"tran 0.2n {times['stop']:.1f}n 0 {MAX_STEP:.0f}n",
         "",
         "* supply current over the alternating reads and writes",
@@ -167,6 +169,11 @@ def deck():
         f"meas tran i_sleep avg i(vmacro) from={window[0]:.1f}n to={window[1]:.1f}n",
         "let powerdown_current = -i_sleep * 1e6",
         "print powerdown_current",
+        "",
+        "* the gate-level sequencer's share of it",
+        f"meas tran i_sequencer avg i(vseq_supply) from={window[0]:.1f}n to={window[1]:.1f}n",
+        "let sequencer_current = i_sequencer * 1e6",
+        "print sequencer_current",
     ]
     for net in ("vssa", "vddp"):
         lines += [

@@ -3,9 +3,11 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, hub_and_macro, pattern, read_checks, restore_trtol
+from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, hub_and_macro, pattern, read_checks
 
 FIRST_EDGE = 20.0      # ns
+RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
+SEQUENCER = "benches/sequencer_gates.inc"
 
 # Each step flips two or four address bits and the checkerboard's phase, so a wordline that fires
 # for the old address during a write leaves the wrong data behind.
@@ -49,13 +51,14 @@ def deck():
             for bit in range(4)]
     hub += [(f"d{bit}_src", f"d{bit}", source_points(accesses, lambda kind, word, data, bit=bit: data[bit] if kind == "write" else None))
             for bit in range(BITS)]
-    hub += [("en_src", "en", [(0.0, 1)]), ("rst_src", "rst_n", [(0.0, 1), (1.0, 0), (5.0, 1)])]
+    hub += [("en_src", "en", [(0.0, 1)]), ("rst_src", "rst_n", [(0.0, 0), (RESET_END, 1)])]
     reset_note = [
-        "* RST_N starts high and falls at 1 ns, because the co-simulated RTL sees a level held from time",
-        "* zero as no event and would leave its state unknown.",
+        "* RST_N is low from the start, so the sequencer's flip-flops and latch begin in a known state.",
+        "* Left to the operating point, a kit flip-flop can settle halfway.",
     ]
     lines = hub_and_macro("AGORAM macro at 50 MHz: four words written and read back", "scripts/gen_short_bench.py",
-                          reset_note, clock_points, [(source, f"{source}_buf", net, points, []) for source, net, points in hub])
+                          reset_note, clock_points, [(source, f"{source}_buf", net, points, []) for source, net, points in hub],
+                          sequencer=SEQUENCER)
     lines += [
         "",
         "* The words used start out holding the inverse, so every write flips its cells.",
@@ -72,7 +75,6 @@ def deck():
         f".save {saved} v(vdd)",
         "",
         ".control",
-        *restore_trtol(),
         "* uic skips the operating point, which took 177 of 457 CPU seconds in an 18-cycle run at tt;",
         "* the words read here are set by .ic and the periphery settles before the first edge.",
         f"tran 0.2n {stop:.1f}n 0 {MAX_STEP:.0f}n uic",
