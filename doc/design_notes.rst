@@ -428,3 +428,29 @@ points, and the run took 1078 s of analysis, but it finished with all 256 cells 
 split (2.57 nA in all) is far below that of run 188174f (11.69 nA) at the same VSSA and VDDP, and
 the cause was not looked into. The bench is a recorded run outside CI, and fs_cold stands in
 ``signoff/pending``.
+
+Sequencer flow: PDN on a small core, and hold buffers on EN
+-----------------------------------------------------------
+
+The first flow run used a 30 x 30 um core and stopped in the PDN step (PDN-0185), which found the
+core too narrow for the platform's pair of met5 straps at their 13.6 um offset. The core is now
+50 x 50 um on a 60 um die.
+
+With the default clock tree, CTS balanced the latch's ungated clock against the two gated
+flip-flops by putting three delay buffers and a further branch of clkbuf_8 in front of the latch,
+eleven clkbuf_8 in all. The late latch clock then set the hold check on EN, and the repair put two
+dlygate4sd3_1 on EN, about 2.3 ns at the slow corner before EN reached PD or the state logic. With
+``-no_insertion_delay``, clkbuf_2 and the hub's 0.5 ns launch as the minimum input delay, the tree
+has six clkbuf_2 and two dummy loads, EN carries one delay gate, and the hold slack is 0.219 ns at
+the fast corner (run 348b66e).
+
+Gate-level sequencer at the operating point
+-------------------------------------------
+
+The co-simulated RTL needs RST_N to fall after time zero to see a reset event. The kit flip-flops
+need the opposite: left to the operating point with RST_N high they can sit halfway, so the
+gate-level benches hold RST_N low from time zero. Reset leaves the sequencer in CLAMP, where PD is
+low, so the ``macro`` bench would have solved its operating point with the periphery powered and
+sampled the wrong sleep levels. A hub-side OR (two kit or2_4 on the hub supply) holds PD and SLEEP
+high until 1 ns after RST_N rises, as the co-simulation block holds them for the RTL.
+

@@ -22,8 +22,8 @@ cases.
    * - The sequencer was clocked through power-down, and each kit flip-flop draws about 1.2 uA at 50 MHz and ff_hot.
      - serious
      - CLK is held low while the macro is off, and the sequencer gates its own clock.
-     - ``macro`` bench, row ``powerdown_current``, with CLK held low. The gate-level sequencer in that power-down is not
-       built yet and stands in ``signoff/pending``.
+     - ``macro`` bench, row ``powerdown_current``, with CLK held low and the routed sequencer as kit cells on VDD
+       (19.6 nA at ff_hot, 4.5 nA of it in the sequencer, run 348b66e).
    * - The skew corners were read the wrong way round (sf is fast NMOS with slow PMOS in this kit).
      - serious
      - Reads are judged at sf_hot and writes at fs_cold, and read SNM sets the cell's sizes.
@@ -36,17 +36,20 @@ cases.
    * - Wake-up from DRAIN or CLAMP went through OFF, and from OFF took two cycles, about 43 ns.
      - serious
      - EN reaches PD directly, every state goes to ON at the next edge when EN is high, and the first access is taken there.
-     - ``wakeup`` bench (row ``wakeup_time``). The sequencer's own bench with EN pulsed in every state is not built yet.
+     - ``wakeup`` bench (row ``wakeup_time``), and the ``sequencer`` bench, which pulses EN high and low for one cycle
+       in every state (row ``sequencer_bench``).
    * - Reset raised PD and SLEEP together, so the footer opened under a wordline still high.
      - serious
      - Reset forces CLAMP, so SLEEP rises at once and PD only at the next edge.
-     - The sequencer RTL, and ``make reset-write``, a recorded macro run with RST_N falling during a write at ff_hot and
-       all 16 words read back, in the README. The sequencer bench is not built yet.
+     - The ``sequencer`` bench, which resets in every state and checks that PD rises at least a cycle after SLEEP
+       (row ``sequencer_bench``), and ``make reset-write``, a recorded macro run with RST_N falling during a write at
+       ff_hot and all 16 words read back, in the README.
    * - The planted write-driver fault (a minimum-width driver) could not fail any row.
      - serious
      - The faults are the write driver's legs swapped, a cell with the pull-down at the access width, a missing contact in
        the column script and the sequencer releasing SLEEP before PD.
-     - The missing contact is planted by ``signoff/column.toml`` and caught by LVS. The others are not built yet and
+     - The missing contact is planted by ``signoff/column.toml`` and caught by LVS. SLEEP taken from the wrong state bit
+       is planted by ``signoff/agoram.toml`` and caught by ``sequencer_bench``. The others are not built yet and
        stand in ``signoff/pending`` until the part each tests lands.
    * - VSSA needs 2 to 4 us to reach its sleep level at ff_hot, far longer than the first power-down window.
      - serious
@@ -72,7 +75,8 @@ cases.
      - serious
      - After every reset the hub must give at least one CLK edge with RST_N high and EN low before it holds CLK low. The
        rule is stated under Ports in the README.
-     - The benches keep the rule. The sequencer bench that checks PD after such an edge is not built yet.
+     - The benches keep the rule, and the ``sequencer`` bench checks that PD is 1 after a reset and one edge with EN low,
+       in every state.
 
 Review of the first whole macro
 -------------------------------

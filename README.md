@@ -195,8 +195,10 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 
 | Command | What it does | Cost |
 |---|---|---|
-| `make` | builds the co-simulation object, the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 1.5 CPU minutes, 2.7 GB |
+| `make` | builds the co-simulation object, the gate-level sequencer (through the OpenROAD flow, about 1 CPU minute), the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 1.5 CPU minutes, 2.7 GB |
 | `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 11 CPU minutes, 2.7 GB |
+| `make sequencer` | the sequencer's Icarus bench and reset test through `signoff sim` (`make sequencer-tb` runs them directly) | 1 s |
+| `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its slack and route violations, through `signoff sim` | about 1 CPU minute, 0.6 GB |
 | `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
 | `make picture` | renders `doc/agoram_column.png` from that GDS | seconds |
 | `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml` and `column.toml`), and prints `signoff/pending` | see CPU time and memory below |
@@ -234,6 +236,10 @@ with RST_N high and EN low before it holds CLK low. Reset puts the sequencer in 
 still 0, and only a clock edge takes it on to OFF. Without that edge the periphery stays powered
 and the array loses its source bias for the whole sleep.
 
+The hub should hold RST_N low across at least one CLK edge, as its flip-flops would. PD then rises
+at least a full cycle after SLEEP. A shorter pulse between two edges still leaves PD low until the
+next edge, but that edge can come less than a cycle after SLEEP rose.
+
 The transistor macro `agoram` (`cells/agoram.sp`) has the pins CLK, CE, WE, A, D, Q, PD, SLEEP,
 VDD and VSS. The sequencer `agoram_sequencer` (`rtl/agoram_sequencer.sv`) takes CLK, RST_N, EN and
 the hub's CE, and drives PD, SLEEP, READY and the macro's CE.
@@ -251,6 +257,74 @@ EN reaches PD without a clock edge, so the headers start to power the periphery 
 raises EN. Power-down takes three edges from the one where EN is first seen low. The sequencer
 gates its own clock, so no flip-flop toggles in OFF.
 
+### Benches and flow
+
+The logic has two command benches in `signoff/agoram.toml`, run once with no corners. Their
+figures below come from run 348b66e.
+
+| Bench | Runs | Figures | CPU |
+|---|---|---|---|
+| `sequencer` | `make -s sequencer-tb`: the self-checking bench and the reset test in Icarus | failures 0 in 2184 checks, reset_unknowns 0 | 1 s |
+| `sequencer_flow` | `scripts/sequencer_flow.py`: the stock OpenROAD flow (ORFS, sky130hd) to a routed block, then OpenSTA on its extracted wires | setup slack 3.976 ns (slow), hold slack 0.219 ns (fast), 0 route violations | 55 s, 576 MB |
+
+The self-checking bench (`tb/agoram_sequencer_tb.sv`) runs the RTL beside a model of the state
+table above. The hub's EN, CE and RST_N change 0.5 ns after a CLK edge, and all four outputs are
+compared with the model while CLK is high and while it is low, with CE at both levels. We take
+every state through a one-cycle EN pulse of each polarity and a reset (with CLK high and with CLK
+low), then 1,000 cycles of seeded random EN, CE and resets. Two monitors run all the time: PD may
+rise only while SLEEP is high and at least one cycle (20 ns) after SLEEP rose, and SLEEP may fall
+only while PD is low. After each reset and one edge with EN low, PD must be 1. A state that missed
+a pulse or a reset counts as a failure, and so does a run with too few checks.
+
+The reset test (`tb/agoram_sequencer_reset_tb.sv`) starts four copies of the sequencer with their
+state unknown, with CLK held low, held high or running, and EN low or high. It samples every
+output each nanosecond for 40 ns of reset and 40 ns after it, and counts the outputs ever seen as
+x or z. A compile error or a bench that hangs makes `make` fail, so no figure is printed.
+
+The flow script routes the RTL on a 60 x 60 um die at 50 MHz (`flow/config.mk`,
+`flow/agoram_sequencer.sdc`). Timing uses the kit's ss -40 C 1.60 V and ff -40 C 1.95 V
+libraries (ORFS `CORNERS = slow fast`), a 5% derate on every delay (`set_timing_derate`), 0.1 ns
+of clock uncertainty and `HOLD_SLACK_MARGIN` of 0.1 ns. The clock gate is the RTL's own latch and
+gate, mapped to `dlrtn_1` and `nor2b_1`, and OpenSTA times it with a clock gating check. CTS uses
+`clkbuf_2` with no insertion delay. The clock is stopped in power-down, where the tree only leaks,
+and the delay that CTS first put on the latch's clock made the flow add hold buffers on EN, which
+slow the wake-up. The flow's results stay under `build/`. CI runs the flow twice, once in
+`make build` for the gate-level netlist below and once as the bench, about 2 CPU minutes in all.
+
+### Gate-level sequencer in the macro benches
+
+`make build` runs the same flow and turns its routed netlist (`6_final.v`) into
+`build/sequencer/agoram_sequencer.sp` with `scripts/gen_sequencer_gates.py`. We take the routed
+netlist rather than the synthesised one because it holds the clock tree and the hold and port
+buffers that the block really has. It has 30 kit cells (two flip-flops, the latch, seven gates,
+eight clock buffers, five hold delay gates and seven port buffers), all on the always-on VDD,
+with each net's extracted wire capacitance to ground. The tap and fill cells hold no transistors
+and are left out. The `macro` and `macro_short` benches include it through
+`benches/sequencer_gates.inc`, which meters its share of the supply current. The `wakeup` and
+`reset_write` benches keep the RTL in co-simulation.
+
+These benches hold RST_N low from time zero, because a kit flip-flop left to the operating point
+can settle halfway. Reset leaves CLAMP with PD low, so a hub-side OR holds PD and SLEEP high until
+1 ns after RST_N rises, and the `macro` bench still solves its operating point asleep.
+
+| Figure | Gate level, tt | RTL (run b42c3bc), tt | Gate level, ff_hot | RTL (run b42c3bc), ff_hot | Unit |
+|---|---|---|---|---|---|
+| bits_correct | 512 | 512 | 512 | 512 | bits |
+| supply_current | 187.0 | 178.0 | 218.9 | 209.6 | uA |
+| powerdown_current | 3.58 | 3.3 | 19.6 | 15.8 | nA |
+| of which the sequencer | 0.34 | | 4.47 | | nA |
+| bits_retained | 256 | 256 | 256 | 256 | bits |
+| vssa_drift | 0.016 | 0.015 | 0.179 | 0.181 | mV |
+| vddp_drift | 0.205 | 0.200 | 0.112 | 0.111 | mV |
+| ngspice analysis time | 10.7 | 11.0 | 9.5 | 10.9 | CPU min |
+| peak ngspice size | 2750 | 2664 | 2750 | 2664 | MB |
+
+The gate-level figures are from `signoff sim signoff/agoram.toml macro` at each corner on run
+348b66e. The sequencer's clock tree and flip-flops add about 9 uA at 50 MHz, and its leakage
+0.34 nA at tt and 4.5 nA at ff_hot. `macro_short` read 64 of 64 bits at tt in 75.2 s of ngspice
+time and 2748 MB, against 76.3 s and 2661 MB with the RTL. The other corners were not run with
+the gate-level sequencer.
+
 ## Files
 
 | Path | Contents |
@@ -258,6 +332,8 @@ gates its own clock, so no flip-flop toggles in OFF.
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
 | `layout/` | `agoram_column.py` draws the column, `render_column.py` makes its picture |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
+| `tb/` | the sequencer's self-checking Icarus bench and its reset test |
+| `flow/` | the sequencer's ORFS configuration, its SDC and the slack report that `scripts/sequencer_flow.py` runs on the routed block |
 | `benches/` | ngspice decks; `macro.sp`, `macro_short.sp`, `wakeup.sp`, `reset_write.sp`, `sleep_leakage.sp` and `hold_margin.sp` are generated by the `scripts/gen_*.py` generators, as the Makefile lists |
 | `scripts/` | the generators, `crossings.py`, `sleep_table.py` and `hold_sweep.py` for the recorded runs, and `bench_costs.py`, which sums each bench's CPU time and peak memory from a run |
 | `signoff/` | the macro's sign-off configuration with the locked limits, the column's own configuration, and the pending list |
