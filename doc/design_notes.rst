@@ -454,3 +454,18 @@ low, so the ``macro`` bench would have solved its operating point with the perip
 sampled the wrong sleep levels. A hub-side OR (two kit or2_4 on the hub supply) holds PD and SLEEP
 high until 1 ns after RST_N rises, as the co-simulation block holds them for the RTL.
 
+Gate-level sequencer drawing 189 nA asleep at ss_cold
+-----------------------------------------------------
+
+The first gate-level ``macro`` run at ss_cold (on 00911cc) met every row, but its power-down current
+was 0.192 uA against 0.0029 uA with the RTL, and 0.189 uA of it was the sequencer's. A deck with the
+sequencer alone, one supply source a cell, put 37.7 nA in each of the five dlygate4sd3_1 hold
+cells. In the kit's ss model their hvt PMOS of 0.42/0.5 um is off at 37.8 nA (-20 C, 1.62 V), 134 nA
+at 25 C and 397 nA at 85 C. The same device reads below a femtoampere at tt, ff, sf and fs, and the
+hvt PMOS of 0.82/0.5, 1.0/0.25, 0.82/0.18 and 0.87/0.59 um read below 1e-19 A at ss, so the fault
+lies in that one size bin of the ss model. Of the kit's hd cells only dlygate4sd3_1 uses it.
+
+Fix: the flow may not use dlygate4sd3_1, and hold repair now takes clkdlybuf4s50_1. The sequencer
+alone, in OFF with CLK low and CE high, then leaks 0.40 nA at tt, 0.29 nA at ss_cold, 3.80 nA at
+ff_hot, 1.02 nA at sf_hot and 0.32 nA at fs_cold (scratch runs of the netlist of the next commit).
+
