@@ -131,3 +131,15 @@ def restore_trtol():
         "* bench at tt from 1669 to 1027 CPU seconds with every figure within 1%.",
         "set xtrtol=7",
     ]
+
+
+def gear_integration():
+    """Deck lines that integrate with Gear's method, for the decks with the gate-level sequencer."""
+    return [
+        "* Gear integration. With the trapezoidal rule the macro bench at tt lost a write (504 of 512",
+        "* bits): an address input rang after its edge, and one 0.3 ns step later the closed master of its",
+        "* io flip-flop had jumped to the new value. Gear damps the ringing and keeps the master, for 21%",
+        "* more CPU over the first 262 ns, where trtol=1 cost 60%.",
+        ".options method=gear",
+    ]
+

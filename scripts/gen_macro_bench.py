@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset,
-                      skip_plain_newton)
+                      skip_plain_newton, gear_integration)
 
 FIRST_EDGE = 20.0      # ns
 RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
@@ -143,7 +143,7 @@ def deck():
         "* current and the drift are measured.",
     ]
     lines += sleep_preset([times["preset"]])
-    lines += ["", *skip_plain_newton()]
+    lines += ["", *skip_plain_newton(), "", *gear_integration()]
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     window = times["window"]
     lines += [

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, hub_and_macro, pattern, read_checks
+from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, gear_integration, hub_and_macro, pattern, read_checks
 
 FIRST_EDGE = 20.0      # ns
 RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
@@ -71,6 +71,8 @@ def deck():
         lines.append(f".ic {nodes}")
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     lines += [
+        "",
+        *gear_integration(),
         "",
         f".save {saved} v(vdd)",
         "",
