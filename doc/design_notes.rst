@@ -467,5 +467,22 @@ lies in that one size bin of the ss model. Of the kit's hd cells only dlygate4sd
 
 Fix: the flow may not use dlygate4sd3_1, and hold repair now takes clkdlybuf4s50_1. The sequencer
 alone, in OFF with CLK low and CE high, then leaks 0.40 nA at tt, 0.29 nA at ss_cold, 3.80 nA at
-ff_hot, 1.02 nA at sf_hot and 0.32 nA at fs_cold (scratch runs of the netlist of the next commit).
+ff_hot, 1.02 nA at sf_hot and 0.32 nA at fs_cold (scratch runs on the netlist of run bac60c2).
+
+A write lost to a numerical jump at tt
+--------------------------------------
+
+With the netlist of run bac60c2 the ``macro`` bench read 504 of 512 bits at tt, while ss_cold and
+ff_hot read all 512. Word 10 read back its old even bits. A rerun that saved the a0 flip-flop of the
+io block showed why: the hub's a0 rose 0.6 ns after the edge that wrote word 10, the input node rang
+by about 0.1 V for a nanosecond under the trapezoidal rule, and in one 0.3 ns step at 242.85 ns the
+closed master jumped from 1.80 V to 0.27 V with its pass gates off. The address became 11 halfway
+through the write, so word 10 kept half its old data. Nothing in the circuit moved; the sequencer
+netlist only changed the time steps that ngspice took, and the netlist of run 348b66e had passed.
+
+Fix: the decks with the gate-level sequencer integrate with Gear's method, which keeps the master.
+On the first 262 ns of the failing deck Gear took 224 s of analysis against 185 s with the
+trapezoidal rule, and ``trtol=1`` also kept the master but took 297 s. The ``wakeup`` and
+``reset_write`` decks still use the trapezoidal rule with ``xtrtol=7``, so the same kind of jump is
+possible there.
 

@@ -23,7 +23,7 @@ cases.
      - serious
      - CLK is held low while the macro is off, and the sequencer gates its own clock.
      - ``macro`` bench, row ``powerdown_current``, with CLK held low and the routed sequencer as kit cells on VDD
-       (19.6 nA at ff_hot, 4.5 nA of it in the sequencer, run 348b66e).
+       (19.1 nA at ff_hot, 4.0 nA of it in the sequencer, run fcc0916).
    * - The skew corners were read the wrong way round (sf is fast NMOS with slow PMOS in this kit).
      - serious
      - Reads are judged at sf_hot and writes at fs_cold, and read SNM sets the cell's sizes.

@@ -260,12 +260,12 @@ gates its own clock, so no flip-flop toggles in OFF.
 ### Benches and flow
 
 The logic has two command benches in `signoff/agoram.toml`, run once with no corners. Their
-figures below come from run 348b66e.
+figures below come from run bac60c2.
 
 | Bench | Runs | Figures | CPU |
 |---|---|---|---|
 | `sequencer` | `make -s sequencer-tb`: the self-checking bench and the reset test in Icarus | failures 0 in 2184 checks, reset_unknowns 0 | 1 s |
-| `sequencer_flow` | `scripts/sequencer_flow.py`: the stock OpenROAD flow (ORFS, sky130hd) to a routed block, then OpenSTA on its extracted wires | setup slack 3.976 ns (slow), hold slack 0.219 ns (fast), 0 route violations | 55 s, 576 MB |
+| `sequencer_flow` | `scripts/sequencer_flow.py`: the stock OpenROAD flow (ORFS, sky130hd) to a routed block, then OpenSTA on its extracted wires | setup slack 4.358 ns (slow), hold slack 0.217 ns (fast), 0 route violations | 55 to 67 s, 576 MB |
 
 The self-checking bench (`tb/agoram_sequencer_tb.sv`) runs the RTL beside a model of the state
 table above. The hub's EN, CE and RST_N change 0.5 ns after a CLK edge, and all four outputs are
@@ -288,7 +288,9 @@ of clock uncertainty and `HOLD_SLACK_MARGIN` of 0.1 ns. The clock gate is the RT
 gate, mapped to `dlrtn_1` and `nor2b_1`, and OpenSTA times it with a clock gating check. CTS uses
 `clkbuf_2` with no insertion delay. The clock is stopped in power-down, where the tree only leaks,
 and the delay that CTS first put on the latch's clock made the flow add hold buffers on EN, which
-slow the wake-up. The flow's results stay under `build/`. CI runs the flow twice, once in
+slow the wake-up. The flow may not use `dlygate4sd3_1`, whose hvt PMOS leaks 38 nA in the kit's
+ss model (see the design notes), so hold repair takes `clkdlybuf4s50_1`. The flow's results stay
+under `build/`. CI runs the flow twice, once in
 `make build` for the gate-level netlist below and once as the bench, about 2 CPU minutes in all.
 
 ### Gate-level sequencer in the macro benches
@@ -296,10 +298,11 @@ slow the wake-up. The flow's results stay under `build/`. CI runs the flow twice
 `make build` runs the same flow and turns its routed netlist (`6_final.v`) into
 `build/sequencer/agoram_sequencer.sp` with `scripts/gen_sequencer_gates.py`. We take the routed
 netlist rather than the synthesised one because it holds the clock tree and the hold and port
-buffers that the block really has. It has 30 kit cells (two flip-flops, the latch, seven gates,
-eight clock buffers, five hold delay gates and seven port buffers), all on the always-on VDD,
-with each net's extracted wire capacitance to ground. The tap and fill cells hold no transistors
-and are left out. The `macro` and `macro_short` benches include it through
+buffers that the block really has. It has 29 kit cells (two flip-flops, the latch, seven gates,
+six clock buffers and two dummy clock loads, four hold delay buffers and seven port buffers), all
+on the always-on VDD, with each net's extracted wire capacitance to ground. The tap and fill cells
+hold no transistors and are left out. These two decks integrate with Gear's method, because the
+trapezoidal rule once let a closed io flip-flop jump in the `macro` bench (see the design notes). The `macro` and `macro_short` benches include it through
 `benches/sequencer_gates.inc`, which meters its share of the supply current. The `wakeup` and
 `reset_write` benches keep the RTL in co-simulation.
 
@@ -307,23 +310,30 @@ These benches hold RST_N low from time zero, because a kit flip-flop left to the
 can settle halfway. Reset leaves CLAMP with PD low, so a hub-side OR holds PD and SLEEP high until
 1 ns after RST_N rises, and the `macro` bench still solves its operating point asleep.
 
-| Figure | Gate level, tt | RTL (run b42c3bc), tt | Gate level, ff_hot | RTL (run b42c3bc), ff_hot | Unit |
+| Figure | Gate level, tt | RTL, tt | Gate level, ff_hot | RTL, ff_hot | Unit |
 |---|---|---|---|---|---|
 | bits_correct | 512 | 512 | 512 | 512 | bits |
-| supply_current | 187.0 | 178.0 | 218.9 | 209.6 | uA |
-| powerdown_current | 3.58 | 3.3 | 19.6 | 15.8 | nA |
-| of which the sequencer | 0.34 | | 4.47 | | nA |
+| supply_current | 182.2 | 178.0 | 212.1 | 209.6 | uA |
+| powerdown_current | 3.61 | 3.3 | 19.1 | 15.8 | nA |
+| of which the sequencer | 0.32 | | 4.00 | | nA |
 | bits_retained | 256 | 256 | 256 | 256 | bits |
-| vssa_drift | 0.016 | 0.015 | 0.179 | 0.181 | mV |
-| vddp_drift | 0.205 | 0.200 | 0.112 | 0.111 | mV |
-| ngspice analysis time | 10.7 | 11.0 | 9.5 | 10.9 | CPU min |
-| peak ngspice size | 2750 | 2664 | 2750 | 2664 | MB |
+| vssa_drift | 0.013 | 0.015 | 0.175 | 0.181 | mV |
+| vddp_drift | 0.160 | 0.200 | 0.138 | 0.111 | mV |
+| ngspice analysis time | 14.2 | 11.0 | 12.9 | 10.9 | CPU min |
+| peak ngspice size | 2746 | 2664 | 2746 | 2664 | MB |
 
-The gate-level figures are from `signoff sim signoff/agoram.toml macro` at each corner on run
-348b66e. The sequencer's clock tree and flip-flops add about 9 uA at 50 MHz, and its leakage
-0.34 nA at tt and 4.5 nA at ff_hot. `macro_short` read 64 of 64 bits at tt in 75.2 s of ngspice
-time and 2748 MB, against 76.3 s and 2661 MB with the RTL. The other corners were not run with
-the gate-level sequencer.
+The gate-level figures are from `signoff sim signoff/agoram.toml macro` on run fcc0916, and the RTL
+figures from run b42c3bc. The supply current rises by 4.2 uA at tt and 2.5 uA at ff_hot, which
+holds the sequencer's clock tree and flip-flops at 50 MHz and the change of integration method (the
+trapezoidal rule gave 185.0 uA at tt on the same netlist). The sequencer leaks 0.32 nA at tt and
+4.0 nA at ff_hot. Gear's method and the extra cells make the macro bench 18 to 29% slower, which
+adds 10 to 17 CPU minutes over the five corners of CI. `macro_short` read 64 of 64 bits at tt in
+103.5 s of ngspice time and 2743 MB, against 76.3 s and 2661 MB with the RTL (run a51eaee), and CI
+runs it four times with the faults.
+
+With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bits at tt, and all
+512 at ss_cold and ff_hot, where its power-down current was 3.07 and 19.1 nA. The first netlist
+(run 348b66e, with `dlygate4sd3_1`) drew 192 nA asleep at ss_cold, 189 nA of it in those cells.
 
 ## Files
 
