@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
         test clean
 
 all: build
-	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 1.5 CPU minutes, 2.7 GB)."
-	@echo "The full checkerboard with power-down is 'make macro' (about 11 CPU minutes); 'make test' is all of CI."
+	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 2 CPU minutes, 2.7 GB)."
+	@echo "The full checkerboard with power-down is 'make macro' (about 14 CPU minutes); 'make test' is all of CI."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -52,7 +52,7 @@ benches/hold_margin.sp: scripts/gen_hold_bench.py scripts/benchgen.py cells/agor
 	$(PYTHON) $< $@
 
 macro: build
-	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 11 CPU minutes, 2.7 GB)."
+	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 14 CPU minutes, 2.7 GB)."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
 	echo "macro took $$(( $$(date +%s) - start )) s"; exit $$status
 

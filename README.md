@@ -195,8 +195,8 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 
 | Command | What it does | Cost |
 |---|---|---|
-| `make` | builds the co-simulation object, the gate-level sequencer (through the OpenROAD flow, about 1 CPU minute), the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 1.5 CPU minutes, 2.7 GB |
-| `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 11 CPU minutes, 2.7 GB |
+| `make` | builds the co-simulation object, the gate-level sequencer (through the OpenROAD flow, about 1 CPU minute), the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 3 CPU minutes with the flow, 2.7 GB |
+| `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 14 CPU minutes, 2.7 GB |
 | `make sequencer` | the sequencer's Icarus bench and reset test through `signoff sim` (`make sequencer-tb` runs them directly) | 1 s |
 | `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its slack and route violations, through `signoff sim` | about 1 CPU minute, 0.6 GB |
 | `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
