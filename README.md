@@ -310,30 +310,27 @@ These benches hold RST_N low from time zero, because a kit flip-flop left to the
 can settle halfway. Reset leaves CLAMP with PD low, so a hub-side OR holds PD and SLEEP high until
 1 ns after RST_N rises, and the `macro` bench still solves its operating point asleep.
 
-| Figure | Gate level, tt | RTL, tt | Gate level, ff_hot | RTL, ff_hot | Unit |
-|---|---|---|---|---|---|
-| bits_correct | 512 | 512 | 512 | 512 | bits |
-| supply_current | 182.2 | 178.0 | 212.1 | 209.6 | uA |
-| powerdown_current | 3.61 | 3.3 | 19.1 | 15.8 | nA |
-| of which the sequencer | 0.32 | | 4.00 | | nA |
-| bits_retained | 256 | 256 | 256 | 256 | bits |
-| vssa_drift | 0.013 | 0.015 | 0.175 | 0.181 | mV |
-| vddp_drift | 0.160 | 0.200 | 0.138 | 0.111 | mV |
-| ngspice analysis time | 14.2 | 11.0 | 12.9 | 10.9 | CPU min |
-| peak ngspice size | 2746 | 2664 | 2746 | 2664 | MB |
+| Corner | bits_correct | bits_retained | supply_current (uA) | powerdown_current (nA) | of which the sequencer (nA) | vssa_drift, vddp_drift (mV) | Analysis time (CPU min) |
+|---|---|---|---|---|---|---|---|
+| tt | 512 | 256 | 182.2 (RTL 178.0) | 3.61 (RTL 3.3) | 0.32 | 0.013, 0.160 | 14.2 (RTL 11.0) |
+| ss_cold | 512 | 256 | 161.1 (RTL 156.9) | 3.10 (RTL 2.9) | 0.23 | 0.001, 0.044 | 17.2 (RTL 12.6) |
+| ff_hot | 512 | 256 | 212.1 (RTL 209.6) | 19.1 (RTL 15.8) | 4.00 | 0.175, 0.138 | 12.9 (RTL 10.9) |
+| sf_hot | 512 | 256 | 159.9 (RTL 156.9) | 7.14 (RTL 6.3) | 1.01 | 0.068, 0.078 | 13.1 (RTL 9.9) |
 
 The gate-level figures are from `signoff sim signoff/agoram.toml macro` on run fcc0916, and the RTL
-figures from run b42c3bc. The supply current rises by 4.2 uA at tt and 2.5 uA at ff_hot, which
-holds the sequencer's clock tree and flip-flops at 50 MHz and the change of integration method (the
-trapezoidal rule gave 185.0 uA at tt on the same netlist). The sequencer leaks 0.32 nA at tt and
-4.0 nA at ff_hot. Gear's method and the extra cells make the macro bench 18 to 29% slower, which
-adds 10 to 17 CPU minutes over the five corners of CI. `macro_short` read 64 of 64 bits at tt in
-103.5 s of ngspice time and 2743 MB, against 76.3 s and 2661 MB with the RTL (run a51eaee), and CI
-runs it four times with the faults.
+figures from run b42c3bc. fs_cold was not run on this netlist with Gear's method. Each gate-level
+run peaked at 2746 MB, against 2664 MB with the RTL. The supply current rises by 2.5 to 4.2 uA,
+which holds the sequencer's clock tree and flip-flops at 50 MHz and the change of integration
+method (the trapezoidal rule gave 185.0 uA at tt on the same netlist). Gear's method and the extra
+cells make the macro bench 18 to 37% slower, which adds about 18 CPU minutes over the five corners
+of CI if fs_cold goes as ss_cold did. `macro_short` read 64 of 64 bits at tt in 103.5 s of ngspice
+time and 2743 MB, against 76.3 s and 2661 MB with the RTL (run a51eaee), and CI runs it four times
+with the faults.
 
 With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bits at tt, and all
 512 at ss_cold and ff_hot, where its power-down current was 3.07 and 19.1 nA. The first netlist
-(run 348b66e, with `dlygate4sd3_1`) drew 192 nA asleep at ss_cold, 189 nA of it in those cells.
+(run 348b66e, with `dlygate4sd3_1`) read all 512 bits at tt, ss_cold, ff_hot and fs_cold, and drew
+192 nA asleep at ss_cold, 189 nA of it in those cells.
 
 ## Files
 
