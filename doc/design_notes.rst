@@ -545,3 +545,61 @@ fs_cold. The hold margins of the affected decks moved, because they are now take
 
 The decks at sf_hot, at fs and 85 C, and the second at ff_hot already converged and gave the same
 margins to 0.01 mV. The row's lowest figure (386.46 mV at fs and 85 C) did not change.
+
+Sequencer flow: PDN on a small core, and hold buffers on EN
+-----------------------------------------------------------
+
+The first flow run used a 30 x 30 um core and stopped in the PDN step (PDN-0185), which found the
+core too narrow for the platform's pair of met5 straps at their 13.6 um offset. The core is now
+50 x 50 um on a 60 um die.
+
+With the default clock tree, CTS balanced the latch's ungated clock against the two gated
+flip-flops by putting three delay buffers and a further branch of clkbuf_8 in front of the latch,
+eleven clkbuf_8 in all. The late latch clock then set the hold check on EN, and the repair put two
+dlygate4sd3_1 on EN, about 2.3 ns at the slow corner before EN reached PD or the state logic. With
+``-no_insertion_delay``, clkbuf_2 and the hub's 0.5 ns launch as the minimum input delay, the tree
+has six clkbuf_2 and two dummy loads, EN carries one delay gate, and the hold slack is 0.219 ns at
+the fast corner (run 348b66e).
+
+Gate-level sequencer at the operating point
+-------------------------------------------
+
+The co-simulated RTL needs RST_N to fall after time zero to see a reset event. The kit flip-flops
+need the opposite: left to the operating point with RST_N high they can sit halfway, so the
+gate-level benches hold RST_N low from time zero. Reset leaves the sequencer in CLAMP, where PD is
+low, so the ``macro`` bench would have solved its operating point with the periphery powered and
+sampled the wrong sleep levels. A hub-side OR (two kit or2_4 on the hub supply) holds PD and SLEEP
+high until 1 ns after RST_N rises, as the co-simulation block holds them for the RTL.
+
+Gate-level sequencer drawing 189 nA asleep at ss_cold
+-----------------------------------------------------
+
+The first gate-level ``macro`` run at ss_cold (on 00911cc) met every row, but its power-down current
+was 0.192 uA against 0.0029 uA with the RTL, and 0.189 uA of it was the sequencer's. A deck with the
+sequencer alone, one supply source a cell, put 37.7 nA in each of the five dlygate4sd3_1 hold
+cells. In the kit's ss model their hvt PMOS of 0.42/0.5 um is off at 37.8 nA (-20 C, 1.62 V), 134 nA
+at 25 C and 397 nA at 85 C. The same device reads below a femtoampere at tt, ff, sf and fs, and the
+hvt PMOS of 0.82/0.5, 1.0/0.25, 0.82/0.18 and 0.87/0.59 um read below 1e-19 A at ss, so the fault
+lies in that one size bin of the ss model. Of the kit's hd cells only dlygate4sd3_1 uses it.
+
+Fix: the flow may not use dlygate4sd3_1, and hold repair now takes clkdlybuf4s50_1. The sequencer
+alone, in OFF with CLK low and CE high, then leaks 0.40 nA at tt, 0.29 nA at ss_cold, 3.80 nA at
+ff_hot, 1.02 nA at sf_hot and 0.32 nA at fs_cold (scratch runs on the netlist of run bac60c2).
+
+A write lost to a numerical jump at tt
+--------------------------------------
+
+With the netlist of run bac60c2 the ``macro`` bench read 504 of 512 bits at tt, while ss_cold and
+ff_hot read all 512. Word 10 read back its old even bits. A rerun that saved the a0 flip-flop of the
+io block showed why: the hub's a0 rose 0.6 ns after the edge that wrote word 10, the input node rang
+by about 0.1 V for a nanosecond under the trapezoidal rule, and in one 0.3 ns step at 242.85 ns the
+closed master jumped from 1.80 V to 0.27 V with its pass gates off. The address became 11 halfway
+through the write, so word 10 kept half its old data. Nothing in the circuit moved; the sequencer
+netlist only changed the time steps that ngspice took, and the netlist of run 348b66e had passed.
+
+Fix: the decks with the gate-level sequencer integrate with Gear's method, which keeps the master.
+On the first 262 ns of the failing deck Gear took 224 s of analysis against 185 s with the
+trapezoidal rule, and ``trtol=1`` also kept the master but took 297 s. The ``wakeup`` and
+``reset_write`` decks still use the trapezoidal rule with ``xtrtol=7``, so the same kind of jump is
+possible there.
+
