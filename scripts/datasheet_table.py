@@ -12,14 +12,14 @@ from pathlib import Path
 SOURCES = {
     "read_access": "extracted column",
     "column_read": "extracted column",
-    "macro": "schematic, extracted column",
-    "macro_short": "schematic, extracted column",
+    "macro": "schematic, extracted column, gate-level sequencer",
+    "macro_short": "schematic, extracted column, gate-level sequencer",
     "wakeup": "schematic, extracted column",
     "cell_snm": "schematic",
     "cell_write": "schematic",
     "sa_offset": "schematic",
     "hold_margin": "schematic, extracted column",
-    "model": "model",
+    "model": "model, against the extracted column",
     "sequencer": "RTL",
     "sequencer_flow": "routed netlist",
 }
