@@ -185,14 +185,16 @@ worse one. Source says what was simulated:
 - extracted column: the drawn column from its extraction, driven by the schematic decoder and
   control (``read_access`` and the column's own ``column_read``).
 - schematic, extracted column: the whole macro with the extracted column in every one of its
-  sixteen places and the other blocks as schematics (``macro``, ``macro_short``, ``wakeup``). The
-  hold bench is of this kind too, because its thirty schematic cells sit on the sleep levels of
-  the power block and the extracted array.
+  sixteen places and the other blocks as schematics (``wakeup``, with the sequencer's RTL in
+  co-simulation). In ``macro`` and ``macro_short`` the sequencer is the flow's routed netlist on
+  the kit's cell SPICE (gate-level sequencer). The hold bench is of this kind too, because its
+  thirty schematic cells sit on the sleep levels of the power block and the extracted array.
 - schematic: a block bench on schematic cells (``cell_snm``, ``cell_write``, ``sa_offset``).
-- model, RTL or routed netlist: the Python model and the sequencer's own benches.
+- model, against the extracted column: the Python model fitted at the corner from block runs,
+  with the extracted column simulated in the same bench.
+- RTL or routed netlist: the sequencer's Icarus benches and its OpenROAD flow.
 
-The model's and the sequencer's rows had no bench in run b42c3bc, so their lines say that they are
-not yet run. The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
+The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
 ``spec/values.csv`` files, and is refreshed after a CI run with
 ``make datasheet RUN=<commit> SIGNOFF_DIR=<the run's build/signoff>``.
 
@@ -826,7 +828,5 @@ whole macro in the macro bench at ff_hot. The model leaves the io, decoder and c
 Not covered yet
 ---------------
 
-- The model and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD
-  flow, and the gate-level sequencer in the macro bench's power-down.
 - The drawn sense amplifier's offset, and the leakage split at fs_cold.
 - A column multiplexer and replica-bitline sense timing, which follow later.
