@@ -165,6 +165,9 @@ The hub must keep these rules:
   RST_N high and EN low before it holds CLK low. Reset puts the sequencer in CLAMP, where PD is
   still 0, and only an edge takes it on to OFF. Without that edge the periphery stays powered and
   the array never gets its source bias.
+- RST_N is held low across at least one CLK edge, as the hub's own flip-flops would hold it. PD
+  then rises a full cycle or more after SLEEP. A shorter pulse between two edges still leaves PD
+  low until the next edge, but that edge can come less than a cycle after SLEEP rose.
 - EN rises at least 3.5 ns before the edge that takes the first access. Launched just after E0, as
   above, it leads E1 by 19.5 ns.
 
