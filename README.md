@@ -37,13 +37,14 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 The datasheet (`doc/datasheet.rst`) holds every row corner by corner, with its limit, margin,
 source and run, together with the ports, the sleep and wake sequence, the sense margin, what sets
-the power-down current, and the plots. Its figures come from one run of `.ci/run` on a clean
-clone of commit b42c3bc, with an empty HOME, on 2026-12-25 (called run b42c3bc here). The column
-is simulated from its extracted netlist in `read_access`, `macro` and `wakeup`, and the decoder,
-control, io and power blocks are schematics. `signoff run` ended in SIGNOFF OPEN for
-`signoff/agoram.toml`, because the parts not built yet and two planted faults that were not
-caught stand in `signoff/pending`, and in SIGNOFF PASS for `signoff/column.toml`. The
-specification's rows at their worst corner were:
+the power-down current, and the plots. Its figures come from one run of `.ci/run` on a clean clone
+of commit 69834c5, with an empty HOME, on 2026-12-25 (called run 69834c5 here). The column is
+simulated from its extracted netlist in `read_access`, `macro`, `wakeup` and `model`, the decoder,
+control, io and power blocks are schematics, and in `macro` and `macro_short` the sequencer is its
+routed netlist on the kit's cell SPICE. `signoff run` ended in SIGNOFF PASS for
+`signoff/column.toml` and in SIGNOFF OPEN for `signoff/agoram.toml`, where every row and goal
+passed and only three planted faults that no bench catches stand open, each listed in
+`signoff/pending`. The rows at their worst corner were:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -51,31 +52,42 @@ specification's rows at their worst corner were:
 | storage_node_rise | at most 300 mV | 219.7 mV | ff_hot | extracted column |
 | read_snm | at least 50 mV | 268.8 mV | sf_hot, 85 C | schematic |
 | write_trip | at least 300 mV | 386.6 mV | fs_cold, 85 C | schematic |
-| powerdown_current | at most 2 uA (stretch 0.5) | 0.0158 uA | ff_hot | schematic, extracted column |
-| wakeup_time | at most 50 ns | 23.11 ns | ss_cold | schematic, extracted column |
-| supply_current, 50 MHz | at most 400 uA at tt | 178.0 uA | tt | schematic, extracted column |
+| powerdown_current | at most 2 uA (stretch 0.5) | 0.0191 uA | ff_hot | schematic, extracted column, gate-level sequencer |
+| wakeup_time | at most 50 ns | 23.11 ns | ss_cold | schematic, extracted column, sequencer RTL |
+| supply_current, 50 MHz | at most 400 uA at tt | 182.2 uA | tt | schematic, extracted column, gate-level sequencer |
+| model_access_agreement | at most 15% | 7.62% | ff_hot | model, against the extracted column |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | | RTL in Icarus |
+| sequencer setup and hold slack | at least 0 ns | 4.358 and 0.217 ns | slow and fast Liberty | routed netlist |
+| sequencer_route_violations | 0 | 0 | | routed netlist |
 | sense_margin_sigmas (goal) | at least 6 | 99.8 | worst split over worst sigma | extracted column and schematic |
 
-The model's and the sequencer's rows had no bench in that run. `make datasheet RUN=<commit>
-SIGNOFF_DIR=<the run's build/signoff>` rewrites the datasheet's table from a later run.
+Every function row read all its bits (512 at every corner, 256 retained after power-down, 64 in
+`macro_short`, 16 in the first write after a wake), the drifts of VSSA and VDDP over the
+power-down window were at most 0.18 mV, and the hold margin was at least 386.5 mV (fs, 85 C).
+
+The planted faults are a write pulse left on during reads (caught by `function_short`), the
+cell's pull-downs at the access width in its netlist and drawing (caught by `storage_node_rise`),
+the sequencer releasing SLEEP before PD (caught by `sequencer_bench`), and a missing contact in
+the column (caught by LVS in `signoff/column.toml`). Three more cases are listed misses: the
+cell-ratio slip in the netlist alone still leaves 123 mV of read SNM, and an early wordline or a
+short write pulse still writes and reads correctly at tt, ss_cold and fs_cold.
 
 ### Model
 
 The model (`model/agoram_model.py`, numpy and scipy) sums the read path's delays and treats the
 bitline as C_bit discharged by I_cell. The command bench `model` fits it at each corner from block
 runs of its own, simulates the extracted column in the same command, and prints
-`access_error_pct`, which the row model_access_agreement holds to 15%. `doc/model.rst` explains the
-relations, the decks and the sweeps of `make model-sweeps`. One run a corner at commit 3768495
-gave:
+`access_error_pct`. `doc/model.rst` explains the relations, the decks, the sweeps of
+`make model-sweeps` and what is still off (its split is 34 to 48% above the column's, and its
+offset sigma above the `sa_offset` bench's). In run 69834c5:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|
 | access_error_pct (at most 15) | 6.64 | 4.17 | 7.62 | 5.24 | 7.30 | % |
-| model access time | 1.566 | 2.444 | 1.212 | 1.858 | 1.984 | ns |
+| model access time | 1.566 | 2.444 | 1.211 | 1.858 | 1.984 | ns |
 | extracted column access time | 1.677 | 2.550 | 1.311 | 1.960 | 2.140 | ns |
-| CPU of the bench | 86 | 101 | 101 | 98 | 87 | s |
-
-Each run's largest ngspice deck (the column) held 1.38 GB.
+| cell read current | 185.3 | 128.1 | 233.0 | 148.0 | 132.8 | uA |
+| read margin (split and cell spread over offset) | 17.4 | 13.4 | 20.7 | 16.2 | 12.8 | sigmas |
 
 ### Corners and recorded runs
 
@@ -90,74 +102,38 @@ Each run's largest ngspice deck (the column) held 1.38 GB.
   words read back intact (240 of 240 bits). It took 11.6 CPU minutes and 2.66 GB.
 - `make hold-sweep`: the input flip-flops keep 0.266 ns of hold margin at ss_cold and 0.348 ns at
   ff_hot with the inputs launched 0.5 ns after the edge (`doc/hold_sweep.rst`).
+- `make vssa-settling`, `make wakeup-trace` and `make model-sweeps` make the datasheet's settling,
+  wake-up and model plots (runs 8d29332, 6be7be6 and 3768495).
 
 ### CPU time and memory
 
-Run b42c3bc took 19 min 19 s of wall time on 8 cores and 136.8 CPU minutes in all (user and
-system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. A
-second `.ci/run` on a clean clone of commit 3a4415f, after the sleep-leakage bench (which CI does
-not run) and the run-time lines of `cell_snm` and `cell_write` had changed, gave every figure of
-`spec/values.csv` unchanged, in 20 min 30 s and 145.0 CPU minutes. The
-table gives ngspice's own analysis time, summed over a bench's runs at each corner
-(`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. Netlist
-expansion adds about 7 s a run to the big decks. `cell_snm` and `cell_write` printed no run time
-in run b42c3bc, so their figures are from run 3a4415f.
-
-The `hold_margin` and `cell_snm` rows come from `signoff sim` at each corner, one bench at a time,
-after both benches stopped falling back to gmin stepping. In run b42c3bc they took 15.7 and 8.9
-CPU minutes, against 4.9 and 4.1 now. The design notes give the cause. The machine was shared with
-other runs, which inflates these times. Run one at a time, five `cell_snm` samples at each corner and
-temperature took 22.2 s with the new deck against 76.4 s with run b42c3bc's decks, and no sample
-took more than 0.7 s.
+Run 69834c5 took 23 min 43 s of wall time on 8 cores and 138.0 CPU minutes in all (user and
+system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. The
+table gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
+(`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. The
+model bench is summed over its eight decks. Netlist expansion adds about 7 s a run to the big
+decks, and the planted faults rerun their rows on top of this.
 
 | Bench | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
 |---|---|---|---|---|---|---|---|
-| macro | 1 | 11.0 | 12.6 | 10.9 | 9.9 | 12.7 | 2664 |
-| wakeup | 1 | 3.2 | 6.3 | 2.2 | 2.1 | 4.7 | 2662 |
-| read_access | 1 | 2.3 | 2.4 | 2.6 | 2.3 | 2.4 | 1385 |
-| model (run 3768495) | 8 | 0.9 | 1.1 | 1.1 | 1.0 | 0.9 | 1385 |
-| hold_margin (run 57bf6c0) | 2 (4 at fs_cold) | 0.6 | 2.2 | 0.5 | 0.5 | 1.1 | 1937 |
-| sa_offset | 30 | 0.5 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
-| macro_short (function_short and three faults) | 1 | 1.4 | | | | | 2661 |
-| cell_snm (run f17197c) | 60 | 0.9 | 0.7 | 1.0 | 0.7 | 0.8 | 54 |
-| cell_write (run 3a4415f) | 60 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 54 |
+| macro | 1 | 14.2 | 17.1 | 13.0 | 13.2 | 16.3 | 2746 |
+| wakeup | 1 | 2.5 | 5.1 | 1.8 | 1.9 | 3.8 | 2662 |
+| model | 8 decks | 0.8 | 1.0 | 0.8 | 0.8 | 0.9 | 1385 |
+| hold_margin | 2 (4 at fs_cold) | 0.6 | 2.2 | 0.5 | 0.5 | 1.0 | 1937 |
+| read_access | 1 | 0.5 | 0.7 | 0.6 | 0.5 | 0.4 | 1385 |
+| cell_snm | 60 | 0.5 | 0.4 | 0.6 | 0.4 | 0.4 | 54 |
+| sa_offset | 30 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
+| cell_write | 60 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 54 |
+| macro_short | 1 | 1.8 | | | | | 2743 |
 
-The column's own configuration took 0.5 CPU minutes of simulation and a few seconds each for DRC,
-LVS and extraction. A whole-macro ngspice run holds 2.66 GB, almost all of it reached while the
-netlist is expanded, because each kit transistor brings its own copy of its model card. The
-design notes say what each change to the macro and wakeup benches bought.
-
-`read_access` holds its 20 ps step only from 99 to 106 ns and from 119 to 126 ns, around the two
-reads that it measures, and lets the step grow to tstop/50 (2.7 ns) elsewhere. At tt that cuts
-the run from 6866 timepoints to 1275 (counted with `rusage all` on copies of the two decks). The
-model bench's column deck does the same over its own two reads (7 to 14 ns and 27 to 32 ns). We ran
-each corner with `signoff sim`, two runs at a time, before (commit 7b594e4, whose `read_access`
-figures equal run b42c3bc's) and after (commit 862c0a4 for `read_access`, 1539c43 for the model).
-The times are ngspice's analysis time of one run, in seconds:
-
-| Corner | read_access before | after | model column deck before | after | whole model bench before | after |
-|---|---|---|---|---|---|---|
-| tt | 97.2 | 31.5 | 28.0 | 17.2 | 59.8 | 49.9 |
-| ss_cold | 112.0 | 30.6 | 32.2 | 21.2 | 70.0 | 61.0 |
-| ff_hot | 118.2 | 29.2 | 27.5 | 12.7 | 62.4 | 48.6 |
-| sf_hot | 101.1 | 28.1 | 27.4 | 13.7 | 60.9 | 44.8 |
-| fs_cold | 100.5 | 28.4 | 32.0 | 21.1 | 66.3 | 57.2 |
-
-In run b42c3bc, with eight runs sharing the machine, `read_access` had taken 155 to 172 s a corner.
-The peak memory stays at 1385 MB, because it is reached while the netlist is expanded. The figures
-moved as follows (after minus before):
-
-| Corner | access_time (ps) | node_rise (mV) | bitline_split (mV) | vssa_rise (mV) | column_access_ns (ps) | access_error_pct (points) |
-|---|---|---|---|---|---|---|
-| tt | +0.19 | -0.008 | -0.018 | -0.005 | +0.002 | +0.0001 |
-| ss_cold | +0.38 | -0.001 | +0.322 | 0.000 | +0.001 | 0.0000 |
-| ff_hot | +0.14 | -0.027 | -0.036 | -0.001 | -0.001 | -0.0001 |
-| sf_hot | +0.26 | -0.017 | -0.051 | -0.022 | -0.006 | -0.0003 |
-| fs_cold | +1.78 | +0.006 | +0.232 | +0.002 | +0.008 | +0.0004 |
-
-Note that the 20 ps step itself is worth about 11 ps of access time. A copy of the deck of commit
-7b594e4 with a 10 ps step gave 1.633 ns at tt against 1.644 ns, so a finer step would move the
-rows as well as the cost.
+The sequencer's flow took 53 CPU seconds and 576 MB, and runs twice (in `make build` and as the
+bench). A whole-macro ngspice run holds 2.75 GB, almost all of it reached while the netlist is
+expanded, because each kit transistor brings its own copy of its model card. The design notes say
+what each change to the benches bought: `read_access` and the model's column deck hold their 20 ps
+step only around the two reads they measure, `cell_snm` and `hold_margin` no longer fall back to
+gmin stepping, and the macro benches with the gate-level sequencer integrate with Gear's method,
+which costs about a quarter more than the trapezoidal rule but keeps a closed input latch from a
+numerical jump.
 
 ## Drawn column
 
@@ -182,7 +158,7 @@ deck and Magic's full rules), an LVS match against the column and its four subce
 the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
 buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
 wordline, and takes the worse bitline split. The configuration also plants a missing contact
-(`tests/faults/column_missing_contact.patch`), which LVS must catch. In run b42c3bc the
+(`tests/faults/column_missing_contact.patch`), which LVS must catch. In run 69834c5 the
 configuration ended in SIGNOFF PASS, with the fault caught:
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
@@ -279,12 +255,12 @@ gates its own clock, so no flip-flop toggles in OFF.
 ### Benches and flow
 
 The logic has two command benches in `signoff/agoram.toml`, run once with no corners. Their
-figures below come from run bac60c2.
+figures below come from run 69834c5.
 
 | Bench | Runs | Figures | CPU |
 |---|---|---|---|
 | `sequencer` | `make -s sequencer-tb`: the self-checking bench and the reset test in Icarus | failures 0 in 2184 checks, reset_unknowns 0 | 1 s |
-| `sequencer_flow` | `scripts/sequencer_flow.py`: the stock OpenROAD flow (ORFS, sky130hd) to a routed block, then OpenSTA on its extracted wires | setup slack 4.358 ns (slow), hold slack 0.217 ns (fast), 0 route violations | 55 to 67 s, 576 MB |
+| `sequencer_flow` | `scripts/sequencer_flow.py`: the stock OpenROAD flow (ORFS, sky130hd) to a routed block, then OpenSTA on its extracted wires | setup slack 4.358 ns (slow), hold slack 0.217 ns (fast), 0 route violations | 53 s, 576 MB |
 
 The self-checking bench (`tb/agoram_sequencer_tb.sv`) runs the RTL beside a model of the state
 table above. The hub's EN, CE and RST_N change 0.5 ns after a CLK edge, and all four outputs are
@@ -332,19 +308,18 @@ can settle halfway. Reset leaves CLAMP with PD low, so a hub-side OR holds PD an
 | Corner | bits_correct | bits_retained | supply_current (uA) | powerdown_current (nA) | of which the sequencer (nA) | vssa_drift, vddp_drift (mV) | Analysis time (CPU min) |
 |---|---|---|---|---|---|---|---|
 | tt | 512 | 256 | 182.2 (RTL 178.0) | 3.61 (RTL 3.3) | 0.32 | 0.013, 0.160 | 14.2 (RTL 11.0) |
-| ss_cold | 512 | 256 | 161.1 (RTL 156.9) | 3.10 (RTL 2.9) | 0.23 | 0.001, 0.044 | 17.2 (RTL 12.6) |
-| ff_hot | 512 | 256 | 212.1 (RTL 209.6) | 19.1 (RTL 15.8) | 4.00 | 0.175, 0.138 | 12.9 (RTL 10.9) |
-| sf_hot | 512 | 256 | 159.9 (RTL 156.9) | 7.14 (RTL 6.3) | 1.01 | 0.068, 0.078 | 13.1 (RTL 9.9) |
+| ss_cold | 512 | 256 | 161.1 (RTL 156.9) | 3.10 (RTL 2.9) | 0.23 | 0.001, 0.044 | 17.1 (RTL 12.6) |
+| ff_hot | 512 | 256 | 212.1 (RTL 209.6) | 19.1 (RTL 15.8) | 4.00 | 0.175, 0.138 | 13.0 (RTL 10.9) |
+| sf_hot | 512 | 256 | 159.9 (RTL 156.9) | 7.14 (RTL 6.3) | 1.01 | 0.068, 0.078 | 13.2 (RTL 9.9) |
+| fs_cold | 512 | 256 | 164.8 (RTL 160.9) | 3.08 (RTL 2.9) | 0.23 | 0.004, 0.065 | 16.3 (RTL 12.7) |
 
-The gate-level figures are from `signoff sim signoff/agoram.toml macro` on run fcc0916, and the RTL
-figures from run b42c3bc. fs_cold was not run on this netlist with Gear's method. Each gate-level
-run peaked at 2746 MB, against 2664 MB with the RTL. The supply current rises by 2.5 to 4.2 uA,
-which holds the sequencer's clock tree and flip-flops at 50 MHz and the change of integration
-method (the trapezoidal rule gave 185.0 uA at tt on the same netlist). Gear's method and the extra
-cells make the macro bench 18 to 37% slower, which adds about 18 CPU minutes over the five corners
-of CI if fs_cold goes as ss_cold did. `macro_short` read 64 of 64 bits at tt in 103.5 s of ngspice
-time and 2743 MB, against 76.3 s and 2661 MB with the RTL (run a51eaee), and CI runs it four times
-with the faults.
+The gate-level figures are from the `macro` bench in run 69834c5, and the RTL figures from run
+b42c3bc, the last CI run with the sequencer in co-simulation. Each gate-level run peaked at
+2746 MB, against 2664 MB with the RTL. The supply current rises by 2.5 to 4.2 uA, which holds the
+sequencer's clock tree and flip-flops at 50 MHz and the change of integration method (the
+trapezoidal rule gave 185.0 uA at tt on the same netlist). Gear's method and the extra cells make
+the macro bench 18 to 37% slower, about 18 CPU minutes over the five corners. `macro_short` read
+64 of 64 bits at tt in 1.8 CPU minutes and 2743 MB, and CI runs it four times with the faults.
 
 With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bits at tt, and all
 512 at ss_cold and ff_hot, where its power-down current was 3.07 and 19.1 nA. The first netlist
