@@ -3,7 +3,7 @@ AGORAM datasheet
 
 AGORAM is a 256-bit synchronous SRAM hard macro on SKY130, organised as 16 words of 16 bits, with
 a retention mode for a sensor hub that sleeps between sample bursts. It reads in 2.53 ns at the
-slowest corner and keeps its data through power-down on 3 to 16 nA. Every block is
+slowest corner and keeps its data through power-down on 3 to 19 nA. Every block is
 hand-written SPICE on the kit's 1.8 V devices, and a small SystemVerilog sequencer orders
 power-down and wake-up.
 
@@ -13,10 +13,9 @@ ground by the always-on SLEEP signal, and the array holds its data on a raised a
 needs no bias circuit. Raising VSSA back-biases every cell NMOS and puts the access devices at a
 negative gate-source voltage, while each cell keeps a full inverter pair between its nodes.
 
-Every figure quoted here names the run that made it. Run b42c3bc is the last CI run, made by
-``.ci/run`` on a clean clone of that commit. The commits since then changed only printed run times,
-save lines and benches that CI does not run, and a second CI run on 3a4415f gave every figure
-unchanged.
+Every figure quoted here names the run that made it. Run 69834c5 is the last CI run, made by
+``.ci/run`` on a clean clone of that commit. The commits since then changed only documents, the
+datasheet's scripts and the pending list.
 
 Ports
 -----
@@ -99,10 +98,10 @@ precharge restores the bitlines.
      -
    * - Read access, CLK to Q with 10 fF
      - 2.53 ns at ss_cold, 1.64 ns at tt
-     - b42c3bc
+     - 69834c5
    * - Supply current at 50 MHz, alternating read and write, tt
-     - 178 uA
-     - b42c3bc
+     - 182 uA
+     - 69834c5
 
 Sleep and wake
 --------------
@@ -172,7 +171,7 @@ The hub must keep these rules:
   above, it leads E1 by 19.5 ns.
 
 The 3.5 ns lead is the late wake of the wakeup bench, which starts from the collapsed sleep levels
-and read its word correctly at all five corners in run b42c3bc. At tt a read was still right with
+and read its word correctly at all five corners in run 69834c5. At tt a read was still right with
 1.75 ns of lead and wrong at 1.5 ns. The wake-up time, from EN to the first correct read, was at
 most 23.11 ns (ss_cold) against 50 ns, and a write taken as the first access after a wake was read
 back intact at every corner.
@@ -604,11 +603,12 @@ The power-down current is taken by the macro bench with PD and SLEEP high, CLK l
 other input high. The bench solves its operating point asleep, with each cell's high node held,
 presets VSSA and VDDP to those levels after the clock stops, and releases them 3 us before a 1 us
 window, over which it takes the current and the drift of both levels (project rows
-``vssa_drift`` and ``vddp_drift``, at most 1 mV). It was 3.29 nA at tt and 15.8 nA at
-ff_hot (1.98 V, 85 C) in run b42c3bc, against the 2 uA limit and the 0.5 uA stretch row, and all
-256 bits read back intact afterwards at every corner.
+``vssa_drift`` and ``vddp_drift``, at most 1 mV). It was 3.61 nA at tt and 19.1 nA at
+ff_hot (1.98 V, 85 C) in run 69834c5, against the 2 uA limit and the 0.5 uA stretch row, and all
+256 bits read back intact afterwards at every corner. The gate-level sequencer's own share, which
+the bench meters apart, was 0.32 nA at tt and 4.0 nA at ff_hot.
 
-The array sets the figure, with 61% of it at tt and 81% at ff_hot. The sleep-leakage bench meters each block's supply on the settled
+The array sets the rest of the figure. The sleep-leakage bench meters each block's supply on the settled
 levels (Sleep-state leakage, ``make sleep-leakage``, run 9194148), and the table below is taken
 from it:
 
@@ -713,7 +713,7 @@ The bench has only the column periphery on VDDP, so its VDDP settles differently
 macro's. Asleep, VDDP is held only by leakage and can settle at more than one level. The
 sleep-leakage bench's VSSA agrees with the macro bench's within 4 mV, but its VDDP is 32 to
 189 mV lower, and which state each bench reaches was not looked into. The levels that the macro
-bench solves asleep, and on which it takes the power-down current, were (run b42c3bc):
+bench solves asleep, and on which it takes the power-down current, were (run 69834c5):
 
 .. list-table::
    :header-rows: 1
@@ -728,14 +728,14 @@ bench solves asleep, and on which it takes the power-down current, were (run b42
      - 304.9
      - 320.0
      - 353.5
-     - 263.1
+     - 263.2
      - 323.1
    * - VDDP asleep
-     - 566.8
-     - 727.0
-     - 274.6
-     - 432.0
-     - 645.0
+     - 565.2
+     - 725.4
+     - 273.2
+     - 429.6
+     - 644.6
 
 Retention margin
 ----------------
@@ -743,8 +743,8 @@ Retention margin
 The hold bench places thirty schematic cells with their own mismatch draws beside the power block
 and the whole extracted array, on the sleep levels that the deck solves, with the wordline
 clamped. VSSA settles highest at fs and 85 C (493 mV), and the hold margin is lowest there,
-386.4 mV against at least 100 mV. The butterflies below are drawn by ``make plots`` from the hold
-bench's traces in run b42c3bc.
+386.5 mV against at least 100 mV. The butterflies below are drawn by ``make plots`` from the hold
+bench's traces in run 69834c5.
 
 .. image:: plots/hold_butterfly.png
 
@@ -753,7 +753,7 @@ Read stability
 
 The read butterflies have the wordline and both bitlines at the VDDP that the macro's own headers
 give. Read SNM is weakest at sf and 85 C (fast NMOS, slow PMOS, 1.62 V), 268.8 mV against at least
-50 mV, in run b42c3bc. The plot is drawn by ``make plots`` from that run's curves.
+50 mV, in run 69834c5. The plot is drawn by ``make plots`` from that run's curves.
 
 .. image:: plots/read_butterfly.png
 
@@ -762,7 +762,7 @@ Wake-up waveforms
 
 ``make wakeup-trace`` runs the wakeup bench at tt with its first wake written out and draws the
 plot below. In run 8d29332 it took 2.6 CPU minutes and held 2.66 GB, and the wake-up time came
-out at 22.07 ns, as in run b42c3bc. The edge E0 is at 20 ns and E1 at 40 ns.
+out at 22.07 ns, as in run 69834c5. The edge E0 is at 20 ns and E1 at 40 ns.
 
 .. list-table::
    :header-rows: 1
