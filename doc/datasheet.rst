@@ -588,7 +588,7 @@ A read is safe when the bitline split at sense enable is many times the sense am
 sigma. We state the margin as the split at sense enable (``bitline_split``, extracted column) over the amplifier's
 offset sigma (``sa_offset_sigma``, 30 samples of the schematic amplifier). Corner by corner it is
 144 to 169 sigma, and the worst split over the worst sigma, which is how the sign-off goal
-``sense_margin_sigmas`` takes it, is 733.0 mV over 7.34 mV, or 99.8 sigma, against at least 6.
+``sense_margin_sigmas`` takes it, is 733.3 mV over 7.34 mV, or 99.8 sigma, against at least 6.
 
 The split is far above the 150 mV that the plan aimed at, because sense enable is fired from the
 far end of the dummy wordline through two gates and no delay chain is sized to the split. That
