@@ -143,3 +143,7 @@ def gear_integration():
         ".options method=gear",
     ]
 
+
+def control_end():
+    """Deck lines that close the control block, with the run time and size for the log."""
+    return ["", "* run time and memory for the log", "rusage time space", ".endc", "", ".end"]

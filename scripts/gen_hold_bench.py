@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS, skip_plain_newton
+from benchgen import BITS, WORDS, control_end, skip_plain_newton
 from gen_sleep_bench import high_node, kept_cells, sleep_nodesets, storage_nodes
 
 KEPT = ("xpower", "xcol", "cwire_")
@@ -152,12 +152,7 @@ def deck():
         "print array_kept",
         "",
         f"wrdata {TRACE} v(force) v(force_q) v(force_qb) " + cell_nodes(),
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks, sleep_preset,
-                      skip_plain_newton, gear_integration)
+from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, control_end, gear_integration,
+                     hub_and_macro, pattern, read_checks, skip_plain_newton, sleep_preset)
 
 FIRST_EDGE = 20.0      # ns
 RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
@@ -197,12 +197,7 @@ def deck():
         "let bits_correct = bits_a + bits_b",
         "let bits_retained = bits_b",
         "print bits_correct bits_retained",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, hub_and_macro, pattern, read_checks
+from benchgen import BITS, LAUNCH, PERIOD, SAMPLE, WORDS, control_end, hub_and_macro, pattern, read_checks
 
 FIRST_EDGE = 20.0      # ns
 STRUCK_WORD = 7
@@ -110,12 +110,7 @@ def deck():
             lines += read_checks("kept_bits", f"r{number}_", data, at, 0.2, 0.8)
     lines += [
         "print kept_bits struck_bits_a struck_bits_b",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+from benchgen import control_end
 from gen_hold_bench import array_asleep, latches_low, stored_pattern
 from gen_sleep_bench import kept_cells, storage_nodes
 
@@ -82,12 +83,7 @@ def deck():
         "print bits_kept",
         "",
         f"wrdata {TRACE} v(pd) v(vssa) v(vddp) v(xcol0.bl)",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, gear_integration, hub_and_macro, pattern, read_checks
+from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, control_end, gear_integration, hub_and_macro, pattern,
+                     read_checks)
 
 FIRST_EDGE = 20.0      # ns
 RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
@@ -89,12 +90,7 @@ def deck():
         lines += read_checks("bits_short", f"r{number}_", data, edge_time(index) + SAMPLE, 0.2, 0.8)
     lines += [
         "print bits_short",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

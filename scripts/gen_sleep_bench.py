@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS, pattern, skip_plain_newton
+from benchgen import BITS, WORDS, control_end, pattern, skip_plain_newton
 
 # block groups of the split, by instance name in the top netlist
 GROUPS = {"xpower": "power", "xio": "io", "xdecoder": "decoder", "xcontrol": "control", "xcol": "array"}
@@ -195,12 +195,7 @@ def leakage_deck():
         "let array_grounded = i_grounded * 1e9",
         "let leakage_cut = 100 * (1 - array_biased / array_grounded)",
         "print vssa_grounded array_biased array_grounded leakage_cut",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 

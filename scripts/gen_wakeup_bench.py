@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from benchgen import (ADDRESS_BITS, BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, hub_and_macro, pattern, read_checks,
-                      sleep_preset, restore_trtol, skip_plain_newton)
+from benchgen import (ADDRESS_BITS, BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, control_end, hub_and_macro,
+                     pattern, read_checks, restore_trtol, skip_plain_newton, sleep_preset)
 
 SETTLED = (0.1, 0.9)   # a bit is correct below 10% or above 90% of the rail
 
@@ -247,12 +247,7 @@ def deck():
     lines += [
         "let wake_write_bits = written_bits",
         "print wake_write_bits",
-        "",
-        "* run time and memory for the log",
-        "rusage time space",
-        ".endc",
-        "",
-        ".end",
+        *control_end(),
     ]
     return "\n".join(lines) + "\n"
 
