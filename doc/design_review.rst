@@ -48,9 +48,11 @@ cases.
      - serious
      - The faults are the write driver's legs swapped, a cell with the pull-down at the access width, a missing contact in
        the column script and the sequencer releasing SLEEP before PD.
-     - The missing contact is planted by ``signoff/column.toml`` and caught by LVS. SLEEP taken from the wrong state bit
-       is planted by ``signoff/agoram.toml`` and caught by ``sequencer_bench``. The others are not built yet and
-       stand in ``signoff/pending`` until the part each tests lands.
+     - The missing contact is planted by ``signoff/column.toml`` and caught by LVS. In ``signoff/agoram.toml`` SLEEP
+       released before PD is caught by ``sequencer_bench``, the cell's pull-downs at the access width in its netlist and
+       drawing by ``storage_node_rise`` (the netlist alone is a listed miss at ``read_snm``), and a write pulse left on
+       during reads by ``function_short``. The write driver's legs swapped was not built; the write-pulse slip took
+       its place as the second circuit fault.
    * - VSSA needs 2 to 4 us to reach its sleep level at ff_hot, far longer than the first power-down window.
      - serious
      - The ``macro`` bench holds CLK low for 4.5 us and takes the current over the last 1 us.
