@@ -13,9 +13,10 @@ ground by the always-on SLEEP signal, and the array holds its data on a raised a
 needs no bias circuit. Raising VSSA back-biases every cell NMOS and puts the access devices at a
 negative gate-source voltage, while each cell keeps a full inverter pair between its nodes.
 
-Every figure quoted here names the run that made it. Run 69834c5 is the last CI run, made by
-``.ci/run`` on a clean clone of that commit. The commits since then changed only documents, the
-datasheet's scripts and the pending list.
+Every figure quoted here names the run that made it. Run 69834c5 is a CI run, made by ``.ci/run``
+on a clean clone of that commit. A later CI run on commit b3296d0, after changes to documents,
+scripts and the pending list that left every generated deck the same, gave every figure
+unchanged.
 
 Ports
 -----
