@@ -111,8 +111,8 @@ Run 69834c5 took 23 min 43 s of wall time on 8 cores and 138.0 CPU minutes in al
 system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. A
 second `.ci/run` on a clean clone of commit b3296d0, after changes to documents, the datasheet's
 scripts and the bench generators (whose decks came out byte for byte the same), gave every figure
-of both `spec/values.csv` files unchanged, in 24 min 57 s and 147.0 CPU minutes, on a machine
-where other work was running. The
+of both `spec/values.csv` files unchanged, in 24 min 57 s and 147.0 CPU minutes. What
+made it 9 CPU minutes dearer than run 69834c5 was not looked into. The
 table gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
 (`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. The
 model bench is summed over its eight decks. Netlist expansion adds about 7 s a run to the big
