@@ -11,6 +11,8 @@ SAMPLED = 1.0          # ns, end of the sampling of the solved sleep levels, bef
 RAMP = 10.0            # ns, each edge of the sleep-level preset
 PRESET_SIEMENS = 0.01  # conductance of the preset, a few ns on the periphery's capacitance
 MAX_STEP = 20.0        # ns, so that a quiet dwell takes few time points
+SEQUENCER_GATES = "benches/sequencer_gates.inc"
+RESET_END = 5.0        # ns, RST_N rises in the gate-level decks; the include's power-on hold ends 1 ns later
 
 
 def pattern(word, inverse=False):
@@ -147,3 +149,12 @@ def gear_integration():
 def control_end():
     """Deck lines that close the control block, with the run time and size for the log."""
     return ["", "* run time and memory for the log", "rusage time space", ".endc", "", ".end"]
+
+
+def gate_level_reset():
+    """The hub's RST_N source and its note, for the decks with the gate-level sequencer."""
+    note = [
+        "* RST_N is low from the start, so the sequencer's flip-flops and latch begin in a known state.",
+        "* Left to the operating point, a kit flip-flop can settle halfway.",
+    ]
+    return ("rst_src", "rst_n", [(0.0, 0), (RESET_END, 1)]), note

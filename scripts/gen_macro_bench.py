@@ -3,12 +3,11 @@
 import sys
 from pathlib import Path
 
-from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, WORDS, control_end, gear_integration,
-                     hub_and_macro, pattern, read_checks, skip_plain_newton, sleep_preset)
+from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, SEQUENCER_GATES, WORDS, control_end,
+                     gate_level_reset, gear_integration, hub_and_macro, pattern, read_checks, skip_plain_newton,
+                     sleep_preset)
 
 FIRST_EDGE = 20.0      # ns
-RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
-SEQUENCER = "benches/sequencer_gates.inc"
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
 PRESET_DELAY = 10.0    # ns from the clock stop to the preset of VSSA and VDDP
 PRESET = 300.0         # ns with VSSA and VDDP pulled to their solved levels
@@ -112,15 +111,12 @@ def deck():
     hub = [("ce_src", "ce_hub", signal_points(schedule, "ce_src")), ("we_src", "we", signal_points(schedule, "we_src"))]
     hub += [(f"a{bit}_src", f"a{bit}", signal_points(schedule, "a", bit)) for bit in range(4)]
     hub += [(f"d{bit}_src", f"d{bit}", signal_points(schedule, "d", bit)) for bit in range(BITS)]
+    reset, reset_note = gate_level_reset()
     hub += [("en_src", "en", [(0.0, 1), (times["en_fall"], 0), (times["en_rise"], 1)]),
-            ("rst_src", "rst_n", [(0.0, 0), (RESET_END, 1)])]
-    reset_note = [
-        "* RST_N is low from the start, so the sequencer's flip-flops and latch begin in a known state.",
-        "* Left to the operating point, a kit flip-flop can settle halfway.",
-    ]
+            reset]
     lines = hub_and_macro("AGORAM macro at 50 MHz: checkerboard, power-down, wake", "scripts/gen_macro_bench.py",
                           reset_note, clock(times), [(source, f"{source}_buf", net, points, []) for source, net, points in hub],
-                          sequencer=SEQUENCER)
+                          sequencer=SEQUENCER_GATES)
     lines += [
         "",
         "* The array starts out holding B, so every write of A flips its cell. Left to the operating",

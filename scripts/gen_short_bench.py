@@ -3,12 +3,10 @@
 import sys
 from pathlib import Path
 
-from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, control_end, gear_integration, hub_and_macro, pattern,
-                     read_checks)
+from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, SAMPLE, SEQUENCER_GATES, control_end, gate_level_reset,
+                     gear_integration, hub_and_macro, pattern, read_checks)
 
 FIRST_EDGE = 20.0      # ns
-RESET_END = 5.0        # ns, RST_N rises; the power-on hold of the sequencer include ends 1 ns later
-SEQUENCER = "benches/sequencer_gates.inc"
 
 # Each step flips two or four address bits and the checkerboard's phase, so a wordline that fires
 # for the old address during a write leaves the wrong data behind.
@@ -52,14 +50,11 @@ def deck():
             for bit in range(4)]
     hub += [(f"d{bit}_src", f"d{bit}", source_points(accesses, lambda kind, word, data, bit=bit: data[bit] if kind == "write" else None))
             for bit in range(BITS)]
-    hub += [("en_src", "en", [(0.0, 1)]), ("rst_src", "rst_n", [(0.0, 0), (RESET_END, 1)])]
-    reset_note = [
-        "* RST_N is low from the start, so the sequencer's flip-flops and latch begin in a known state.",
-        "* Left to the operating point, a kit flip-flop can settle halfway.",
-    ]
+    reset, reset_note = gate_level_reset()
+    hub += [("en_src", "en", [(0.0, 1)]), reset]
     lines = hub_and_macro("AGORAM macro at 50 MHz: four words written and read back", "scripts/gen_short_bench.py",
                           reset_note, clock_points, [(source, f"{source}_buf", net, points, []) for source, net, points in hub],
-                          sequencer=SEQUENCER)
+                          sequencer=SEQUENCER_GATES)
     lines += [
         "",
         "* The words used start out holding the inverse, so every write flips its cells.",
