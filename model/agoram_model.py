@@ -183,7 +183,7 @@ def sleep_state(path, cells):
     array_to_vssa = interpolated(levels, cells * table[:, 2])
     footer = interpolated(levels, table[:, 3])
     vssa = settled_vssa(array_to_vssa, footer, levels[0], levels[-1])
-    array = cells * interpolated(levels, table[:, 1])(vssa)
+    cell = interpolated(levels, table[:, 1])(vssa)
     power_block = interpolated(levels, table[:, 4])(vssa)
-    return {"vssa": vssa, "array": array, "power_block": power_block,
-            "powerdown": powerdown_current(array / cells, cells, power_block)}
+    return {"vssa": vssa, "array": cells * cell, "power_block": power_block,
+            "powerdown": powerdown_current(cell, cells, power_block)}

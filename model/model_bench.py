@@ -16,7 +16,6 @@ import agoram_model as model  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_12", "sky130_fd_sc_hd__inv_2"]
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 WORDS = 16
 CELLS = 256
@@ -115,10 +114,6 @@ def read_figures(log, expected, name):
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing)}, see {name}.log")
     return figures
-
-
-def write_spiceinit(folder):
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
 
 # Read path around one column
@@ -548,7 +543,6 @@ def amplifier_offsets(corner):
 # The fit
 
 def fit(corner, column=True):
-    write_spiceinit(corner.folder)
     kit_cells(corner.folder)
     figures = {"supply_v": corner.vdd, "temperature_c": corner.temperature}
 
