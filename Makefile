@@ -134,7 +134,7 @@ doc/plots/timing.png: scripts/timing_diagram.py build/plot-packages
 	$(PYTHON) $< $@
 
 # klayout.db is in the EDA Python, not in requirements.txt
-build/layout/agoram_column.gds: layout/agoram_column.py
+build/layout/agoram_column.gds: layout/agoram_column.py layout/drawing.py
 	$(PYTHON_EXE) $< $@
 
 picture: doc/agoram_column.png
