@@ -146,7 +146,4 @@ xmdn wl wlb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * While vddp is on, wlp is gated by the same sleep, so the driver holds the wordline low too.
 xmclamp wl sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate, about 50 um across 16 columns
-cwire wl vss 8f
-
 .ends agoram_row_decoder_wl
