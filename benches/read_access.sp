@@ -48,8 +48,10 @@ xload14 wl0 wl15 pre_b wp sae dq14 dout14 vddp vdd vssa 0 column_read_load
 xload15 wl0 wl15 pre_b wp sae dq15 dout15 vddp vdd vssa 0 column_read_load
 xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wp sae 0 column_loads
 
-* sleep line across the 16 columns, wire estimate as in the top netlist
-cwire_slp slp 0 10f
+* wire estimates of the nets that no drawn block carries
+.include benches/wire_estimates.inc
+xwire_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 agoram_wordline_wires
+xwire_slp slp 0 agoram_sleep_wire
 
 * output pin loads
 cq0 q0 0 10f

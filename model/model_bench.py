@@ -155,7 +155,9 @@ xio clkf addr addr addr addr d0 {' '.join(['0'] * 15)} ce we aq0 aq1 aq2 aq3
 + {douts} {outputs} vddp vdd 0 agoram_io
 xdecoder aq0 aq1 aq2 aq3 wlp slp {wordlines} dwl vddp vdd 0 agoram_row_decoder
 xloads {wordlines} pre_b wp sae 0 column_loads
-cwire_slp slp 0 10f
+.include {ROOT / 'benches' / 'wire_estimates.inc'}
+xwire_wl {wordlines} 0 agoram_wordline_wires
+xwire_slp slp 0 agoram_sleep_wire
 {loads}
 """
 
@@ -343,6 +345,9 @@ vvddp vddp 0 0
 xpower vdd_power vdd_power slp vddp vssa_footer vdd_power 0 agoram_power
 vfooter vssa vssa_footer 0
 vvssa vssa 0 0
+
+* a cell leaks less than ngspice's default gmin of 1e-12 S across each junction adds
+.options gmin=1e-15
 
 .control
 op

@@ -12,6 +12,7 @@ RAMP = 10.0            # ns, each edge of the sleep-level preset
 PRESET_SIEMENS = 0.01  # conductance of the preset, a few ns on the periphery's capacitance
 MAX_STEP = 20.0        # ns, so that a quiet dwell takes few time points
 SEQUENCER_GATES = "benches/sequencer_gates.inc"
+WIRE_ESTIMATES = "benches/wire_estimates.inc"
 RESET_END = 5.0        # ns, RST_N rises in the gate-level decks; the include's power-on hold ends 1 ns later
 
 
@@ -68,6 +69,17 @@ def hub_and_macro(title, generator, reset_note, clock_points, sources, sequencer
         f"xm clk ce we {address} {data} {output} pd sleep vdd 0 agoram",
     ]
     lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
+    lines += ["", *wire_estimates("xm.")]
+    return lines
+
+
+def wire_estimates(prefix="", wordlines=True):
+    """Deck lines that put the estimated wires on the macro's nets, named with prefix (xm. inside the macro)."""
+    lines = ["* wire estimates of the nets that no drawn block carries", f".include {WIRE_ESTIMATES}"]
+    if wordlines:
+        nets = " ".join(f"{prefix}wl{word}" for word in range(WORDS))
+        lines.append(f"xwire_wl {nets} 0 agoram_wordline_wires")
+    lines.append(f"xwire_slp {prefix}slp 0 agoram_sleep_wire")
     return lines
 
 
@@ -143,6 +155,15 @@ def gear_integration():
         "* io flip-flop had jumped to the new value. Gear damps the ringing and keeps the master, for 21%",
         "* more CPU over the first 262 ns, where trtol=1 cost 60%.",
         ".options method=gear",
+    ]
+
+
+def low_gmin():
+    """Deck lines that take ngspice's junction conductance below the sleep leakage."""
+    return [
+        "* ngspice puts gmin across every junction, and its default of 1e-12 S adds about 9 pA a cell at",
+        "* 1.8 V, more than a cell leaks at tt or cold, so the sleep figures are taken at 1e-15 S.",
+        ".options gmin=1e-15",
     ]
 
 

@@ -4,10 +4,10 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS, control_end, skip_plain_newton
+from benchgen import BITS, WORDS, control_end, skip_plain_newton, wire_estimates
 from gen_sleep_bench import high_node, kept_cells, sleep_nodesets, storage_nodes
 
-KEPT = ("xpower", "xcol", "cwire_")
+KEPT = ("xpower", "xcol")
 START = 20.0           # ns, the first ramp starts once the released cells have settled
 RAMP = 540.0           # ns for each ramp, 3 mV a nanosecond at 1.8 V
 GAP = 20.0             # ns between the ramps
@@ -19,7 +19,7 @@ CELLS = 30             # cells under test, each with its own mismatch draw
 
 
 def power_and_array():
-    """The top netlist's power block, columns and control-line wires, with vss on ground."""
+    """The top netlist's power block and columns, with vss on ground, and the sleep line's wire."""
     lines = []
     inside = False
     for line in gen_top.netlist().splitlines():
@@ -33,7 +33,7 @@ def power_and_array():
             lines.append(" ".join("0" if field == "vss" else field for field in fields))
     if not any(line.startswith("xpower ") for line in lines) or not any(line.startswith("xcol") for line in lines):
         raise ValueError("the top netlist lost its power block or its columns")
-    return lines
+    return lines + wire_estimates(wordlines=False)
 
 
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, SEQUENCER_GATES, WORDS, control_end,
-                     gate_level_reset, gear_integration, hub_and_macro, pattern, read_checks, skip_plain_newton,
+                     gate_level_reset, gear_integration, hub_and_macro, low_gmin, pattern, read_checks, skip_plain_newton,
                      sleep_preset)
 
 FIRST_EDGE = 20.0      # ns
@@ -76,6 +76,19 @@ def build():
                           preset=preset, en_rise=en_rise, window=window, stop=stop)
 
 
+def flop_register_file():
+    """Deck lines of two kit flip-flops, storing 0 and 1 with their clock low, on a supply of their own."""
+    return [
+        "* the hub's register file today, one flop storing 0 and one storing 1",
+        "* Their clock pulses once at the start, so each slave holds its D, and then stays low.",
+        "vflop vflop 0 {vdd}",
+        "vflop_clk_src flop_clk_src 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0)",
+        "xflop_clk_buf flop_clk_src 0 0 vhub vhub flop_clk sky130_fd_sc_hd__buf_1",
+        "xflop0 flop_clk 0 0 0 vflop vflop flop_q0 sky130_fd_sc_hd__dfxtp_1",
+        "xflop1 flop_clk vflop 0 0 vflop vflop flop_q1 sky130_fd_sc_hd__dfxtp_1",
+    ]
+
+
 def clock(times):
     points, (restart_at, stop_at, end) = [(0.0, 0)], (times["clock_restart"], times["clock_stop"], times["stop"])
     time = FIRST_EDGE
@@ -139,12 +152,13 @@ def deck():
         "* current and the drift are measured.",
     ]
     lines += sleep_preset([times["preset"]])
-    lines += ["", *skip_plain_newton(), "", *gear_integration()]
+    lines += ["", *flop_register_file(), "", *skip_plain_newton(), "", *gear_integration(), "", *low_gmin()]
     saved = " ".join(f"v(q{bit})" for bit in range(BITS))
     window = times["window"]
     lines += [
         "",
-        f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) i(vseq_supply) v(pd) v(sleep)",
+        f".save {saved} v(xm.vssa) v(xm.vddp) v(vssa_solved) v(vddp_solved) v(vdd) i(vmacro) i(vseq_supply) i(vflop)"
+        " v(pd) v(sleep)",
         "",
         ".control",
         f"tran 0.2n {times['stop']:.1f}n 0 {MAX_STEP:.0f}n",
@@ -165,6 +179,12 @@ def deck():
         f"meas tran i_sleep avg i(vmacro) from={window[0]:.1f}n to={window[1]:.1f}n",
         "let powerdown_current = -i_sleep * 1e6",
         "print powerdown_current",
+        "",
+        "* the register file that the macro replaces, 256 flops, half of them storing 1, in nA",
+        f"meas tran i_flops avg i(vflop) from={window[0]:.1f}n to={window[1]:.1f}n",
+        f"let flop_file_current = -i_flops * 1e9 * {WORDS * BITS // 2}",
+        "let flop_ratio = flop_file_current / (powerdown_current * 1000)",
+        "print flop_file_current flop_ratio",
         "",
         "* the gate-level sequencer's share of it",
         f"meas tran i_sequencer avg i(vseq_supply) from={window[0]:.1f}n to={window[1]:.1f}n",

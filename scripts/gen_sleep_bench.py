@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import gen_top
-from benchgen import BITS, WORDS, control_end, pattern, skip_plain_newton
+from benchgen import BITS, WORDS, control_end, low_gmin, pattern, skip_plain_newton, wire_estimates
 
 # block groups of the split, by instance name in the top netlist
 GROUPS = {"xpower": "power", "xio": "io", "xdecoder": "decoder", "xcontrol": "control", "xcol": "array"}
@@ -81,6 +81,7 @@ def fixture(title, generator):
     lines += [f"vtie_{name} {name} held 0" for name in inputs]
     lines += ["", "* macro blocks, as in the top netlist"]
     lines += blocks()
+    lines += ["", *wire_estimates()]
     lines += ["", "* pin loads"]
     lines += [f"cq{bit} q{bit} 0 10f" for bit in range(BITS)]
     lines += [
@@ -102,6 +103,8 @@ def fixture(title, generator):
         "* KLU stopped the transient at its first time point at fs, 85 C, on the control block's delay",
         "* chain sitting near its trip point on a 0.23 V VDDP. ngspice's own sparse solver runs through.",
         ".options sparse",
+        "",
+        *low_gmin(),
     ]
     return lines
 

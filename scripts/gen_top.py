@@ -35,14 +35,7 @@ def netlist():
         "* columns",
     ]
     lines += [f"xcol{bit} {wordlines} pre_b wp sae dq{bit} dout{bit} vddp vdd vssa vss agoram_column" for bit in range(BITS)]
-    lines += [
-        "",
-        "* sleep line across the 16 columns, wire estimate (about 50 um of metal 1); the drawn",
-        "* columns carry their own share of pre_b, wp, sae and the wordlines",
-        "cwire_slp slp vss 10f",
-        "",
-        ".ends agoram",
-    ]
+    lines += ["", ".ends agoram"]
     return "\n".join(lines) + "\n"
 
 
