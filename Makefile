@@ -12,7 +12,7 @@ all: build
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
-build: build/cosim/agoram_sequencer.vvp build/sequencer/agoram_sequencer.sp cells/agoram.sp benches/macro.sp \
+build: build/python-packages build/cosim/agoram_sequencer.vvp build/sequencer/agoram_sequencer.sp cells/agoram.sp benches/macro.sp \
        benches/macro_short.sp benches/wakeup.sp benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp \
        benches/vssa_settle.sp benches/wakeup_trace.sp layout
 
@@ -111,6 +111,11 @@ vssa-settling: build build/plot-packages
 	  $(foreach corner,$(SETTLE_CORNERS),build/recorded/vssa_settle_$(corner)/spec/vssa_settle/$(corner)) \
 	  build/recorded/vssa_settle_fs_85/spec/vssa_settle/fs_cold_temp_85.0
 
+# numpy and scipy for the model and the bench scripts, pytest for the tests
+build/python-packages: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $<
+	mkdir -p $(@D) && touch $@
+
 # matplotlib draws the plots only, so CI does not install it
 build/plot-packages: doc/requirements.txt
 	$(PYTHON) -m pip install -q -r $<
@@ -142,9 +147,15 @@ picture: doc/agoram_column.png
 doc/agoram_column.png: layout/render_column.py build/layout/agoram_column.gds
 	$(PYTHON_EXE) $^ $@
 
+# A whole-macro run holds about 3 GB, so signoff starts no more runs at once than the memory holds
+# (and no more than the cores).
+JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemTotal:/ { jobs = int($$2 / (3 * 1024 * 1024)); \
+          if (jobs > cores) jobs = cores; print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
+
 test: build
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@echo "signoff runs $(JOBS) simulations at once, from $$(awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo) GB of memory at 3 GB a whole-macro run"
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
