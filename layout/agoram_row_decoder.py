@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 import agoram_column as column
-from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, strip
+from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, grid, strip
 
 # Floorplan
 #
@@ -66,7 +66,7 @@ class Geometry:
         self.lanes = lanes
         self.x0 = self.lane(lanes - 1) + 0.5             # poly contacts of the inputs
         self.x1 = self.x0 + 0.6
-        self.pr = self.x1 + 0.32 + 1.0                   # right edge of every PMOS strip
+        self.pr = self.x1 + 0.35 + 1.0                   # right edge of every PMOS strip
         self.x_vdd = self.x0 + 0.1
         self.x_vddp = self.pr - 0.84
         self.x_gap = self.pr + 0.34                      # contacts between PMOS and NMOS
@@ -126,7 +126,7 @@ def tap(s, x1, x2, y, lane_x):
     """A horizontal tap from x1 to x2, its contacts in li, tied up to the met3 lane at lane_x."""
     s.box("tap", x1, y - TAP_HEIGHT / 2, x2, y + TAP_HEIGHT / 2)
     count = int((x2 - x1 - 0.4) / 0.34)
-    xs = [x1 + 0.2 + k * (x2 - x1 - 0.4) / count for k in range(count + 1)]
+    xs = [grid(x1 + 0.2 + k * (x2 - x1 - 0.4) / count) for k in range(count + 1)]
     for x in xs:
         s.square("licon", x, y, HALF)
     s.box("li", xs[0] - HALF - 0.08, y - HALF, xs[-1] + HALF + 0.08, y + HALF)
@@ -150,9 +150,9 @@ def draw_wordline(f, g, wires, pa, pb, out_x):
     strip(f, g.clamp + 0.21, 0.135, 0.42, [0.15])
     y_out, y_gate, y_supply = drive_rows[0], drive_gates[0], drive_rows[1]
     finger(f, y_gate, 0.15, g.pr - 4.0 - ENDCAP, g.n0 + 2.0 + ENDCAP)
-    f.poly_contact(g.x_gap, y_gate, wide_x=True)
+    f.poly_contact(g.x_gap, y_gate)
     finger(f, y_gate, 0.15, g.clamp - ENDCAP, g.x_clamp_gate)
-    f.poly_contact(g.x_clamp_gate, y_gate, wide_x=True)
+    f.poly_contact(g.x_clamp_gate, y_gate)
 
     # NAND3: wlp nearest wlb, then pb, then pa by vss
     rows, gates, _ = strip(f, g.pr - 0.5, 1.125, 1.0, [0.15] * 3)
@@ -315,11 +315,14 @@ def draw(layout, cell, lanes):
     array_top, column_wordlines = column.draw_array(column_layout, column_layout.create_cell("scratch"), bitcell, y_array)
     n_taps, p_taps = [], []     # implant holes in the PMOS and NMOS columns
 
+    lower_p_taps = []
+
     def tap_stage(y):
         tap(s, g.nwell[0] + 0.18, g.nwell[1] - 0.18, y, g.x_vdd)
-        tap(s, g.n0, g.n0 + 1.3, y, g.x_vss)
-        n_taps.append((y - 0.33, y + 0.33))
-        p_taps.append((y - 0.33, y + 0.33))
+        tap(s, g.n0 + 0.1, g.n0 + 1.3, y, g.x_vss)
+        low = y - 0.33 if y > 1 else 0
+        n_taps.append((low, y + 0.33))
+        lower_p_taps.append((low, y + 0.33))
         return y + TAP_HEIGHT / 2 + STAGE_SPACE
 
     # below the array: a3:a2 first, then a1:a0
@@ -340,7 +343,7 @@ def draw(layout, cell, lanes):
     wires.pins.update(("wlp",))
 
     # dummy wordline: its load, then its driver
-    load_top = draw_load(Frame(s, p_taps[-1][1] + 0.2), g, wires)
+    load_top = draw_load(Frame(s, lower_p_taps[-1][1] + 0.2), g, wires)
     dummy = Frame(s, load_top + STAGE_SPACE - 0.135)
     y_out = draw_wordline(dummy, g, wires, None, None, g.x_dwl + 0.16)
     via(dummy, g.x_dwl, y_out)
@@ -375,7 +378,12 @@ def draw(layout, cell, lanes):
     bands(s, "psdm", g.nwell[0], g.nwell[1], 0, y_top, n_taps)
     for low, high in n_taps:
         s.box("nsdm", g.nwell[0], low, g.nwell[1], high)
-    bands(s, "nsdm", g.nwell[1], g.n_right, 0, y_top, p_taps)
+    # The P+ implant of a tap stage keeps off the column boundary, where it would meet the N+ tap's
+    # implant corner to corner.
+    bands(s, "nsdm", g.nwell[1], g.n_right, 0, y_top, p_taps + lower_p_taps)
+    for low, high in lower_p_taps:
+        s.box("nsdm", g.nwell[1], low, g.nwell[1] + 0.4, high)
+        s.box("psdm", g.nwell[1] + 0.4, low, g.n_right, high)
     for low, high in p_taps:
         s.box("psdm", g.nwell[1], low, g.n_right, high)
 
