@@ -51,9 +51,6 @@ class Frame:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def label(self, layer, text, x, y):
-        self.sketch.label(layer, text, x, self.y(y))
-
     mcon = Sketch.mcon
     poly_contact = Sketch.poly_contact
     via2 = Sketch.via2
@@ -63,7 +60,6 @@ class Geometry:
     """x positions of every column of the strip, from the number of met2 lanes on the left."""
 
     def __init__(self, lanes):
-        self.lanes = lanes
         self.x0 = self.lane(lanes - 1) + 0.5             # poly contacts of the inputs
         self.x1 = self.x0 + 0.6
         self.pr = self.x1 + 0.35 + 1.0                   # right edge of every PMOS strip
@@ -85,7 +81,7 @@ class Geometry:
 
     @staticmethod
     def lane(k):
-        return 0.35 + LANE_PITCH * k
+        return 0.16 + LANE_PITCH * k
 
 
 class Wires:
@@ -220,7 +216,6 @@ def draw_inverter(f, g, wires, net_in, net_out):
     f.box("li", g.x_gap - HALF, rows[1], g.x_gap + HALF, y_out + HALF)
     f.mcon(g.x_gap, y_out)
     wires.stub(net_out, f.y(y_out), g.x_gap)
-    return y_out + 0.145
 
 
 def draw_predecoder(f, g, wires, net_a0, net_a1, net_out):
@@ -263,7 +258,7 @@ def draw_predecoder(f, g, wires, net_a0, net_a1, net_out):
     return inverter_top
 
 
-def draw_load(f, g, wires, count=32):
+def draw_load(f, g, count=32):
     """The dummy wordline's load, one strip of access-sized fingers on vss, gates on a spine."""
     width = column.ACCESS[1]
     x = g.load_spine + 0.075 + ENDCAP + width / 2
@@ -312,10 +307,11 @@ def draw(layout, cell, lanes):
                if shape.is_text() and shape.text.string == "wl0") / 1000
     y_array = wl0 - bitcell.y_wl - column.TAP_ROW
     y_top = reference.bbox().height() / 1000
-    array_top, column_wordlines = column.draw_array(column_layout, column_layout.create_cell("scratch"), bitcell, y_array)
-    n_taps, p_taps = [], []     # implant holes in the PMOS and NMOS columns
+    scratch = column_layout.create_cell("scratch")
+    array_top, column_wordlines = column.draw_array(column_layout, scratch, bitcell, y_array)
 
-    lower_p_taps = []
+    # implant holes: N+ taps in the PMOS column, P+ taps in the NMOS column
+    n_taps, p_taps, lower_p_taps = [], [], []
 
     def tap_stage(y):
         tap(s, g.nwell[0] + 0.18, g.nwell[1] - 0.18, y, g.x_vdd)
@@ -340,10 +336,10 @@ def draw(layout, cell, lanes):
             y += draw_predecoder(Frame(s, y), g, wires, low, high, out) + STAGE_SPACE
         if outputs is pb:
             y = tap_stage(y + TAP_HEIGHT / 2)
-    wires.pins.update(("wlp",))
+    wires.pins.add("wlp")
 
     # dummy wordline: its load, then its driver
-    load_top = draw_load(Frame(s, lower_p_taps[-1][1] + 0.2), g, wires)
+    load_top = draw_load(Frame(s, lower_p_taps[-1][1] + 0.2), g)
     dummy = Frame(s, load_top + STAGE_SPACE - 0.135)
     y_out = draw_wordline(dummy, g, wires, None, None, g.x_dwl + 0.16)
     via(dummy, g.x_dwl, y_out)
@@ -411,16 +407,18 @@ def draw(layout, cell, lanes):
     s.label("met3", "vdd", g.x_vdd, y_top / 2)
     s.label("met3", "vddp", g.x_vddp, y_top / 2)
     s.label("met3", "vss", g.x_vss, y_top / 2)
-    return g, max(track.values()) + 1, y_top
+    return max(track.values()) + 1
 
 
 def build():
+    # Every x follows from the number of lanes, which the stubs give only once drawn, so the strip is
+    # drawn again until the count holds.
     lanes = 1
     while True:
         layout = db.Layout()
         layout.dbu = 0.001
         cell = layout.create_cell("agoram_row_decoder")
-        g, needed, y_top = draw(layout, cell, lanes)
+        needed = draw(layout, cell, lanes)
         if needed == lanes:
             return layout, cell
         lanes = needed
