@@ -16,7 +16,9 @@ build: build/python-packages build/cosim/agoram_sequencer.vvp build/sequencer/ag
        benches/macro_short.sp benches/wakeup.sp benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp \
        benches/vssa_settle.sp benches/wakeup_trace.sp layout
 
-layout: build/layout/agoram_column.gds
+LEAVES := agoram_row_decoder
+
+layout: build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -140,6 +142,10 @@ doc/plots/timing.png: scripts/timing_diagram.py build/plot-packages
 
 # klayout.db is in the EDA Python, not in requirements.txt
 build/layout/agoram_column.gds: layout/agoram_column.py layout/drawing.py
+	$(PYTHON_EXE) $< $@
+
+# the decoder strip takes its wordline heights from the column script
+build/layout/agoram_row_decoder.gds: layout/agoram_row_decoder.py layout/agoram_column.py layout/drawing.py
 	$(PYTHON_EXE) $< $@
 
 picture: doc/agoram_column.png

@@ -69,7 +69,6 @@ cwire_wp wp 0 8f
 cwire_sae sae 0 8f
 * wire estimates of the nets that no drawn block carries
 .include benches/wire_estimates.inc
-xwire_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 agoram_wordline_wires
 xwire_slp slp 0 agoram_sleep_wire
 
 .save v(vdd) v(clk) v(xio.ck) v(xio.ckb) v(xio.xff_a0.dn) v(xio.xff_d1.dn) v(aq0) v(aq1) v(aq2) v(aq3) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15) v(ceq) v(weq)

@@ -50,7 +50,6 @@ xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 
 * wire estimates of the nets that no drawn block carries
 .include benches/wire_estimates.inc
-xwire_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 agoram_wordline_wires
 xwire_slp slp 0 agoram_sleep_wire
 
 * output pin loads

@@ -156,7 +156,6 @@ xio clkf addr addr addr addr d0 {' '.join(['0'] * 15)} ce we aq0 aq1 aq2 aq3
 xdecoder aq0 aq1 aq2 aq3 wlp slp {wordlines} dwl vddp vdd 0 agoram_row_decoder
 xloads {wordlines} pre_b wp sae 0 column_loads
 .include {ROOT / 'benches' / 'wire_estimates.inc'}
-xwire_wl {wordlines} 0 agoram_wordline_wires
 xwire_slp slp 0 agoram_sleep_wire
 {loads}
 """

@@ -73,12 +73,9 @@ def hub_and_macro(title, generator, reset_note, clock_points, sources, sequencer
     return lines
 
 
-def wire_estimates(prefix="", wordlines=True):
+def wire_estimates(prefix=""):
     """Deck lines that put the estimated wires on the macro's nets, named with prefix (xm. inside the macro)."""
     lines = ["* wire estimates of the nets that no drawn block carries", f".include {WIRE_ESTIMATES}"]
-    if wordlines:
-        nets = " ".join(f"{prefix}wl{word}" for word in range(WORDS))
-        lines.append(f"xwire_wl {nets} 0 agoram_wordline_wires")
     lines.append(f"xwire_slp {prefix}slp 0 agoram_sleep_wire")
     return lines
 

@@ -33,7 +33,7 @@ def power_and_array():
             lines.append(" ".join("0" if field == "vss" else field for field in fields))
     if not any(line.startswith("xpower ") for line in lines) or not any(line.startswith("xcol") for line in lines):
         raise ValueError("the top netlist lost its power block or its columns")
-    return lines + wire_estimates(wordlines=False)
+    return lines + wire_estimates()
 
 
 
