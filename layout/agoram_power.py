@@ -19,6 +19,7 @@ VSS_BUS = (0.5, 1.7)
 VDD_BUS = (2.5, 3.7)
 SWITCHED_BUS = (9.8, 10.8)      # vddp at the bottom, vssa at the top
 SWITCHED_PLATE = (9.7, WIDTH)
+VSS_PLATE = (4.6, 9.2)
 
 # Signal tracks in met2
 TRACK = 0.3
@@ -118,7 +119,7 @@ def bank(s, y, fingers, left_bus, right_bus, contact_on_top):
             row_vias(s, right_bus, row)
 
     # gate spine on the left, contacted past the end of the strip
-    y_contact = top + 0.3 if contact_on_top else y - 0.3
+    y_contact = top + 0.3 if contact_on_top else y - 0.55
     s.box("poly", SPINE - 0.075, min(gates[0], y_contact), SPINE + 0.075, max(gates[-1], y_contact))
     s.poly_contact(SPINE, y_contact)
     s.mcon(SPINE, y_contact)
@@ -259,6 +260,18 @@ def build():
 
     s.box("met2", VSS_BUS[0], d_rows[0] - 0.2, VSS_BUS[1], y_ptap + 0.2)
     bus_via2s(s, VSS_BUS, d_rows[0] - 0.2, y_ptap + 0.2)
+
+    # The vss rows also rise straight into a met2 plate over the footer and a met3 plate that joins
+    # the vss lane, so the word's read current does not run the length of the met1 rows.
+    for row in rows[0::2] + [y_ptap]:
+        x = VSS_PLATE[0] + 0.2
+        while x + 0.075 <= VSS_PLATE[1] - 0.085:
+            s.square("via", x, row, 0.075)
+            x += 0.32
+    s.box("met2", VSS_PLATE[0], rows[0] - 0.16, VSS_PLATE[1], y_ptap + 0.2)
+    bus_via2s(s, VSS_PLATE, rows[0] - 0.16, y_ptap + 0.2)
+    s.box("met3", VSS_LANE[0], d_rows[0] - 0.3, VSS_PLATE[1] + 0.05, HEIGHT)
+    vdd_lane_top = d_rows[0] - 0.8
     s.box("met2", SWITCHED_BUS[0], d_rows[1] - 0.2, SWITCHED_BUS[1], rows[-2] + 0.2)
     bus_via2s(s, SWITCHED_BUS, d_rows[1] - 0.2, rows[-2] + 0.2)
     s.box("met3", SWITCHED_PLATE[0], d_rows[1] - 0.3, SWITCHED_PLATE[1], HEIGHT - 0.15)
@@ -291,7 +304,7 @@ def build():
 
     # supply lanes
     s.box("met3", VSS_LANE[0], 0, VSS_LANE[1], HEIGHT)
-    s.box("met3", VDD_LANE[0], 0, VDD_LANE[1], HEIGHT)
+    s.box("met3", VDD_LANE[0], 0, VDD_LANE[1], vdd_lane_top)
 
     # ports
     s.label("met2", "pd", X_PD, 0.3)
