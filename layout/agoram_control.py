@@ -2,6 +2,7 @@
 """Draws the AGORAM clock buffer, access pulses and sense timing (cells/agoram_control.sp) under the decoder strip."""
 
 import argparse
+import itertools
 import math
 from pathlib import Path
 
@@ -23,13 +24,12 @@ ROWS = [
     [("mckip", "mckin"), ("mcfp", "mcfn"), ("mckp", "mckn"), ("mcebp", "mcebn"), ("mwebp", "mwebn"),
      ("menp1", "menn1"), ("menp2", "menn2"), ("mpnp2", "mpnn2"), ("mpnp1", "mpnn1"), ("mprp", "mprn"),
      ("md1p", "md1n"), ("md2p", "md2n"), ("md3p", "md3n"), ("md4p", "md4n"), ("md5p", "md5n"),
-     ("md6p", "md6n")],
-    [("md7p", "md7n"), ("md8p", "md8n"), ("md9p", "md9n"), ("md10p", "md10n"), ("md11p", "md11n"),
-     ("md12p", "md12n"), ("mdrp", "mdrn"), ("mdnp1", "mdnn1"), ("mdnp2", "mdnn2"), ("mdbp2", "mdbn2"),
-     ("mdbp1", "mdbn1"), ("msetp", "msetn"), ("msep4", "msen4"), ("msep3", "msen3"), ("msep1", "msen1"),
-     ("msep2", "msen2")],
-    [("mw1p", "mw1n"), ("mw2p", "mw2n"), ("mw3p", "mw3n"), ("mw4p", "mw4n"), ("ms4p", "ms4n"),
-     ("ms3p", "ms3n"), ("ms2p", "ms2n"), ("ms1p", "ms1n"),
+     ("md6p", "md6n"), ("md7p", "md7n"), ("md8p", "md8n"), ("md9p", "md9n")],
+    [("md10p", "md10n"), ("md11p", "md11n"), ("md12p", "md12n"), ("mdrp", "mdrn"), ("mdnp1", "mdnn1"),
+     ("mdnp2", "mdnn2"), ("mdbp2", "mdbn2"), ("mdbp1", "mdbn1"), ("msetp", "msetn"), ("msep4", "msen4"),
+     ("msep3", "msen3"), ("msep1", "msen1"), ("msep2", "msen2"), ("mw4p", "mw4n"), ("mw3p", "mw3n"),
+     ("mw2p", "mw2n"), ("mw1p", "mw1n")],
+    [("ms4p", "ms4n"), ("ms3p", "ms3n"), ("ms2p", "ms2n"), ("ms1p", "ms1n"),
      ("mwlp2", "mwln1"), ("mwlp1", "mwln2"), ("mwlp3", "mwln3"), ("mwlpp", "mwlpn"),
      ("mwpnp2", "mwpnn2"), ("mwpnp1", "mwpnn1"), ("mwpp", "mwpn"),
      ("msanp4", "msann4"), ("msanp3", "msann3"), ("msanp1", "msann2"), ("msanp2", "msann1"), ("msaep", "msaen")],
@@ -142,7 +142,7 @@ def span(points, net):
     return min(xs) - 0.2, max(xs) + 0.2
 
 
-def build():
+def build(right_order):
     devices = read_devices()
     internal = internal_nets(devices)
 
@@ -186,7 +186,7 @@ def build():
             high = len(rows)
         reach[net] = (low, high)
     slots = [X_START + 0.2 + k * VERTICAL_PITCH for k in range(int((x_end - X_START) / VERTICAL_PITCH))]
-    right_slots = [x_end + 0.4 + k * VERTICAL_PITCH for k in range(len(PINS_RIGHT))]
+    right_slots = [x_end + 0.4 + k * 0.6 for k in range(len(PINS_RIGHT))]
     taken = {}
     x_vertical = {}
     order = sorted(vertical_nets, key=lambda net: (net not in PINS_RIGHT, reach[net][0] - reach[net][1]))
@@ -194,7 +194,7 @@ def build():
         xs = [x for points in gap_points for x, n in points if n == net]
         centre = sum(xs) / len(xs)
         if net in PINS_RIGHT:
-            x_vertical[net] = right_slots[sorted(PINS_RIGHT).index(net)]
+            x_vertical[net] = right_slots[right_order.index(net)]
             continue
         candidates = sorted(slots, key=lambda s: abs(s - centre))
         for slot in candidates:
@@ -354,7 +354,14 @@ def build():
             s.poly_contact(g.x[0], y_bar)
             s.mcon(g.x[0], y_bar)
         y = well_top + TAP_SPACE
-    height = y - TAP_SPACE + 0.2
+    height = max(y - TAP_SPACE + 0.2, max(PINS_RIGHT.values()) + 0.5)
+
+    # A pin's met1 runs from its vertical to the edge, so no later pin's track may cross it.
+    for net, y_pin in PINS_RIGHT.items():
+        for other, ys in via_points.items():
+            if other in PINS_RIGHT and x_vertical[other] > x_vertical[net]:
+                if any(abs(y_track - y_pin) < 0.5 for y_track in ys):
+                    return None
 
     # verticals and pins
     for net, x in x_vertical.items():
@@ -386,7 +393,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
     args = parser.parse_args()
-    layout, _, width, height = build()
+    for order in itertools.permutations(sorted(PINS_RIGHT)):
+        built = build(order)
+        if built:
+            break
+    layout, _, width, height = built
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.gds))
     print("agoram_control %.2f x %.2f um" % (width, height))
