@@ -19,7 +19,6 @@ VSS_BUS = (0.5, 1.7)
 VDD_BUS = (2.5, 3.7)
 SWITCHED_BUS = (9.8, 10.8)      # vddp at the bottom, vssa at the top
 SWITCHED_PLATE = (9.7, WIDTH)
-VSS_PLATE = (4.6, 9.2)
 
 # Signal tracks in met2
 TRACK = 0.3
@@ -261,16 +260,28 @@ def build():
     s.box("met2", VSS_BUS[0], d_rows[0] - 0.2, VSS_BUS[1], y_ptap + 0.2)
     bus_via2s(s, VSS_BUS, d_rows[0] - 0.2, y_ptap + 0.2)
 
-    # The vss rows also rise straight into a met2 plate over the footer and a met3 plate that joins
-    # the vss lane, so the word's read current does not run the length of the met1 rows.
-    for row in rows[0::2] + [y_ptap]:
-        x = VSS_PLATE[0] + 0.2
-        while x + 0.075 <= VSS_PLATE[1] - 0.085:
+    # Both footer nets also rise straight from their rows into interleaved met2 and met3 strips over
+    # the bank, so a word's read current never runs the length of a met1 row. The vss strips join a
+    # met3 bar under the bank that reaches the vss lane, and the vssa strips a bar over it that
+    # reaches the vssa strap.
+    strips = [BANK_LEFT + 0.35 + k * 0.64 for k in range(int((BANK_WIDTH - 0.7) / 0.64) + 1)]
+    vss_bar = (footer_bottom - 2.5, footer_bottom - 0.4)
+    vssa_bar = (footer_top + 0.405, HEIGHT)
+    for k, x in enumerate(strips):
+        own_rows = rows[0::2] if k % 2 == 0 else rows[1::2]
+        for row in own_rows:
             s.square("via", x, row, 0.075)
-            x += 0.32
-    s.box("met2", VSS_PLATE[0], rows[0] - 0.16, VSS_PLATE[1], y_ptap + 0.2)
-    bus_via2s(s, VSS_PLATE, rows[0] - 0.16, y_ptap + 0.2)
-    s.box("met3", VSS_LANE[0], d_rows[0] - 0.3, VSS_PLATE[1] + 0.05, HEIGHT)
+        s.box("met2", x - 0.15, rows[0] - 0.16, x + 0.15, rows[-1] + 0.16)
+        y = rows[0] + 0.2
+        while y <= rows[-1] - 0.2:
+            s.square("via2", x, y, 0.1)
+            y += 0.4
+        if k % 2 == 0:
+            s.box("met3", x - 0.17, vss_bar[0], x + 0.17, rows[-1] + 0.2)
+        else:
+            s.box("met3", x - 0.17, rows[0] - 0.2, x + 0.17, vssa_bar[1])
+    s.box("met3", VSS_LANE[0], vss_bar[0], strips[-1] + 0.17, vss_bar[1])
+    s.box("met3", strips[1] - 0.17, vssa_bar[0], WIDTH, vssa_bar[1])
     vdd_lane_top = d_rows[0] - 0.8
     s.box("met2", SWITCHED_BUS[0], d_rows[1] - 0.2, SWITCHED_BUS[1], rows[-2] + 0.2)
     bus_via2s(s, SWITCHED_BUS, d_rows[1] - 0.2, rows[-2] + 0.2)
