@@ -27,7 +27,7 @@ X_PD = 5.0
 X_SLEEP = 5.6
 X_SLP = 6.2
 X_PDN = 6.8
-X_SLPN = 6.8
+X_SLPN = 6.8            # below the pd buffer, where pdn has no track yet
 
 # Header and footer banks, gates horizontal and the width along x
 BANK_LEFT = 4.405
@@ -94,9 +94,9 @@ def tap_row(s, y, left_bus, kind):
           y + TAP_HEIGHT / 2 + 0.135)
 
 
-def mcon_positions(left=BANK_LEFT, width=BANK_WIDTH):
-    count = int((width - 0.5) / 0.36) + 1
-    start = left + (width - (count - 1) * 0.36) / 2
+def mcon_positions():
+    count = int((BANK_WIDTH - 0.5) / 0.36) + 1
+    start = BANK_LEFT + (BANK_WIDTH - (count - 1) * 0.36) / 2
     return [start + k * 0.36 for k in range(count)]
 
 
@@ -255,10 +255,15 @@ def build():
     row_vias(s, VSS_BUS, d_rows[0])
     s.box("met1", x_diode - 0.3, d_rows[1] - 0.145, SWITCHED_BUS[1], d_rows[1] + 0.145)
     row_vias(s, SWITCHED_BUS, d_rows[1])
-    s.box("nsdm", x_diode - 0.625, diode_bottom - 0.125, x_diode + x_pc - x_diode + 0.3, d_top + 0.125)
+    s.box("nsdm", x_diode - 0.625, diode_bottom - 0.125, x_pc + 0.3, d_top + 0.125)
 
+    # footer buses down to the diode, and the vssa strap
     s.box("met2", VSS_BUS[0], d_rows[0] - 0.2, VSS_BUS[1], y_ptap + 0.2)
     bus_via2s(s, VSS_BUS, d_rows[0] - 0.2, y_ptap + 0.2)
+    s.box("met2", SWITCHED_BUS[0], d_rows[1] - 0.2, SWITCHED_BUS[1], rows[-2] + 0.2)
+    bus_via2s(s, SWITCHED_BUS, d_rows[1] - 0.2, rows[-2] + 0.2)
+    s.box("met3", SWITCHED_PLATE[0], d_rows[1] - 0.3, SWITCHED_PLATE[1], HEIGHT - 0.15)
+    y_vssa = HEIGHT - 1.0
 
     # Both footer nets also rise straight from their rows into interleaved met2 and met3 strips over
     # the bank, so a word's read current never runs the length of a met1 row. The vss strips join a
@@ -282,11 +287,6 @@ def build():
             s.box("met3", x - 0.17, rows[0] - 0.2, x + 0.17, vssa_bar[1])
     s.box("met3", VSS_LANE[0], vss_bar[0], strips[-1] + 0.17, vss_bar[1])
     s.box("met3", strips[1] - 0.17, vssa_bar[0], WIDTH, vssa_bar[1])
-    vdd_lane_top = d_rows[0] - 0.8
-    s.box("met2", SWITCHED_BUS[0], d_rows[1] - 0.2, SWITCHED_BUS[1], rows[-2] + 0.2)
-    bus_via2s(s, SWITCHED_BUS, d_rows[1] - 0.2, rows[-2] + 0.2)
-    s.box("met3", SWITCHED_PLATE[0], d_rows[1] - 0.3, SWITCHED_PLATE[1], HEIGHT - 0.15)
-    y_vssa = HEIGHT - 1.0
 
     # buffers: sleep then pd, each two inverters
     y = 40.0
@@ -313,9 +313,9 @@ def build():
     wire(s, X_PDG, x_drain, y_pdg_out)
     track(s, X_PDG, y_pdg, y_pdg_out)
 
-    # supply lanes
+    # supply lanes; vdd stops under the vss bar, having nothing to feed at the top
     s.box("met3", VSS_LANE[0], 0, VSS_LANE[1], HEIGHT)
-    s.box("met3", VDD_LANE[0], 0, VDD_LANE[1], vdd_lane_top)
+    s.box("met3", VDD_LANE[0], 0, VDD_LANE[1], d_rows[0] - 0.8)
 
     # ports
     s.label("met2", "pd", X_PD, 0.3)
