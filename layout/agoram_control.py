@@ -123,7 +123,7 @@ class Group:
 
 
 def pack(intervals, gap=0.15):
-    """Left-edge packing of (left, right, net) into tracks; returns net -> track index."""
+    """Left-edge packing of (left, right, net) into tracks. Returns each net's track and the track count."""
     ends, track_of = [], {}
     for left, right, net in sorted(intervals):
         for index, end in enumerate(ends):
@@ -191,11 +191,11 @@ def build(right_order):
     x_vertical = {}
     order = sorted(vertical_nets, key=lambda net: (net not in PINS_RIGHT, reach[net][0] - reach[net][1]))
     for net in order:
-        xs = [x for points in gap_points for x, n in points if n == net]
-        centre = sum(xs) / len(xs)
         if net in PINS_RIGHT:
             x_vertical[net] = right_slots[right_order.index(net)]
             continue
+        xs = [x for points in gap_points for x, n in points if n == net]
+        centre = sum(xs) / len(xs)
         candidates = sorted(slots, key=lambda s: abs(s - centre))
         for slot in candidates:
             low, high = reach[net]
