@@ -16,7 +16,7 @@ build: build/python-packages build/cosim/agoram_sequencer.vvp build/sequencer/ag
        benches/macro_short.sp benches/wakeup.sp benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp \
        benches/vssa_settle.sp benches/wakeup_trace.sp layout
 
-LEAVES := agoram_row_decoder
+LEAVES := agoram_row_decoder agoram_control agoram_power
 
 layout: build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
 
@@ -146,6 +146,9 @@ build/layout/agoram_column.gds: layout/agoram_column.py layout/drawing.py
 
 # the decoder strip takes its wordline heights from the column script
 build/layout/agoram_row_decoder.gds: layout/agoram_row_decoder.py layout/agoram_column.py layout/drawing.py
+	$(PYTHON_EXE) $< $@
+
+build/layout/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON_EXE) $< $@
 
 picture: doc/agoram_column.png

@@ -18,6 +18,11 @@ from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, grid, stri
 # array, and above it each wordline driver sits in its row, mirrored in pairs as the cells are.
 
 LANE_PITCH = 0.4
+# met2 lanes of the inputs and predecodes, counted from the left edge; nets that share a lane
+# occupy it at different heights
+LANE = {"a2": 0, "pb3": 0, "a0b": 1, "a3": 1, "pa2": 1, "a0": 2, "pa3": 2, "a1": 3, "wlp": 4, "a2b": 5, "pb2": 5,
+        "a3b": 6, "pb1": 6, "pb0": 7, "a1b": 8, "pa1": 8, "pa0": 9}
+LANES = max(LANE.values()) + 1
 STAGE_SPACE = 0.27      # diffusion to diffusion or tap
 SUPPLY_LANE = 0.6
 
@@ -85,7 +90,7 @@ class Geometry:
 
 
 class Wires:
-    """Connections to the met2 lanes, collected while drawing and given tracks at the end."""
+    """Connections to the met2 lanes, collected while drawing; each lane runs over its stubs."""
 
     def __init__(self):
         self.stubs = []
@@ -102,20 +107,6 @@ class Wires:
         for net in self.pins:
             spans[net] = (0.0, spans[net][1])
         return spans
-
-    def tracks(self):
-        """Greedy interval colouring, so lanes that end low are reused higher up."""
-        free_from, track = [], {}
-        for net, (low, high) in sorted(self.spans().items(), key=lambda item: item[1]):
-            for k, end in enumerate(free_from):
-                if end + 0.6 < low:
-                    break
-            else:
-                k = len(free_from)
-                free_from.append(0)
-            free_from[k] = high
-            track[net] = k
-        return track
 
 
 def tap(s, x1, x2, y, lane_x):
@@ -384,7 +375,7 @@ def draw(layout, cell, lanes):
         s.box("psdm", g.nwell[1], low, g.n_right, high)
 
     # lanes
-    track = wires.tracks()
+    track = LANE
     for net, y, x in wires.stubs:
         lane = g.lane(track[net])
         via(s, lane, y)
@@ -407,21 +398,14 @@ def draw(layout, cell, lanes):
     s.label("met3", "vdd", g.x_vdd, y_top / 2)
     s.label("met3", "vddp", g.x_vddp, y_top / 2)
     s.label("met3", "vss", g.x_vss, y_top / 2)
-    return max(track.values()) + 1
 
 
 def build():
-    # Every x follows from the number of lanes, which the stubs give only once drawn, so the strip is
-    # drawn again until the count holds.
-    lanes = 1
-    while True:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell("agoram_row_decoder")
-        needed = draw(layout, cell, lanes)
-        if needed == lanes:
-            return layout, cell
-        lanes = needed
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("agoram_row_decoder")
+    draw(layout, cell, LANES)
+    return layout, cell
 
 
 def main():
