@@ -19,7 +19,7 @@ CELLS = 30             # cells under test, each with its own mismatch draw
 
 
 def power_and_array():
-    """The top netlist's power block and columns, with vss on ground, and the sleep line's wire."""
+    """The top netlist's power block and columns, with vss on ground."""
     lines = []
     inside = False
     for line in gen_top.netlist().splitlines():
@@ -33,13 +33,13 @@ def power_and_array():
             lines.append(" ".join("0" if field == "vss" else field for field in fields))
     if not any(line.startswith("xpower ") for line in lines) or not any(line.startswith("xcol") for line in lines):
         raise ValueError("the top netlist lost its power block or its columns")
-    return lines + wire_estimates()
+    return lines
 
 
 
 def array_asleep():
     """The power block, the array, the wordline clamps and the column controls at their sleep levels."""
-    lines = ["* power block and array, as in the top netlist", *power_and_array()]
+    lines = ["* power block and array, as in the top netlist", *power_and_array(), "", *wire_estimates()]
     lines += ["", "* wordline clamps, as in the row decoder"]
     lines += [f"xmclamp{word} wl{word} slp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
               for word in range(WORDS)]

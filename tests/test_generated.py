@@ -17,3 +17,18 @@ def test_committed_output_is_current(tmp_path, script, committed):
     fresh = tmp_path / Path(committed).name
     subprocess.run([sys.executable, ROOT / script, fresh], check=True)
     assert fresh.read_text() == (ROOT / committed).read_text(), f"{committed} is stale: rerun {script}"
+
+
+def test_cells_hold_devices_only():
+    # LVS of a drawn block refuses an ideal element, so wire estimates live in the bench include
+    for cell in sorted((ROOT / "cells").glob("*.sp")):
+        for line in cell.read_text().splitlines():
+            name = line.split()[0].lower() if line.split() else ""
+            assert not name.startswith(("c", "r", "l")), f"{cell.name}: {line}"
+
+
+def test_every_macro_deck_puts_the_sleep_wire_on_the_macro():
+    for deck in ("macro.sp", "macro_short.sp", "wakeup.sp", "reset_write.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include benches/wire_estimates.inc" in text, deck
+        assert "xwire_slp xm.slp 0 agoram_sleep_wire" in text, deck
