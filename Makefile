@@ -4,7 +4,7 @@ CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build layout picture macro sequencer sequencer-tb sequencer-flow reset-write hold-sweep sleep-leakage \
-        crossings model-sweeps vssa-settling wakeup-trace datasheet plots test clean
+        crossings model-sweeps vssa-settling drawn-sa-offset wakeup-trace datasheet plots test clean
 
 all: build
 	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 2 CPU minutes, 2.7 GB)."
@@ -87,6 +87,10 @@ reset-write: build
 hold-sweep: build
 	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns (about 10 CPU minutes on 3 cores)."
 	$(PYTHON) scripts/hold_sweep.py -j 3
+
+drawn-sa-offset: build
+	@echo "Running the drawn sense amplifier's offset, 30 samples at each of the five corners (about 13 CPU minutes)."
+	signoff sim -j 2 signoff/column.toml sa_offset_drawn --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/recorded/sa_offset_drawn
 
 sleep-leakage: build
 	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 5 CPU minutes a corner at tt and far more cold, 2.5 GB a run, 2 at once)."
