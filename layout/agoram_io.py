@@ -262,3 +262,108 @@ def draw_flop(s, y0):
         via(s, LANE_VDDP, y_via, met1=False)
     got["top"] = y_vddp + 0.17
     return got
+
+
+# Isolation gate
+#
+# Drawn the usual way up above the flop: a PMOS row in the flop's n-well band, then an NMOS row,
+# with vertical gates. The NOR's 2 um PMOS stack would not fit the flop's turned column. Its sleep
+# device is hvt, so the stack keeps 0.38 um between its two gates for the hvtp edge and has no
+# contact on qx.
+
+X_DOUT, X_SLEEP, X_DOUTB = 0.495, 1.485, 2.015
+X_DOUTB_NODE, X_INNER, X_OUTER = 0.28, 0.71, 2.23   # inverter drain, inverter source, NOR's right end
+X_NOR_LEFT, X_NOR_MID = 1.27, 1.75
+
+
+def contacts_up(s, x, bottom, width):
+    """A column of licons at 0.34 um up a vertical-gate device, with its li."""
+    ys = [bottom + 0.25 + 0.34 * k for k in range(int((width - 0.33) / 0.34) + 1)]
+    for y in ys:
+        s.square("licon", x, y, HALF)
+    s.box("li", x - HALF, ys[0] - HALF - 0.08, x + HALF, ys[-1] + HALF + 0.08)
+    return ys
+
+
+def draw_isolation(s, flop):
+    """The NOR and its dout inverter above a flop. Returns the pin heights and the top edge."""
+    got = {}
+    y_p = flop["vdd"] + TAP_HEIGHT / 2 + 0.27
+    inverter_p, nor_p = 0.84, 2.0
+    s.box("diff", 0.135, y_p, 0.855, y_p + inverter_p)
+    s.box("diff", 1.125, y_p, 2.375, y_p + nor_p)
+    s.box("psdm", 0, y_p - 0.125, PITCH, y_p + nor_p + 0.125)
+    s.box("nwell", 0, flop["vdd"], PITCH, y_p + nor_p + 0.18)
+    s.box("hvtp", 1.0, y_p - 0.2, X_NOR_MID, y_p + nor_p + 0.2)
+    for x in (X_DOUTB_NODE, X_INNER):
+        contacts_up(s, x, y_p, inverter_p)
+    for x in (X_NOR_LEFT, X_OUTER):
+        contacts_up(s, x, y_p, nor_p)
+
+    # gap: dout low beside the short inverter, then the sleep line, then the doutb jumper
+    y_dout = y_p + inverter_p + 0.235 + HALF
+    y_sleep = y_p + nor_p + 0.235 + HALF
+    y_doutb = y_sleep + 0.37
+    y_n_top = y_doutb + HALF + 0.19 + 0.65
+    inverter_n, nor_n = 0.42, 0.65
+    s.box("diff", 0.135, y_n_top - inverter_n, 0.855, y_n_top)
+    s.box("diff", 1.125, y_n_top - nor_n, 2.375, y_n_top)
+    y_n = y_n_top - 0.21
+    for x in (X_DOUTB_NODE, X_INNER, X_NOR_LEFT, X_NOR_MID, X_OUTER):
+        diff_contact(s, x, y_n)
+
+    for x in (X_DOUT, X_SLEEP, X_DOUTB):
+        s.box("poly", x - 0.075, y_p - ENDCAP, x + 0.075, y_n_top + ENDCAP)
+    for x, y in ((0.62, y_dout), (X_SLEEP, y_sleep), (X_DOUTB, y_doutb)):
+        s.poly_contact(x, y)
+    s.box("poly", X_DOUT, y_dout - HALF - 0.08, 0.62, y_dout + HALF + 0.08)
+    s.box("npc", X_SLEEP - HALF - 0.1, y_sleep - HALF - 0.1, X_DOUTB + HALF + 0.1, y_doutb + HALF + 0.1)
+
+    # dout up to the top edge
+    mcon(s, 0.62, y_dout)
+    via(s, LANE_C, y_dout)
+    met1_row(s, 0.62, LANE_C, y_dout)
+    got["dout"] = (LANE_C, y_dout)
+
+    # sleep line
+    mcon(s, X_SLEEP, y_sleep)
+    s.box("met1", 0, y_sleep - 0.115, PITCH, y_sleep + 0.115)
+    got["sleep"] = y_sleep
+
+    # doutb: both drains up the left, over to the NOR's second gate
+    s.box("li", X_DOUTB_NODE - HALF, y_p + 0.25, X_DOUTB_NODE + HALF, y_n)
+    mcon(s, X_DOUTB_NODE, y_doutb)
+    mcon(s, X_DOUTB, y_doutb)
+    met1_row(s, X_DOUTB_NODE, X_DOUTB, y_doutb)
+
+    # supplies: inverter source to the vddp rail, NOR source into the n-well tap, NMOS sources up
+    # into the top substrate tap
+    mcon(s, X_INNER, y_p + 0.25)
+    s.box("met1", X_INNER - 0.145, flop["vddp"], X_INNER + 0.145, y_p + 0.25 + 0.115)
+    s.box("li", X_NOR_LEFT - HALF, flop["vdd"], X_NOR_LEFT + HALF, y_p + 0.25)
+    y_tap = y_n_top + 0.27 + TAP_HEIGHT / 2
+    for x in (X_INNER, X_NOR_MID):
+        s.box("li", x - HALF, y_n, x + HALF, y_tap)
+    s.box("nsdm", 0, y_n_top - nor_n - 0.125, PITCH, y_n_top + 0.125)
+    s.box("tap", 0, y_tap - TAP_HEIGHT / 2, PITCH, y_tap + TAP_HEIGHT / 2)
+    s.box("psdm", 0, y_tap - TAP_HEIGHT / 2 - 0.125, PITCH, y_tap + TAP_HEIGHT / 2 + 0.125)
+    for x in (0.345, 0.805, 1.265, 1.725, 2.185):
+        s.square("licon", x, y_tap, HALF)
+        mcon(s, x, y_tap)
+    s.box("li", 0, y_tap - HALF, PITCH, y_tap + HALF)
+    s.box("met1", 0, y_tap - 0.17, PITCH, y_tap + 0.17)
+    got["vss"] = y_tap
+
+    # q: the three drains, then down to the bottom edge in met3
+    y_q = y_p + 1.0
+    mcon(s, X_NOR_LEFT, y_n)
+    mcon(s, X_OUTER, y_n)
+    met1_row(s, X_NOR_LEFT, X_OUTER, y_n)
+    via(s, X_OUTER, y_n)
+    mcon(s, X_OUTER, y_q)
+    via(s, X_OUTER, y_q)
+    lane(s, X_OUTER, y_q, y_n)
+    s.via2(X_OUTER, y_q)
+    got["q_top"] = y_q
+    got["top"] = y_tap + TAP_HEIGHT / 2 + 0.2
+    return got
