@@ -251,9 +251,12 @@ def draw_flop(s, y0):
     via(s, LANE_VDDP, y_vddp)
     got["vddp"] = y_vddp
     got["well_top"] = y_ntap + TAP_HEIGHT / 2 + 0.18
+    got["well_bottom"] = well_bottom
+    got["i1_row"] = i1.rows[0]
 
     # supply lanes
     lane(s, LANE_VSS, y_tap, max(vss_vias))
+    got["vss_top"] = max(vss_vias)
     via(s, LANE_VSS, y_tap, met1=False)
     lane(s, LANE_VDDP, min(vddp_vias), y_vddp)
     for y_via in vss_vias:
@@ -354,6 +357,10 @@ def draw_isolation(s, flop):
     s.box("met1", 0, y_tap - 0.17, PITCH, y_tap + 0.17)
     got["vss"] = y_tap
 
+    # vss lane of the flop on up to this tap, so both rails are one net in metal
+    lane(s, LANE_VSS, flop["vss_top"], y_tap)
+    via(s, LANE_VSS, y_tap)
+
     # q: the three drains, then down to the bottom edge in met3
     y_q = y_p + 1.0
     mcon(s, X_NOR_LEFT, y_n)
@@ -366,4 +373,185 @@ def draw_isolation(s, flop):
     s.via2(X_OUTER, y_q)
     got["q_top"] = y_q
     got["top"] = y_tap + TAP_HEIGHT / 2 + 0.2
+    got["well_top"] = y_p + nor_p + 0.18
     return got
+
+
+# Local clock stage
+#
+# Three pitches at the strip's left end, drawn on its side like the flop with 2 um fingers: ckb
+# from clkf, then ck from ckb. ck and ckb leave through two met2 lanes in a channel on the right,
+# where the flops' clock lines end.
+
+CLOCK_WIDTH = 3 * PITCH
+CLOCK_NDIFF, CLOCK_GATE, CLOCK_PDIFF = 0.135, 2.41, 2.73
+CLOCK_WELL_LEFT, CLOCK_WELL_RIGHT = 2.5, 4.91
+CLOCK_VSS, CLOCK_VDDP, CLOCK_CKB, CLOCK_CK = 0.2, 4.5, 5.5, 6.1
+
+
+def clock_island(s, y, n_widths, p_widths):
+    """Like Island, with wide fingers and a row of contacts across each diffusion."""
+    rows = [y + 2 * STEP * k for k in range(len(p_widths) + 1)]
+    gates = [y + STEP + 2 * STEP * k for k in range(len(p_widths))]
+    for k, (wn, wp) in enumerate(zip(n_widths, p_widths)):
+        low, high = rows[k] - HALF - 0.06, rows[k + 1] + HALF + 0.06
+        left = CLOCK_GATE - 0.075
+        if wn:
+            s.box("diff", CLOCK_NDIFF, low, CLOCK_NDIFF + wn, high)
+            left = CLOCK_NDIFF - ENDCAP
+        s.box("diff", CLOCK_PDIFF, low, CLOCK_PDIFF + wp, high)
+        s.box("poly", left, gates[k] - 0.075, CLOCK_PDIFF + wp + ENDCAP, gates[k] + 0.075)
+        s.poly_contact(CLOCK_GATE, gates[k], wide_x=True)
+        mcon(s, CLOCK_GATE, gates[k])
+    s.box("poly", CLOCK_GATE - 0.075, gates[0], CLOCK_GATE + 0.075, gates[-1])
+    s.box("met1", CLOCK_GATE - 0.145, gates[0] - 0.115, CLOCK_GATE + 0.145, gates[-1] + 0.115)
+
+    n_width = max(w for w in n_widths if w)
+    n_rows = len([w for w in n_widths if w]) + 1
+    n_xs = [0.285 + 0.34 * k for k in range(int((n_width - 0.3) / 0.34) + 1)]
+    p_xs = [CLOCK_PDIFF + 0.15 + 0.34 * k for k in range(int((max(p_widths) - 0.3) / 0.34) + 1)]
+    for k, y_row in enumerate(rows):
+        groups = [p_xs] + ([n_xs] if k < n_rows else [])
+        if k < n_rows and k % 2 == 0:
+            groups = [n_xs + p_xs]
+        for xs in groups:
+            for x in xs:
+                s.square("licon", x, y_row, HALF)
+            s.box("li", min(xs) - HALF - 0.08, y_row - HALF, max(xs) + HALF + 0.08, y_row + HALF)
+    return rows, gates, n_xs, p_xs
+
+
+def draw_clock(s, flop):
+    """The clock stage left of the first flop (local x from 0 to CLOCK_WIDTH). Returns the clkf pin."""
+    y = flop["i1_row"]
+    ckb_rows, ckb_gates, n_xs, p_xs = clock_island(s, y, [1.5, 1.5, None], [2.0, 2.0, 2.0])
+    # ck's first row sits on the flops' first ck line
+    y_ck = flop["ck"][0]
+    ck_rows, ck_gates, _, _ = clock_island(s, y_ck, [2.0, 2.0, None, None], [2.0] * 4)
+    s.box("nsdm", CLOCK_NDIFF - 0.125, y - HALF - 0.06 - 0.125, CLOCK_NDIFF + 2.0 + 0.125, ck_rows[2] + 0.27)
+    s.box("psdm", CLOCK_PDIFF - 0.125, flop["vss"], CLOCK_PDIFF + 2.0 + 0.125, ck_rows[-1] + 0.27)
+    s.box("nwell", CLOCK_WELL_LEFT, y - 0.325, CLOCK_WELL_RIGHT, flop["vdd"])
+
+    # sources
+    for rows in (ckb_rows, ck_rows):
+        y_row = rows[1]
+        for x in n_xs[0:3:2]:
+            mcon(s, x, y_row)
+        via(s, CLOCK_VSS, y_row)
+        met1_row(s, CLOCK_VSS, n_xs[2], y_row)
+        for y_row in (rows[1], rows[3]):
+            for x in p_xs[-3::2]:
+                mcon(s, x, y_row)
+            via(s, CLOCK_VDDP, y_row)
+            met1_row(s, p_xs[-3], p_xs[-1], y_row)
+    via(s, CLOCK_VSS, flop["vss"])
+    lane(s, CLOCK_VSS, flop["vss"], ck_rows[1])
+    via(s, CLOCK_VDDP, flop["vddp"])
+    lane(s, CLOCK_VDDP, ckb_rows[1], flop["vddp"])
+
+    # drains to the ckb and ck lanes, and the clock lines from those lanes to the first flop
+    for rows, indices, x_lane in ((ckb_rows, (0, 2), CLOCK_CKB), (ck_rows, (0, 2, 4), CLOCK_CK)):
+        for k in indices:
+            mcon(s, p_xs[-1], rows[k])
+            via(s, x_lane, rows[k])
+            met1_row(s, p_xs[-1], x_lane, rows[k])
+    via(s, CLOCK_CKB, ck_gates[0])
+    met1_row(s, CLOCK_GATE, CLOCK_CKB, ck_gates[0])
+    for name, x_lane in (("ckb", CLOCK_CKB), ("ck", CLOCK_CK)):
+        for y_line in flop[name]:
+            via(s, x_lane, y_line)
+            s.box("met1", x_lane - 0.16, y_line - 0.115, CLOCK_WIDTH, y_line + 0.115)
+    lane(s, CLOCK_CKB, ckb_rows[0], max(flop["ckb"]))
+    lane(s, CLOCK_CK, ck_rows[0], max(flop["ck"] + [ck_rows[4]]))
+    s.box("met1", CLOCK_CK - 0.16, ck_rows[0], CLOCK_CK + 0.16, max(flop["ck"] + [ck_rows[4]]))
+
+    # clkf up to the top edge
+    via(s, CLOCK_GATE, ckb_gates[0])
+    return CLOCK_GATE, ckb_gates[0]
+
+
+def band(s, x1, x2, flop, n_tap_from):
+    """Substrate tap, n-well tap and rails of the flop row across a stretch with no flop."""
+    for y_tap, kind in ((flop["vss"], "p"), (flop["vdd"], "n")):
+        start = x1 if kind == "p" else n_tap_from
+        s.box("tap", start, y_tap - TAP_HEIGHT / 2, x2, y_tap + TAP_HEIGHT / 2)
+        implant = "psdm" if kind == "p" else "nsdm"
+        s.box(implant, start, y_tap - TAP_HEIGHT / 2 - 0.125, x2, y_tap + TAP_HEIGHT / 2 + 0.125)
+        xs = [start + 0.3 + 0.46 * k for k in range(int((x2 - start - 0.4) / 0.46) + 1)]
+        for x in xs:
+            s.square("licon", x, y_tap, HALF)
+            mcon(s, x, y_tap)
+        s.box("li", start, y_tap - HALF, x2, y_tap + HALF)
+        s.box("met1", x1, y_tap - 0.17, x2, y_tap + 0.17)
+    s.box("met1", x1, flop["vddp"] - 0.17, x2, flop["vddp"] + 0.17)
+    s.box("nwell", n_tap_from - 0.18, flop["well_bottom"], x2, flop["well_top"])
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("agoram_io")
+    s = Sketch(layout, top)
+    controls = ["a0", "a1", "a2", "a3", "ce", "we"]
+    outputs = {"a0": "aq0", "a1": "aq1", "a2": "aq2", "a3": "aq3", "ce": "ceq", "we": "weq"}
+    x_controls = -len(controls) * PITCH
+    x_clock = x_controls - CLOCK_WIDTH
+
+    # control flops at the left end, then the sixteen bits
+    flops = []
+    for k, name in enumerate(controls):
+        flops.append((name, outputs[name], draw_flop(Shifted(s, x_controls + k * PITCH, 0), 0.0), x_controls + k * PITCH))
+    bits = []
+    for i in range(16):
+        shifted = Shifted(s, i * PITCH, 0)
+        flop = draw_flop(shifted, 0.0)
+        bits.append((flop, draw_isolation(shifted, flop)))
+    flop = flops[0][2]
+    height = bits[0][1]["top"]
+
+    # clock stage and the stretch of rails over it
+    band(s, x_clock, x_controls, flop, x_clock + CLOCK_WELL_LEFT + 0.18)
+    x_clkf, y_clkf = draw_clock(Shifted(s, x_clock, 0), flop)
+    lane(s, x_clock + x_clkf, y_clkf, height)
+    s.label("met2", "clkf", x_clock + x_clkf, height - 0.1)
+
+    # The n-well runs 0.2 um past the last bit to enclose its n-well tap, and past the first bit's
+    # isolation PMOS, which sits 0.135 um from its edge.
+    right = 16 * PITCH
+    s.box("nwell", right, flop["well_bottom"], right + 0.2, bits[0][1]["well_top"])
+    s.box("nwell", -0.2, flop["vdd"], 0, bits[0][1]["well_top"])
+
+    # pins
+    for name, output, got, x in flops:
+        lane(s, x + LANE_A, got["q"][1], height)
+        s.label("met2", name, x + got["d"][0], 0.1)
+        s.label("met2", output, x + LANE_A, height - 0.1)
+    for i, (got, iso) in enumerate(bits):
+        x = i * PITCH
+        lane(s, x + LANE_A, got["q"][1], height)
+        lane(s, x + LANE_C, iso["dout"][1], height)
+        s.box("met3", x + X_OUTER - 0.2, 0.2, x + X_OUTER + 0.2, iso["q_top"])
+        s.via2(x + X_OUTER, 0.4)
+        s.box("met2", x + X_OUTER - 0.13, 0, x + X_OUTER + 0.13, 0.4)
+        s.label("met2", "d%d" % i, x + got["d"][0], 0.1)
+        s.label("met2", "q%d" % i, x + X_OUTER, 0.1)
+        s.label("met2", "dq%d" % i, x + LANE_A, height - 0.1)
+        s.label("met2", "dout%d" % i, x + LANE_C, height - 0.1)
+    s.label("met1", "sleep", PITCH / 2, bits[0][1]["sleep"])
+    s.label("met1", "vss", PITCH / 2, flop["vss"])
+    s.label("met1", "vdd", PITCH / 2, flop["vdd"])
+    s.label("met1", "vddp", PITCH / 2, flop["vddp"])
+    return layout, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    layout, top = build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))
+
+
+if __name__ == "__main__":
+    main()
