@@ -60,6 +60,11 @@ def lane(s, x, y1, y2):
     s.box("met2", x - 0.13, min(y1, y2) - 0.16, x + 0.13, max(y1, y2) + 0.16)
 
 
+def pin_lane(s, x, y_via, y_edge):
+    """met2 from a via to the strip's edge, ending on the edge."""
+    s.box("met2", x - 0.13, min(y_via - 0.16, y_edge), x + 0.13, max(y_via + 0.16, y_edge))
+
+
 def met1_row(s, x1, x2, y):
     s.box("met1", min(x1, x2) - 0.16, y - 0.115, max(x1, x2) + 0.16, y + 0.115)
 
@@ -172,7 +177,7 @@ def draw_flop(s, y0):
     # d up from the bottom edge to the input gate
     mcon(s, X_GATE, i1.gates[0])
     via(s, LANE_B, i1.gates[0])
-    lane(s, LANE_B, y0, i1.gates[0])
+    pin_lane(s, LANE_B, i1.gates[0], y0)
     got["d"] = (LANE_B, y0)
 
     # dn: both drains of the input inverter to the master's pass gates
@@ -512,7 +517,7 @@ def build():
     # clock stage and the stretch of rails over it
     band(s, x_clock, x_controls, flop, x_clock + CLOCK_WELL_LEFT + 0.18)
     x_clkf, y_clkf = draw_clock(Shifted(s, x_clock, 0), flop)
-    lane(s, x_clock + x_clkf, y_clkf, height)
+    pin_lane(s, x_clock + x_clkf, y_clkf, height)
     s.label("met2", "clkf", x_clock + x_clkf, height - 0.1)
 
     # The n-well runs 0.2 um past the last bit to enclose its n-well tap, and past the first bit's
@@ -523,13 +528,13 @@ def build():
 
     # pins
     for name, output, got, x in flops:
-        lane(s, x + LANE_A, got["q"][1], height)
+        pin_lane(s, x + LANE_A, got["q"][1], height)
         s.label("met2", name, x + got["d"][0], 0.1)
         s.label("met2", output, x + LANE_A, height - 0.1)
     for i, (got, iso) in enumerate(bits):
         x = i * PITCH
-        lane(s, x + LANE_A, got["q"][1], height)
-        lane(s, x + LANE_C, iso["dout"][1], height)
+        pin_lane(s, x + LANE_A, got["q"][1], height)
+        pin_lane(s, x + LANE_C, iso["dout"][1], height)
         s.box("met3", x + X_OUTER - 0.2, 0.2, x + X_OUTER + 0.2, iso["q_top"])
         s.via2(x + X_OUTER, 0.4)
         s.box("met2", x + X_OUTER - 0.13, 0, x + X_OUTER + 0.13, 0.4)
