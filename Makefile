@@ -16,7 +16,7 @@ build: build/python-packages build/cosim/agoram_sequencer.vvp build/sequencer/ag
        benches/macro_short.sp benches/wakeup.sp benches/reset_write.sp benches/sleep_leakage.sp benches/hold_margin.sp \
        benches/vssa_settle.sp benches/wakeup_trace.sp layout
 
-LEAVES := agoram_row_decoder agoram_control agoram_power
+LEAVES := agoram_row_decoder agoram_control agoram_io agoram_power
 
 layout: build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
 
