@@ -49,6 +49,14 @@ class Corner:
 
 # Decks and ngspice
 
+def subcircuit(text, name, source):
+    """One .subckt block of a netlist's text."""
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{source}: no subcircuit {name}")
+    return match.group(0)
+
+
 def kit_cells(folder):
     """The kit's buffers that the decks drive, copied from its cell library."""
     pdk_root = os.environ.get("PDK_ROOT")
@@ -59,12 +67,7 @@ def kit_cells(folder):
         raise BenchError(f"{library}: no such file")
 
     text = library.read_text()
-    blocks = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{library}: no subcircuit {cell}")
-        blocks.append(match.group(0))
+    blocks = [subcircuit(text, cell, library) for cell in KIT_CELLS]
     path = folder / "kit_cells.spice"
     path.write_text("\n".join(blocks) + "\n")
     return path
@@ -410,6 +413,8 @@ cblb1 blb1 0 {bitline_cap}
 
 xsa0 bl0 blb0 sae dout0 vddp vdd 0 agoram_sense_amp
 xsa1 bl1 blb1 sae dout1 vddp vdd 0 agoram_sense_amp
+* The io is drawn as one flat block, so its isolation gate is taken from the schematic.
+{subcircuit((ROOT / 'cells' / 'agoram_io.sp').read_text(), 'agoram_io_isolation', 'cells/agoram_io.sp')}
 xiso0 dout0 slp q0 vddp vdd 0 agoram_io_isolation
 xiso1 dout1 slp q1 vddp vdd 0 agoram_io_isolation
 cq0 q0 0 10f
