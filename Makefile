@@ -155,10 +155,15 @@ build/layout/agoram_row_decoder.gds: layout/agoram_row_decoder.py layout/agoram_
 build/layout/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON_EXE) $< $@
 
-picture: doc/agoram_column.png
+picture: doc/agoram_column.png doc/agoram_leaves.png
 
 doc/agoram_column.png: layout/render_column.py build/layout/agoram_column.gds
 	$(PYTHON_EXE) $^ $@
+
+# the leaves left to right as they stand in the floorplan's strips, the column for scale
+SHEET := agoram_power agoram_row_decoder agoram_column agoram_control agoram_io
+doc/agoram_leaves.png: layout/render_leaves.py layout/render_column.py $(SHEET:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/render_leaves.py $@ $(SHEET:%=build/layout/%.gds)
 
 # A whole-macro run holds about 3 GB, so signoff starts no more runs at once than the memory holds
 # (and no more than the cores).

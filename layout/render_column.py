@@ -33,10 +33,15 @@ def main():
         shift = db.DTrans(k * (box.width() + GAP), -k * step)
         sheet.insert(db.DCellInstArray(piece, shift))
 
+    save_png(layout, sheet, args.png, PIXELS_PER_UM)
+
+
+def save_png(layout, cell, png, pixels_per_um):
+    """Draw cell of layout with the kit's layer colours on white, text hidden."""
     view = lay.LayoutView()
-    view.load_layout(str(args.gds), True)
-    view.active_cellview().layout().assign(layout)
-    view.active_cellview().cell = view.active_cellview().layout().cell("sheet")
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell = view.cellview(index).layout().cell(cell.name)
     props = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     view.load_layer_props(str(props))
     view.max_hier()
@@ -44,12 +49,12 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    extent = sheet.dbbox().enlarged(0.3, 0.3)
+    extent = cell.dbbox().enlarged(0.3, 0.3)
     view.zoom_box(extent)
-    width = round(extent.width() * PIXELS_PER_UM)
-    height = round(extent.height() * PIXELS_PER_UM)
-    args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(args.png), width, height, 0, 0, 0, extent, False)
+    width = round(extent.width() * pixels_per_um)
+    height = round(extent.height() * pixels_per_um)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, extent, False)
 
 
 if __name__ == "__main__":
