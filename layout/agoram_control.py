@@ -18,21 +18,41 @@ from drawing import HALF, Sketch
 
 HEIGHT = 30.0
 X_LEFT = 0.3
-X_RIGHT = 11.4
-LANES = {"vss": 0.35, "vdd": 1.3, "vddp": 2.25}
-LANE_HALF = 0.3
+X_RIGHT = 11.95
+WIDTH = 12.45
+LANES = {"vss": 0.3, "vdd": 1.15, "vddp": 1.95}
+LANE_HALF = 0.25
+
+# met2 verticals between rows
+X_DWL = 0.725
+X_WEB = (2.725, 9.83)
+X_CK = 3.37
+X_CE = 4.45
+X_PRE = 4.595
+X_CKDB = 5.255
+X_EN = 5.7
+X_CKD = 6.355
+X_DONEB = 7.0
+X_WLP = 8.295
+X_SLEEP = 8.9
+X_WE = 10.31
+X_WEND = 11.205
+X_SAE = 12.15
+PINS_RIGHT = {"sae": 23.305, "wp": 24.64, "pre_b": 29.64}
 
 
 class Row:
     """Local heights u from the vss tap (u = 0) to the N+ tap (u = height); a flipped row runs down."""
 
-    def __init__(self, s, y_vss, n_band, p_band, down):
+    def __init__(self, s, y_vss, n_band, p_band, down, levels=3):
         self.s, self.y0, self.down = s, y_vss, down
         self.n_top = 0.475 + n_band
         self.a = self.n_top + 0.36
         self.b = self.a + 0.43
         self.c = self.b + 0.43
-        self.p_bottom = self.c + 0.36
+        self.d = self.c + 0.43
+        top_level = self.c if levels == 3 else self.d
+        self.p_bottom = top_level + 0.36
         self.p_top = self.p_bottom + p_band
         self.rail = self.p_top - 0.145
         self.height = self.p_top + 0.475
@@ -76,7 +96,7 @@ class Row:
         self.box("psdm", x1 - 0.125, self.b, x2 + 0.125, self.p_top + 0.135)
         self.box("nsdm", x1 - 0.125, self.p_top + 0.135, x2 + 0.125, self.height + 0.34)
         self.box("nwell", x1 - 0.3, self.p_bottom - 0.18, x2 + 0.3, self.height + 0.385)
-        self.box("npc", x1 - 0.1, self.a - 0.185, x2 + 0.1, self.c + 0.185)
+        self.box("npc", x1 - 0.1, self.a - 0.185, x2 + 0.1, self.p_bottom - 0.175)
 
         # supplies up to the lanes
         for x, u in ((LANES["vss"], 0.0), (LANES["vddp"], self.rail)):
@@ -92,12 +112,13 @@ class Row:
         Widths are per gate; a zero leaves that device out."""
         last = len(gates) - 1
         for i, x in enumerate(gates):
-            left = cols[i] - (0.145 if i == 0 else 0)
-            right = cols[i + 1] + (0.145 if i == last else 0)
-            if wn[i]:
-                self.box("diff", left, self.n_top - wn[i], right, self.n_top)
-            if wp[i]:
-                self.box("diff", left, self.p_bottom, right, self.p_bottom + wp[i])
+            for widths, low in ((wn, self.n_top - wn[i]), (wp, self.p_bottom)):
+                if not widths[i]:
+                    continue
+                # a step in width keeps 0.25 of diffusion beyond the wider gate
+                left = cols[i] - 0.145 if i == 0 else self.step(cols[i], gates[i - 1], x, widths[i - 1], widths[i])
+                right = cols[i + 1] + 0.145 if i == last else self.step(cols[i + 1], x, gates[i + 1], widths[i], widths[i + 1])
+                self.box("diff", left, low, right, low + widths[i])
             low = self.n_top - wn[i] - 0.13 if wn[i] else self.a
             high = self.p_bottom + wp[i] + 0.13 if wp[i] else self.c
             self.box("poly", x - length / 2, low, x + length / 2, high)
@@ -112,6 +133,14 @@ class Row:
                 for u in us:
                     self.square("licon", x, u, HALF)
                 self.box("li", x - HALF, min(us) - 0.165, x + HALF, max(us) + 0.165)
+
+    @staticmethod
+    def step(col, gate_left, gate_right, width_left, width_right):
+        if width_left > width_right:
+            return max(col, gate_left + 0.325)
+        if width_left < width_right:
+            return min(col, gate_right - 0.325)
+        return col
 
     def vss(self, x):
         self.box("li", x - HALF, 0, x + HALF, self.n_top - 0.145)
@@ -142,7 +171,7 @@ class Row:
         self.box("li", x - HALF, min(u1, u2), x + HALF, max(u1, u2))
 
     def met1(self, x1, x2, u):
-        self.box("met1", min(x1, x2) - 0.115, u - 0.085, max(x1, x2) + 0.115, u + 0.085)
+        self.box("met1", min(x1, x2) - 0.115, u - 0.145, max(x1, x2) + 0.115, u + 0.145)
 
     def poly_bar(self, x1, x2, u):
         self.box("poly", min(x1, x2), u - 0.075, max(x1, x2), u + 0.075)
@@ -187,25 +216,34 @@ def driver(row, x, wn, wp, fingers, level, right=False):
     return contact, cols[1::2]
 
 
-def nand2(row, x, wn, wp, level):
-    """Inputs a (by vss) and b; b is contacted at the right end on the top level."""
+def nand2(row, x, wn, wp, level, b_by_vss=False):
+    """Inputs a and b at the ends of the diffusion; b is contacted on the top level. The NMOS of a is
+    by vss, or that of b if b_by_vss, and then a may not take the bottom level."""
     cols = [x + 0.145, x + 0.575, x + 1.005]
     row.island(cols, [x + 0.36, x + 0.79], [wn, wn], [wp, wp])
-    row.vss(cols[0])
     row.vddp(cols[0])
     row.vddp(cols[2])
+    out, ground = (cols[0], cols[2]) if b_by_vss else (cols[2], cols[0])
+    row.vss(ground)
     row.li_v(cols[1], row.a, row.p_bottom + 0.145)
-    row.li_h(cols[1], cols[2], row.a)
-    row.li_v(cols[2], row.n_top - 0.145, row.a)
+    row.li_h(cols[1], out, row.a)
+    row.li_v(out, row.n_top - 0.145, row.a)
     row.gate_contact(cols[0], level)
     row.gate_contact(cols[2], row.c)
     return cols[0], cols[2], cols[1]
 
 
-def nor2(row, x, wn, wp, level):
-    """Inputs a (by vddp) and b; b is contacted at the right end on the bottom level. wn and wp per gate."""
-    cols = [x + 0.145, x + 0.575, x + 1.005]
-    row.island(cols, [x + 0.36, x + 0.79], wn, wp)
+def nor2(row, x, wn, wp, level, b_level=None, mirrored=False, pitch=0.43):
+    """Inputs a (by vddp) and b, each contacted at its end of the diffusion; b may not take the top
+    level. wn and wp are per gate, a first. NMOS of unequal width need a pitch of 0.48, so the step
+    between them clears both gates."""
+    cols = [x + 0.145, x + 0.145 + pitch, x + 0.145 + 2 * pitch]
+    gates = [x + 0.145 + pitch / 2, x + 0.145 + 1.5 * pitch]
+    if mirrored:
+        row.island(cols, gates, wn[::-1], wp[::-1])
+        cols = cols[::-1]
+    else:
+        row.island(cols, gates, wn, wp)
     row.vss(cols[0])
     row.vss(cols[2])
     row.vddp(cols[0])
@@ -213,9 +251,79 @@ def nor2(row, x, wn, wp, level):
     row.li_h(cols[1], cols[2], row.c)
     row.li_v(cols[2], row.c, row.p_bottom + 0.145)
     row.gate_contact(cols[0], level)
-    row.gate_contact(cols[2], row.a)
+    row.gate_contact(cols[2], row.a if b_level is None else b_level)
     return cols[0], cols[2], cols[1]
 
+
+def nand3(row, x, wn, wp):
+    """Inputs a by vss, b in the middle on its gate, c at the right end. The output crosses the gap
+    on the second column, so the middle gate keeps 0.34 from it."""
+    c0 = x + 0.145
+    cols = [c0, c0 + 0.43, c0 + 0.985, c0 + 1.415]
+    gates = [c0 + 0.215, c0 + 0.77, c0 + 1.2]
+    row.island(cols, gates, [wn] * 3, [wp] * 3)
+    row.vss(cols[0])
+    row.vddp(cols[0])
+    row.vddp(cols[2])
+    row.li_v(cols[1], row.a, row.p_bottom + 0.145)
+    row.li_h(cols[1], cols[3], row.a)
+    row.li_v(cols[3], row.n_top - 0.145, row.a)
+    tie = row.p_bottom + 0.145
+    row.mcon(cols[1], tie)
+    row.mcon(cols[3], tie)
+    row.met1(cols[1], cols[3], tie)
+    row.gate_contact(cols[0], row.b)
+    row.gate_contact(gates[1], row.c, wide=False)
+    row.gate_contact(cols[3], row.b)
+    return cols[0], gates[1], cols[3], cols[1]
+
+
+def set_gate(row, x):
+    """AOI22 of (web, sae) and (we, wend): contacts sae, web, we, wend, and the output column. The two
+    middle gates are contacted on different levels and kept 0.48 apart for their poly pads."""
+    c0 = x + 0.145
+    cols = [c0, c0 + 0.43, c0 + 0.86, c0 + 1.465, c0 + 1.895]
+    gates = [c0 + 0.215, c0 + 0.645, c0 + 1.125, c0 + 1.68]
+    row.island(cols, gates, [0.65] * 4, [1.0] * 4)
+    row.vss(cols[0])
+    row.vss(cols[4])
+    row.vddp(cols[1])
+    row.li_v(cols[2], row.n_top - 0.145, row.a)
+    row.li_h(cols[2], cols[3], row.a)
+    row.li_v(cols[3], row.a, row.p_bottom + 0.145)
+    tie = row.p_bottom + 0.145
+    for c in (cols[0], cols[2], cols[4]):
+        row.mcon(c, tie)
+    row.met1(cols[0], cols[4], tie)
+    row.gate_contact(cols[0], row.d)
+    row.gate_contact(gates[1], row.b, wide=False)
+    row.gate_contact(gates[2], row.c, wide=False)
+    row.gate_contact(cols[4], row.b)
+    return cols[0], gates[1], gates[2], cols[4], cols[2]
+
+
+def sense_gate(row, x):
+    """saen = not(ck and web and (dwl or done)) on one strip each: PMOS saen, vddp, saen, sapx, vddp and
+    NMOS vss, sax1, sax2, saen, sax2. Returns the web, ck, dwl and done contacts and the output column."""
+    c0 = x + 0.145
+    cols = [c0, c0 + 0.43, c0 + 0.985, c0 + 1.54, c0 + 1.97]
+    gates = [c0 + 0.215, c0 + 0.645, c0 + 1.325, c0 + 1.755]
+    row.island(cols, gates, [3.0] * 4, [2.0, 2.0, 3.0, 3.0])
+    row.vss(cols[0])
+    row.vddp(cols[1])
+    row.vddp(cols[4])
+    row.li_v(cols[3], row.n_top - 0.145, row.a)
+    row.li_h(cols[2], cols[3], row.a)
+    row.li_v(cols[2], row.a, row.p_bottom + 0.145)
+    for u, pair in ((row.p_bottom + 0.145, (cols[0], cols[2])), (row.n_top - 0.145, (cols[2], cols[4]))):
+        for c in pair:
+            row.mcon(c, u)
+        row.met1(pair[0], pair[1], u)
+    row.gate_contact(cols[0], row.c)
+    row.gate_contact(gates[1], row.c, wide=False)
+    row.gate_contact(gates[2], row.b, wide=False)
+    row.gate_contact(cols[4], row.b)
+    return cols[0], gates[1], gates[2], cols[4], cols[2]
 
 def pin_via(row, x, u):
     """mcon and via stacked on an li contact or drain."""
@@ -234,33 +342,164 @@ def build():
     r0.draw_frame()
     clkf_in, (clkf_out,) = driver(r0, 0.3, 0.75, 1.5, 2, r0.a, right=True)
     clk_in, ckn = inverter(r0, 1.72, 1.0, 2.0, r0.b, mirrored=True)
-    ck_in, ck = inverter(r0, 2.71, 0.65, 1.5, r0.a)
+    ck_in, ck = inverter(r0, 2.795, 0.65, 1.5, r0.a)
     r0.li_h(clkf_in, ck_in, r0.a)
-    ce_in, ceb = inverter(r0, 3.70, 0.42, 0.84, r0.b)
-    en_a, en_b, en = nor2(r0, 4.69, [0.42, 0.42], [1.5, 1.5], r0.a)
+    ce_in0, ceb = inverter(r0, 3.785, 0.42, 0.84, r0.b)
+    en_a, sleep_in, en = nor2(r0, 4.775, [0.42, 0.42], [1.5, 1.5], r0.a)
     r0.li_h(ceb, en_a, r0.a)
-    we_in, web = inverter(r0, 6.11, 0.42, 0.84, r0.b)
-    d1_in, out = inverter(r0, 7.10, 0.42, 0.84, r0.c)
+    we_in0, web = inverter(r0, 6.195, 0.42, 0.84, r0.b)
+    d1_in, out = inverter(r0, 7.185, 0.42, 0.84, r0.c)
     r0.mcon(ck, r0.c)
     r0.mcon(d1_in, r0.c)
     r0.met1(ck, d1_in, r0.c)
     for k in range(3):
-        stage_in, stage_out = inverter(r0, 8.09 + 0.99 * k, 0.42, 0.84, r0.a)
+        stage_in, stage_out = inverter(r0, 8.175 + 0.99 * k, 0.42, 0.84, r0.a)
         r0.li_h(out, stage_in, r0.a)
         out = stage_out
     ckd4 = out
 
     # bottom pins
-    for net, x, u in (("clkf", clkf_out, r0.b), ("clk", clk_in, r0.b), ("ce", ce_in, r0.b),
-                      ("we", we_in, r0.b)):
+    for net, x, u in (("clkf", clkf_out, r0.b), ("clk", clk_in, r0.b), ("ce", ce_in0, r0.b),
+                      ("we", we_in0, r0.b)):
         pin_via(r0, x, u)
         met2(s, x, 0, r0.y(u))
         s.label("met2", net, x, 0.2)
-    r0.mcon(en_b, r0.a)
-    r0.via(en_b, r0.a)
-    met2(s, en_b, 0, HEIGHT)
-    s.label("met2", "sleep", en_b, 0.2)
-    s.label("met2", "sleep", en_b, HEIGHT - 0.2)
+    pin_via(r0, sleep_in, r0.a)
+    met2(s, sleep_in, 0, r0.y(r0.a))
+    s.label("met2", "sleep", sleep_in, 0.2)
+
+    # row 1, flipped: delay stages 5 to 12 running left, and the done reset
+    r1 = Row(s, 9.66, 0.42, 0.84, True)
+    r1.draw_frame()
+    d5_in, out = inverter(r1, 10.155, 0.42, 0.84, r1.b, mirrored=True)
+    for k in range(1, 8):
+        stage_in, stage_out = inverter(r1, 10.155 - 0.99 * k, 0.42, 0.84, r1.a, mirrored=True)
+        r1.li_h(out, stage_in, r1.a)
+        out = stage_out
+    ckd = out
+    ckdb_in, ckdb = inverter(r1, 2.235, 0.42, 0.84, r1.a, mirrored=True)
+    r1.li_h(ckd, ckdb_in, r1.a)
+    pin_via(r0, ckd4, r0.b)
+    pin_via(r1, d5_in, r1.b)
+    met2(s, ckd4, r0.y(r0.b), r1.y(r1.b))
+    r1.mcon(ckd, r1.c)
+    r1.met1(ckd, X_CKD, r1.c)
+    r1.via(X_CKD, r1.c)
+    r1.mcon(ckdb, r1.b)
+    r1.met1(ckdb, X_CKDB, r1.b)
+    r1.via(X_CKDB, r1.b)
+
+    # row 2: dummy wordline buffer and the l=1 write end stages
+    r2 = Row(s, 9.66, 0.42, 0.84, False)
+    r2.draw_frame()
+    s1_in, out = inverter(r2, 0.3, 0.42, 0.84, r2.b)
+    for k in range(1, 4):
+        stage_in, stage_out = inverter(r2, 0.3 + 0.99 * k, 0.42, 0.84, r2.a)
+        r2.li_h(out, stage_in, r2.a)
+        out = stage_out
+    for k in range(4):
+        stage_in, stage_out = inverter(r2, 4.26 + 1.84 * k, 0.42, 0.84, r2.a, length=1.0)
+        r2.li_h(out, stage_in, r2.a)
+        out = stage_out
+    wend = out
+    r2.mcon(s1_in, r2.b)
+    r2.met1(s1_in, X_DWL, r2.b)
+    r2.via(X_DWL, r2.b)
+    pin_via(r2, wend, r2.b)
+
+    # row 3, flipped: SAE driver, its gate, the done latch and the end of pulse
+    r3 = Row(s, 22.41, 3.0, 3.0, True, levels=4)
+    r3.draw_frame()
+    saen_in, sae_cols = driver(r3, 0.3, 1.5, 3.0, 4, r3.a, right=True)
+    r3.li_h(sae_cols[0], sae_cols[-1], r3.b)
+    sense_web, sense_ck, sense_dwl, sense_done, saen = sense_gate(r3, 2.58)
+    r3.li_h(saen_in, saen, r3.a)
+    reset_in, doneb_in, done = nor2(r3, 5.11, [0.42, 0.42], [1.0, 1.0], r3.c, b_level=r3.b)
+    set_in, done_in, doneb = nor2(r3, 6.53, [0.65, 0.42], [1.0, 1.0], r3.c, mirrored=True, pitch=0.48)
+    r3.li_h(sense_done, done, r3.b)
+    r3.mcon(done, r3.a)
+    r3.mcon(done_in, r3.a)
+    r3.met1(done, done_in, r3.a)
+    r3.li_h(doneb_in, doneb, r3.b)
+    setn_in, set_out = inverter(r3, 8.05, 0.42, 0.84, r3.a, mirrored=True)
+    r3.li_h(set_out, set_in, r3.c)
+    aoi_sae, aoi_web, aoi_we, aoi_wend, setn = set_gate(r3, 9.04)
+    r3.li_h(setn_in, setn, r3.a)
+
+    r3.mcon(sae_cols[-1], r3.d)
+    r3.met1(sae_cols[-1], X_SAE, r3.d)
+    r3.mcon(aoi_sae, r3.d)
+    r3.via(X_SAE, r3.d)
+    for x, u in ((sense_web, r3.c), (sense_ck, r3.c), (reset_in, r3.c), (aoi_web, r3.b), (aoi_we, r3.c)):
+        pin_via(r3, x, u)
+    r3.mcon(sense_dwl, r3.b)
+    r3.met1(X_DWL, sense_dwl, r3.b)
+    r3.via(X_DWL, r3.b)
+    r3.mcon(aoi_wend, r3.b)
+    r3.met1(aoi_wend, X_WEND, r3.b)
+    r3.via(X_WEND, r3.b)
+    pin_via(r3, X_DONEB, r3.b)
+
+    # row 4: precharge release, wordline pulse and write pulse with their drivers
+    r4 = Row(s, 22.41, 1.5, 2.0, False)
+    r4.draw_frame()
+    ce_in, ck_in, pren = nand2(r4, 2.6, 1.0, 0.84, r4.b)
+    pren_in, (pre_b,) = driver(r4, 4.02, 1.0, 2.0, 2, r4.a)
+    r4.li_h(pren, pren_in, r4.a)
+    en_in, ckd_in, doneb_in, wlpn = nand3(r4, 5.44, 1.5, 1.0)
+    wlpn_in, (wlp,) = driver(r4, 7.72, 1.0, 2.0, 2, r4.a)
+    r4.li_h(wlpn, wlpn_in, r4.a)
+    wlp_in, we_in, wpn = nand2(r4, 9.305, 1.5, 1.0, r4.b, b_by_vss=True)
+    r4.li_h(wlp, wlp_in, r4.b)
+    wpn_in, (wp,) = driver(r4, 10.725, 1.0, 2.0, 2, r4.a)
+    r4.li_h(wpn, wpn_in, r4.a)
+
+    r4.mcon(ce_in, r4.b)
+    r4.met1(ce_in, X_CE, r4.b)
+    r4.via(X_CE, r4.b)
+    r4.mcon(ck_in, r4.c)
+    r4.met1(X_CK, ck_in, r4.c)
+    r4.via(X_CK, r4.c)
+    r4.mcon(en_in, r4.b)
+    r4.met1(en_in, X_EN, r4.b)
+    r4.via(X_EN, r4.b)
+    for x, u in ((ckd_in, r4.c), (doneb_in, r4.b), (we_in, r4.c), (pre_b, r4.c), (wlp, r4.b)):
+        pin_via(r4, x, u)
+
+    # verticals between rows, with met3 doglegs above row 0 where a net changes its x
+    for x, y1, y2 in ((X_CK, r0.y(r0.c), r4.y(r4.c)), (X_CKDB, r1.y(r1.b), r3.y(r3.c)),
+                      (X_CKD, r1.y(r1.c), r4.y(r4.c)), (X_DWL, r2.y(r2.b), HEIGHT),
+                      (X_WEND, r2.y(r2.b), r3.y(r3.b)), (X_DONEB, r3.y(r3.b), r4.y(r4.b)),
+                      (X_WLP, r4.y(r4.b), HEIGHT), (X_PRE, r4.y(r4.c), PINS_RIGHT["pre_b"]),
+                      (X_SAE, r3.y(r3.d), PINS_RIGHT["sae"])):
+        met2(s, x, y1, y2)
+    pin_via(r0, ck, r0.c)
+    for lower, upper, y_jog, y_end in ((ce_in0, X_CE, 6.0, r4.y(r4.b)), (sleep_in, X_SLEEP, 6.0, HEIGHT),
+                                       (we_in0, X_WE, 6.7, r4.y(r4.c)),
+                                       (web, X_WEB[0], 4.7, r3.y(r3.c)), (web, X_WEB[1], 4.7, r3.y(r3.b))):
+        met2(s, lower, 2.0, y_jog)
+        s.via2(lower, y_jog)
+        s.via2(upper, y_jog)
+        s.box("met3", min(lower, upper) - 0.2, y_jog - 0.2, max(lower, upper) + 0.2, y_jog + 0.2)
+        met2(s, upper, y_jog, y_end)
+    pin_via(r0, en, r0.b)
+    met2(s, en, r0.y(r0.b), 7.1)
+    s.box("met2", en - 0.07, 7.03, X_EN + 0.07, 7.17)
+    met2(s, X_EN, 7.1, r4.y(r4.b))
+    pin_via(r0, web, r0.a)
+
+    # pins on the right edge and the top
+    for net, x in (("sae", X_SAE), ("wp", wp), ("pre_b", X_PRE)):
+        y = PINS_RIGHT[net]
+        if net == "wp":
+            r4.mcon(x, y - r4.y0)
+        else:
+            s.square("via", x, y, 0.075)
+            s.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        s.box("met1", x - 0.16, y - 0.145, WIDTH, y + 0.145)
+        s.label("met1", net, WIDTH - 0.15, y)
+    for net, x in (("sleep", X_SLEEP), ("wlp", X_WLP), ("dwl", X_DWL)):
+        s.label("met2", net, x, HEIGHT - 0.2)
 
     # supply lanes
     for net, x in LANES.items():
