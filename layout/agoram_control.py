@@ -44,18 +44,19 @@ PINS_RIGHT = {"sae": 23.305, "wp": 24.64, "pre_b": 29.64}
 class Row:
     """Local heights u from the vss tap (u = 0) to the N+ tap (u = height); a flipped row runs down."""
 
-    def __init__(self, s, y_vss, n_band, p_band, down, levels=3):
-        self.s, self.y0, self.down = s, y_vss, down
+    def __init__(self, s, y_bottom, n_band, p_band, down, levels=3):
+        self.s, self.down = s, down
         self.n_top = 0.475 + n_band
-        self.a = self.n_top + 0.36
+        # Only wide pads sit on the outer levels, so the gap keeps just the licon spacing to diffusion.
+        self.a = self.n_top + 0.275
         self.b = self.a + 0.43
         self.c = self.b + 0.43
         self.d = self.c + 0.43
-        top_level = self.c if levels == 3 else self.d
-        self.p_bottom = top_level + 0.36
+        self.p_bottom = (self.a, self.b, self.c, self.d)[levels - 1] + 0.32
         self.p_top = self.p_bottom + p_band
         self.rail = self.p_top - 0.145
         self.height = self.p_top + 0.475
+        self.y0 = y_bottom + self.height if down else y_bottom
 
     def y(self, u):
         return self.y0 - u if self.down else self.y0 + u
@@ -121,7 +122,13 @@ class Row:
                 self.box("diff", left, low, right, low + widths[i])
             low = self.n_top - wn[i] - 0.13 if wn[i] else self.a
             high = self.p_bottom + wp[i] + 0.13 if wp[i] else self.c
-            self.box("poly", x - length / 2, low, x + length / 2, high)
+            if length > 0.15:
+                # A long gate narrows to 0.15 along its left edge across the gap, to keep its node light.
+                self.box("poly", x - length / 2, low, x + length / 2, self.n_top + 0.13)
+                self.box("poly", x - length / 2, self.p_bottom - 0.13, x + length / 2, high)
+                self.box("poly", x - length / 2, self.n_top, x - length / 2 + 0.15, self.p_bottom)
+            else:
+                self.box("poly", x - length / 2, low, x + length / 2, high)
         for k, x in enumerate(cols):
             near = [i for i in (k - 1, k) if 0 <= i <= last]
             for widths, sign, edge in ((wn, -1, self.n_top), (wp, 1, self.p_bottom)):
@@ -273,7 +280,7 @@ def nand3(row, x, wn, wp):
     row.mcon(cols[3], tie)
     row.met1(cols[1], cols[3], tie)
     row.gate_contact(cols[0], row.b)
-    row.gate_contact(gates[1], row.c, wide=False)
+    row.gate_contact(gates[1], row.b, wide=False)
     row.gate_contact(cols[3], row.b)
     return cols[0], gates[1], cols[3], cols[1]
 
@@ -369,7 +376,7 @@ def build():
     s.label("met2", "sleep", sleep_in, 0.2)
 
     # row 1, flipped: delay stages 5 to 12 running left, and the done reset
-    r1 = Row(s, 9.66, 0.42, 0.84, True)
+    r1 = Row(s, r0.y(r0.height), 0.42, 0.84, True)
     r1.draw_frame()
     d5_in, out = inverter(r1, 10.155, 0.42, 0.84, r1.b, mirrored=True)
     for k in range(1, 8):
@@ -390,7 +397,7 @@ def build():
     r1.via(X_CKDB, r1.b)
 
     # row 2: dummy wordline buffer and the l=1 write end stages
-    r2 = Row(s, 9.66, 0.42, 0.84, False)
+    r2 = Row(s, r1.y0, 0.42, 0.84, False, levels=2)
     r2.draw_frame()
     s1_in, out = inverter(r2, 0.3, 0.42, 0.84, r2.b)
     for k in range(1, 4):
@@ -408,7 +415,7 @@ def build():
     pin_via(r2, wend, r2.b)
 
     # row 3, flipped: SAE driver, its gate, the done latch and the end of pulse
-    r3 = Row(s, 22.41, 3.0, 3.0, True, levels=4)
+    r3 = Row(s, r2.y(r2.height), 3.0, 3.0, True, levels=4)
     r3.draw_frame()
     saen_in, sae_cols = driver(r3, 0.3, 1.5, 3.0, 4, r3.a, right=True)
     r3.li_h(sae_cols[0], sae_cols[-1], r3.b)
@@ -441,7 +448,7 @@ def build():
     pin_via(r3, X_DONEB, r3.b)
 
     # row 4: precharge release, wordline pulse and write pulse with their drivers
-    r4 = Row(s, 22.41, 1.5, 2.0, False)
+    r4 = Row(s, r3.y0, 1.5, 2.0, False)
     r4.draw_frame()
     ce_in, ck_in, pren = nand2(r4, 2.6, 1.0, 0.84, r4.b)
     pren_in, (pre_b,) = driver(r4, 4.02, 1.0, 2.0, 2, r4.a)
@@ -463,29 +470,34 @@ def build():
     r4.mcon(en_in, r4.b)
     r4.met1(en_in, X_EN, r4.b)
     r4.via(X_EN, r4.b)
-    for x, u in ((ckd_in, r4.c), (doneb_in, r4.b), (we_in, r4.c), (pre_b, r4.c), (wlp, r4.b)):
+    for x, u in ((ckd_in, r4.b), (doneb_in, r4.b), (we_in, r4.c), (pre_b, r4.c), (wlp, r4.b)):
         pin_via(r4, x, u)
 
     # verticals between rows, with met3 doglegs above row 0 where a net changes its x
     for x, y1, y2 in ((X_CK, r0.y(r0.c), r4.y(r4.c)), (X_CKDB, r1.y(r1.b), r3.y(r3.c)),
-                      (X_CKD, r1.y(r1.c), r4.y(r4.c)), (X_DWL, r2.y(r2.b), HEIGHT),
+                      (X_CKD, r1.y(r1.c), r4.y(r4.b)), (X_DWL, r2.y(r2.b), HEIGHT),
                       (X_WEND, r2.y(r2.b), r3.y(r3.b)), (X_DONEB, r3.y(r3.b), r4.y(r4.b)),
                       (X_WLP, r4.y(r4.b), HEIGHT), (X_PRE, r4.y(r4.c), PINS_RIGHT["pre_b"]),
                       (X_SAE, r3.y(r3.d), PINS_RIGHT["sae"])):
         met2(s, x, y1, y2)
     pin_via(r0, ck, r0.c)
-    for lower, upper, y_jog, y_end in ((ce_in0, X_CE, 6.0, r4.y(r4.b)), (sleep_in, X_SLEEP, 6.0, HEIGHT),
-                                       (we_in0, X_WE, 6.7, r4.y(r4.c)),
-                                       (web, X_WEB[0], 4.7, r3.y(r3.c)), (web, X_WEB[1], 4.7, r3.y(r3.b))):
+    # Doglegs sit between row 0's vias and row 1's, on either side of their shared N+ tap.
+    y_tap = r0.y(r0.height)
+    for lower, upper, y_jog, y_end in ((ce_in0, X_CE, y_tap + 0.25, r4.y(r4.b)),
+                                       (sleep_in, X_SLEEP, y_tap + 0.25, HEIGHT),
+                                       (we_in0, X_WE, y_tap + 0.95, r4.y(r4.c)),
+                                       (web, X_WEB[0], y_tap - 1.0, r3.y(r3.c)),
+                                       (web, X_WEB[1], y_tap - 1.0, r3.y(r3.b))):
         met2(s, lower, 2.0, y_jog)
         s.via2(lower, y_jog)
         s.via2(upper, y_jog)
         s.box("met3", min(lower, upper) - 0.2, y_jog - 0.2, max(lower, upper) + 0.2, y_jog + 0.2)
         met2(s, upper, y_jog, y_end)
     pin_via(r0, en, r0.b)
-    met2(s, en, r0.y(r0.b), 7.1)
-    s.box("met2", en - 0.07, 7.03, X_EN + 0.07, 7.17)
-    met2(s, X_EN, 7.1, r4.y(r4.b))
+    y_jog = y_tap + 1.35
+    met2(s, en, r0.y(r0.b), y_jog)
+    s.box("met2", en - 0.07, y_jog - 0.07, X_EN + 0.07, y_jog + 0.07)
+    met2(s, X_EN, y_jog, r4.y(r4.b))
     pin_via(r0, web, r0.a)
 
     # pins on the right edge and the top
