@@ -24,7 +24,7 @@ LANES = {"vss": 0.3, "vdd": 1.15, "vddp": 1.95}
 LANE_HALF = 0.25
 
 # met2 verticals between rows
-X_DWL = 0.725
+X_DWL = 4.05
 X_WEB = (2.725, 9.83)
 X_CK = 3.37
 X_CE = 4.45
@@ -439,9 +439,7 @@ def build():
     r3.via(X_SAE, r3.d)
     for x, u in ((sense_web, r3.c), (sense_ck, r3.c), (reset_in, r3.c), (aoi_web, r3.b), (aoi_we, r3.c)):
         pin_via(r3, x, u)
-    r3.mcon(sense_dwl, r3.b)
-    r3.met1(X_DWL, sense_dwl, r3.b)
-    r3.via(X_DWL, r3.b)
+    pin_via(r3, sense_dwl, r3.b)
     r3.mcon(aoi_wend, r3.b)
     r3.met1(aoi_wend, X_WEND, r3.b)
     r3.via(X_WEND, r3.b)
