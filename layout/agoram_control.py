@@ -10,11 +10,12 @@ from drawing import HALF, Sketch
 
 # Floorplan
 #
-# Five rows of gates drawn as standard cells are: vertical poly shared by each PMOS and its NMOS,
-# a vss tap at one edge and an N+ tap at the other, and rows mirrored in pairs so neighbours share
-# their taps. Every gate has its own diffusion and its input contacts in the gap between NMOS and
-# PMOS, where a stage's drain reaches the next stage in li. The few long nets take met1 in a gap
-# and met2 between rows. vss, vdd and vddp are met3 lanes at the left edge.
+# The gates stand in five rows, drawn the way standard cells are: one vertical poly for each PMOS
+# and its NMOS, a vss tap along one edge of a row and an N+ tap along the other, and rows mirrored
+# in pairs so that neighbours share a tap. Each gate has its own diffusion, and its inputs are
+# contacted in the gap between NMOS and PMOS, where the previous stage's drain reaches them in li.
+# Long nets take met1 on one of the gap's levels and a met2 vertical at a fixed x between rows. The
+# supply lanes run in met3 over the left end of the rows, so few x there are free for met2.
 
 HEIGHT = 30.0
 X_LEFT = 0.3
@@ -332,6 +333,7 @@ def sense_gate(row, x):
     row.gate_contact(cols[4], row.b)
     return cols[0], gates[1], gates[2], cols[4], cols[2]
 
+
 def pin_via(row, x, u):
     """mcon and via stacked on an li contact or drain."""
     row.mcon(x, u)
@@ -471,32 +473,34 @@ def build():
     for x, u in ((ckd_in, r4.b), (doneb_in, r4.b), (we_in, r4.c), (pre_b, r4.c), (wlp, r4.b)):
         pin_via(r4, x, u)
 
-    # verticals between rows, with met3 doglegs above row 0 where a net changes its x
+    # verticals between rows
     for x, y1, y2 in ((X_CK, r0.y(r0.c), r4.y(r4.c)), (X_CKDB, r1.y(r1.b), r3.y(r3.c)),
                       (X_CKD, r1.y(r1.c), r4.y(r4.b)), (X_DWL, r2.y(r2.b), HEIGHT),
                       (X_WEND, r2.y(r2.b), r3.y(r3.b)), (X_DONEB, r3.y(r3.b), r4.y(r4.b)),
                       (X_WLP, r4.y(r4.b), HEIGHT), (X_PRE, r4.y(r4.c), PINS_RIGHT["pre_b"]),
                       (X_SAE, r3.y(r3.d), PINS_RIGHT["sae"])):
         met2(s, x, y1, y2)
+
+    # Nets from row 0 move to their upper x in met3 doglegs, which lie between row 0's vias and
+    # row 1's, around their shared N+ tap. en moves by less than a via2 pitch and jogs in met2.
     pin_via(r0, ck, r0.c)
-    # Doglegs sit between row 0's vias and row 1's, on either side of their shared N+ tap.
+    pin_via(r0, en, r0.b)
+    pin_via(r0, web, r0.a)
     y_tap = r0.y(r0.height)
     for lower, upper, y_jog, y_end in ((ce_in0, X_CE, y_tap + 0.25, r4.y(r4.b)),
                                        (sleep_in, X_SLEEP, y_tap + 0.25, HEIGHT),
                                        (we_in0, X_WE, y_tap + 0.95, r4.y(r4.c)),
                                        (web, X_WEB[0], y_tap - 1.0, r3.y(r3.c)),
                                        (web, X_WEB[1], y_tap - 1.0, r3.y(r3.b))):
-        met2(s, lower, 2.0, y_jog)
+        met2(s, lower, r0.y(r0.a), y_jog)
         s.via2(lower, y_jog)
         s.via2(upper, y_jog)
         s.box("met3", min(lower, upper) - 0.2, y_jog - 0.2, max(lower, upper) + 0.2, y_jog + 0.2)
         met2(s, upper, y_jog, y_end)
-    pin_via(r0, en, r0.b)
     y_jog = y_tap + 1.35
     met2(s, en, r0.y(r0.b), y_jog)
     s.box("met2", en - 0.07, y_jog - 0.07, X_EN + 0.07, y_jog + 0.07)
     met2(s, X_EN, y_jog, r4.y(r4.b))
-    pin_via(r0, web, r0.a)
 
     # pins on the right edge and the top
     for net, x in (("sae", X_SAE), ("wp", wp), ("pre_b", X_PRE)):
@@ -525,6 +529,7 @@ def main():
     layout, _ = build()
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.gds))
+    print("agoram_control %.2f x %.2f um" % (WIDTH, HEIGHT))
 
 
 if __name__ == "__main__":
