@@ -19,9 +19,9 @@ from drawing import HALF, Sketch
 
 HEIGHT = 30.0
 X_LEFT = 0.3
-X_RIGHT = 11.95
+X_RIGHT = 11.9
 WIDTH = 12.45
-LANES = {"vss": 0.3, "vdd": 1.15, "vddp": 1.95}
+LANES = {"vss": 0.25, "vdd": 1.15, "vddp": 1.95}
 LANE_HALF = 0.25
 
 # met2 verticals between rows
@@ -97,7 +97,7 @@ class Row:
         self.box("nsdm", x1 - 0.125, 0.34, x2 + 0.125, self.b)
         self.box("psdm", x1 - 0.125, self.b, x2 + 0.125, self.p_top + 0.135)
         self.box("nsdm", x1 - 0.125, self.p_top + 0.135, x2 + 0.125, self.height + 0.34)
-        self.box("nwell", x1 - 0.3, self.p_bottom - 0.18, x2 + 0.3, self.height + 0.385)
+        self.box("nwell", x1 - 0.18, self.p_bottom - 0.18, x2 + 0.18, self.height + 0.385)
         self.box("npc", x1 - 0.1, self.a - 0.185, x2 + 0.1, self.p_bottom - 0.175)
 
         # supplies up to the lanes
