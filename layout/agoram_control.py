@@ -287,8 +287,9 @@ def nand3(row, x, wn, wp):
 
 
 def set_gate(row, x):
-    """AOI22 of (web, sae) and (we, wend): contacts sae, web, we, wend, and the output column. The two
-    middle gates are contacted on different levels and kept 0.48 apart for their poly pads."""
+    """AOI22 of (web, sae) and (we, wend): contacts sae, web, we and wend (its x and height), and the
+    output column. The two middle gates are contacted on different levels and kept 0.48 apart for
+    their poly pads."""
     c0 = x + 0.145
     cols = [c0, c0 + 0.43, c0 + 0.86, c0 + 1.465, c0 + 1.895]
     gates = [c0 + 0.215, c0 + 0.645, c0 + 1.125, c0 + 1.68]
@@ -306,8 +307,13 @@ def set_gate(row, x):
     row.gate_contact(cols[0], row.d)
     row.gate_contact(gates[1], row.b, wide=False)
     row.gate_contact(gates[2], row.c, wide=False)
-    row.gate_contact(cols[4], row.b)
-    return cols[0], gates[1], gates[2], cols[4], cols[2]
+    # wend arrives from the row below, so its gate reaches past the PMOS into the empty part of the
+    # band and is contacted there, which halves the wire on the slow l=1 stage's output.
+    u = row.p_bottom + 1.4
+    row.box("poly", gates[3] - 0.075, row.p_bottom + 1.0, gates[3] + 0.075, u)
+    row.gate_contact(gates[3], u, wide=False)
+    row.square("npc", gates[3], u, HALF + 0.1)
+    return cols[0], gates[1], gates[2], (gates[3], u), cols[2]
 
 
 def sense_gate(row, x):
@@ -432,7 +438,7 @@ def build():
     r3.li_h(doneb_in, doneb, r3.b)
     setn_in, set_out = inverter(r3, 8.05, 0.42, 0.84, r3.a, mirrored=True)
     r3.li_h(set_out, set_in, r3.c)
-    aoi_sae, aoi_web, aoi_we, aoi_wend, setn = set_gate(r3, 9.04)
+    aoi_sae, aoi_web, aoi_we, (x_wend, u_wend), setn = set_gate(r3, 9.04)
     r3.li_h(setn_in, setn, r3.a)
 
     r3.mcon(sae_cols[-1], r3.d)
@@ -442,9 +448,9 @@ def build():
     for x, u in ((sense_web, r3.c), (sense_ck, r3.c), (reset_in, r3.c), (aoi_web, r3.b), (aoi_we, r3.c)):
         pin_via(r3, x, u)
     pin_via(r3, sense_dwl, r3.b)
-    r3.mcon(aoi_wend, r3.b)
-    r3.met1(aoi_wend, X_WEND, r3.b)
-    r3.via(X_WEND, r3.b)
+    r3.mcon(x_wend, u_wend)
+    r3.met1(x_wend, X_WEND, u_wend)
+    r3.via(X_WEND, u_wend)
     pin_via(r3, X_DONEB, r3.b)
 
     # row 4: precharge release, wordline pulse and write pulse with their drivers
@@ -476,7 +482,7 @@ def build():
     # verticals between rows
     for x, y1, y2 in ((X_CK, r0.y(r0.c), r4.y(r4.c)), (X_CKDB, r1.y(r1.b), r3.y(r3.c)),
                       (X_CKD, r1.y(r1.c), r4.y(r4.b)), (X_DWL, r2.y(r2.b), HEIGHT),
-                      (X_WEND, r2.y(r2.b), r3.y(r3.b)), (X_DONEB, r3.y(r3.b), r4.y(r4.b)),
+                      (X_WEND, r2.y(r2.b), r3.y(u_wend)), (X_DONEB, r3.y(r3.b), r4.y(r4.b)),
                       (X_WLP, r4.y(r4.b), HEIGHT), (X_PRE, r4.y(r4.c), PINS_RIGHT["pre_b"]),
                       (X_SAE, r3.y(r3.d), PINS_RIGHT["sae"])):
         met2(s, x, y1, y2)
