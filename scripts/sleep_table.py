@@ -22,6 +22,7 @@ CORNERS = [
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 SIZE = re.compile(r"^Maximum ngspice program size = ([0-9.]+) MB")
+SCHEMATIC = re.compile(r"Schematic of ([^;]+);")
 
 
 def run(config, corner, settings, folder):
@@ -49,6 +50,10 @@ def read_run(folder):
         elif (found := FIGURE.match(line)):
             figures[found.group(1)] = float(found.group(2))
     summary = folder.parent / f"{folder.name}.log"
+    # signoff's closing line names the blocks that it took from their schematics
+    for line in summary.read_text(errors="replace").splitlines() if summary.exists() else []:
+        if (found := SCHEMATIC.search(line)):
+            figures["schematic"] = sorted(name for name in found.group(1).split(", ") if name.startswith("agoram"))
     if "leakage_cut" not in figures:
         said = summary.read_text().splitlines()[:1] if summary.exists() else []
         figures["error"] = said[0] if said else "no leakage_cut in the run log"
@@ -60,6 +65,7 @@ def cell(figures, name, scale=1.0, digits=1):
 
 
 def table(results, run_name):
+    schematic = ", ".join(sorted({name for _, figures in results for name in figures.get("schematic", [])})) or "none"
     lines = [
         "Sleep-state leakage",
         "===================",
@@ -70,6 +76,7 @@ def table(results, run_name):
         "The bench holds the macro asleep on its settled VSSA and VDDP, with every input high and CLK low,",
         "and meters each block's supply. The array is then run again with VSSA tied to ground, and the",
         "cut is the array's current on the bias against that. Currents in nA, levels in mV.",
+        f"Blocks simulated from their schematics: {schematic}; every other block from its extraction.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -95,10 +102,10 @@ def table(results, run_name):
             lines += ["     -"] * (len(GROUP_ORDER) + 8)
             continue
         lines += [f"     - {cell(figures, 'vssa_sleep')}", f"     - {cell(figures, 'vddp_sleep')}"]
-        lines += [f"     - {cell(figures, f'leak_{group}', 1.0, 2)}" for group in GROUP_ORDER]
+        lines += [f"     - {cell(figures, f'leak_{group}', 1.0, 3)}" for group in GROUP_ORDER]
         lines += [
-            f"     - {cell(figures, 'sleep_current', 1e3, 2)}",
-            f"     - {cell(figures, 'array_grounded', 1.0, 2)}",
+            f"     - {cell(figures, 'sleep_current', 1e3, 3)}",
+            f"     - {cell(figures, 'array_grounded', 1.0, 3)}",
             f"     - {cell(figures, 'leakage_cut')}",
             f"     - {cell(figures, 'bits_kept', 1.0, 0)}",
             f"     - {cell(figures, 'seconds', 1.0, 0)}",
