@@ -11,7 +11,10 @@ FIRST_EDGE = 20.0      # ns
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
 PRESET_DELAY = 10.0    # ns from the clock stop to the preset of VSSA and VDDP
 PRESET = 300.0         # ns with VSSA and VDDP pulled to their solved levels
-SETTLE = 3000.0        # ns from the release to the window
+# ns from the release to the window. With gmin at 1e-15 the nodes that the preset leaves alone take
+# far longer to settle: after 3 us VDDP still drifted 1.5 to 2.8 mV a microsecond at tt, sf_hot and
+# fs_cold and the window's current came out negative. After 30 us both drifts are under 0.02 mV.
+SETTLE = 30000.0
 WINDOW = 1000.0        # ns of power-down current at the end of the dwell
 
 
