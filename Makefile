@@ -135,7 +135,8 @@ wakeup-trace: build build/plot-packages
 # from the sign-off run in $(SIGNOFF_DIR), after make test or CI
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --table $(CONFIG) $(SIGNOFF_DIR)/agoram/spec/values.csv \
-	  --table signoff/column.toml $(SIGNOFF_DIR)/column/spec/values.csv
+	  --table signoff/column.toml $(SIGNOFF_DIR)/column/spec/values.csv \
+	  $(foreach leaf,row_decoder control io power,--table signoff/$(leaf).toml $(SIGNOFF_DIR)/$(leaf)/spec/values.csv)
 
 plots: build/plot-packages doc/plots/timing.png
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) read-butterfly $(SIGNOFF_DIR)/agoram/spec/cell_snm doc/plots/read_butterfly.png

@@ -158,3 +158,68 @@ that these benches give are in the README under Results, each with its run.
      - ``macro`` row ``powerdown_current`` and its stretch row on the settled bias, and ``make sleep-leakage``,
        recorded in ``doc/sleep_leakage.rst``. The datasheet's Power-down current section says what sets the figure.
        The cut is far below the 90% aimed at, and stands in ``signoff/pending``.
+
+Review of the built specification
+---------------------------------
+
+With every row met and the column drawn, the built design and the plan's stages 4 to 6 were read
+again by a reviewer, and ``.ci/run`` and a few sleep decks were rerun. Findings 23, 24, 26, 28 and
+29 are fixed or measured in the stage that draws the periphery. Findings 21, 22, 25 and 27 belong to
+later stages and are listed with the stage that takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - 21. A Liberty view of the macro cannot be checked within CI: about 150 whole-macro transients a
+       corner, and the asleep leakage cannot meet the arcs check's factor from a short run.
+     - serious
+     - The model writes the Liberty from block benches that CI already runs, the integration run reads it, and
+       signoff's arcs check on the macro's extraction is a recorded make target.
+     - Stage 5 (views and integration). Not built yet.
+   * - 22. CI goes over its CPU budget as blocks are drawn.
+     - serious
+     - Each new configuration and bench gets a line in the README's cost table, and the whole stays near
+       150 CPU minutes.
+     - Stage 4 for the leaves drawn so far: the README's cost table has the four leaf configurations and the
+       drawn amplifier's offset row. The whole macro's configuration is the next step of stage 4.
+   * - 23. Eight whole-macro runs at once hold 22 of 24 GB, and a periphery drawn in many fingers pushes a run
+       toward 3 GB.
+     - serious
+     - ``make test`` gives ``signoff run -j`` the count of 3 GB runs that the machine's memory holds, at most one
+       a core. The leaves fold a device only where the layout needs it.
+     - ``make test`` (7 runs at once on this machine's 23 GB). The macro with every leaf drawn has 3,169 kit
+       devices against 3,126 with the schematic periphery (1.4% more).
+   * - 24. A capacitance-only extraction cannot see the drop along the drawn VSSA lane, about 7.5 mV on a read of
+       the far word at ff_hot.
+     - minor
+     - The column's VSSA lane widens to 1.11 um between the via pads (7.9 ohm over the array), and each lane's drop
+       is worked by hand from the drawn widths.
+     - The design notes, section VSSA drop along a column: 1.8 mV on VSSA and at most 2.8 mV on VDDP in a column.
+       The straps of the top are added with the whole macro's assembly.
+   * - 25. A replica bitline cannot time a 150 mV split on a 16-cell bitline (18 to 35 ps).
+     - serious
+     - Replica timing moves to the 64-row organisation, where the bitline is about four times slower.
+     - Stage 6 (modes and the taller organisation). Not built yet.
+   * - 26. The top's LVS fails on its own schematic: ``cwire_slp`` in the top and ``cwire`` in each wordline driver
+       are ideal capacitors.
+     - minor
+     - Cells hold devices only. The wire estimates moved into ``benches/wire_estimates.inc``, which the decks
+       include. The wordline estimates left it when the decoder was drawn, and it now holds only the sleep line.
+     - ``tests/test_generated.py`` (no ideal element in ``cells/``, and every macro deck puts the sleep wire on the
+       macro), and LVS of each drawn leaf.
+   * - 27. Q is not known after a wake until the first read, because the SR latch sits on VDDP.
+     - minor
+     - The Verilog model and the datasheet give Q as unknown from a wake until the first read.
+     - Stage 5 (the Verilog model). Not built yet.
+   * - 28. Sleep leakage at tt and the cold corners is ngspice's gmin (about 9 pA a cell), not the devices.
+     - serious
+     - ``.options gmin=1e-15`` in ``sleep_leakage``, the model's leakage deck and the ``macro`` bench.
+     - ``macro`` row ``powerdown_current`` at every corner, ``make sleep-leakage`` (``doc/sleep_leakage.rst``) and
+       the model's power-down in ``make model-sweeps``.
+   * - 29. The sleeping macro beats the flop register file it replaces by only 5 to 7 times at ff_hot.
+     - serious
+     - The ``macro`` bench holds two kit flops through the power-down window and prints ``flop_file_current`` and
+       ``flop_ratio``. hvt pull-ups were tried and not kept (design notes).
+     - ``macro`` at every corner. The ratio is about 4, against the 10 aimed at, and stands in
+       ``signoff/pending`` with its figures.

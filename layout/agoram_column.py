@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """Draws the AGORAM column (cells/agoram_column.sp) under the ordinary SKY130 logic rules."""
 
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
 from drawing import (LAYERS, CONTACT, DIFF_END, EDGE, ENDCAP, GATE_SPACE, HALF, LI_SPACE, OVERHANG, POLY_CONTACT_TO_DIFF,
                      POLY_CONTACT_TO_PDIFF, POLY_SPACE, TAP_HEIGHT, Shifted, Sketch, contacts_across, finger, grid,
-                     stack_to_met3, strip)
+                     stack_to_met3, strip, write_gds)
 
 # Bitcell devices, as in cells/agoram_bitcell.sp: (model, W, L) in um
 PULL_DOWN = ("sky130_fd_pr__nfet_01v8", 1.26, 0.15)
@@ -675,14 +672,5 @@ def build(bitcell=None):
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, top = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(build, __doc__)

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Draws the AGORAM clock buffer, access pulses and sense timing (cells/agoram_control.sp) under the decoder strip."""
 
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
-from drawing import HALF, Sketch
+from drawing import HALF, Sketch, write_gds
 
 # Floorplan
 #
@@ -528,15 +525,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, _ = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-    print("agoram_control %.2f x %.2f um" % (WIDTH, HEIGHT))
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(build, __doc__)

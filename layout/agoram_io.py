@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Draws the AGORAM io strip (cells/agoram_io.sp) under the ordinary SKY130 logic rules."""
 
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
-from drawing import ENDCAP, HALF, TAP_HEIGHT, Shifted, Sketch, grid
+from drawing import ENDCAP, HALF, TAP_HEIGHT, Shifted, Sketch, grid, write_gds
 
 PITCH = 2.61
 
@@ -549,14 +546,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, top = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(build, __doc__)

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Draws the AGORAM power switches and sleep buffers (cells/agoram_power.sp) as a strip at the macro's left edge."""
 
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
-from drawing import DIFF_END, ENDCAP, HALF, TAP_HEIGHT, Sketch, contacts_across, finger, strip
+from drawing import DIFF_END, ENDCAP, HALF, TAP_HEIGHT, Sketch, contacts_across, finger, strip, write_gds
 
 # Outline, in the column's y coordinates
 HEIGHT = 102.34
@@ -329,14 +326,5 @@ def build():
     return layout, top_cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, _ = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(build, __doc__)

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Draws the AGORAM row decoder (cells/agoram_row_decoder.sp) as a strip left of the columns, in their y."""
 
-import argparse
-from pathlib import Path
-
 import klayout.db as db
 
 import agoram_column as column
-from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, grid, strip
+from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, grid, strip, write_gds
 
 # Floorplan
 #
@@ -408,14 +405,5 @@ def build():
     return layout, cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, cell = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    write_gds(build, __doc__)

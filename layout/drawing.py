@@ -1,5 +1,8 @@
 """Rule distances, layers and the few drawing helpers shared by the AGORAM layout scripts."""
 
+import argparse
+from pathlib import Path
+
 import klayout.db as db
 
 LAYERS = {
@@ -142,3 +145,13 @@ def stack_to_met3(s, x, y):
     """met1 to the met3 supply lane above it."""
     s.via(x, y, met1=True, met2=False)
     s.via2(x, y)
+
+
+def write_gds(build, description):
+    """A leaf script's command line: draw the layout and write it to the GDS named."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    layout, _ = build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))

@@ -7,19 +7,24 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Where each bench's figures come from. The column is simulated from its extraction wherever the
-# macro configuration gives it a layout, and the periphery around it stays schematic.
+# Where each bench's figures come from. Every drawn block is simulated from its extraction wherever
+# its configuration gives it a layout: the column and the four periphery leaves in the macro's.
 SOURCES = {
-    "read_access": "extracted column",
+    "read_access": "extracted column and periphery",
     "column_read": "extracted column",
-    "macro": "schematic, extracted column, gate-level sequencer",
-    "macro_short": "schematic, extracted column, gate-level sequencer",
-    "wakeup": "schematic, extracted column",
+    "sa_offset_drawn": "extracted column",
+    "decoder_wordline": "extracted row decoder",
+    "control_sae": "extracted control",
+    "io_flop": "extracted io",
+    "power_up": "extracted power block",
+    "macro": "extracted column and periphery, gate-level sequencer",
+    "macro_short": "extracted column and periphery, gate-level sequencer",
+    "wakeup": "extracted column and periphery, sequencer RTL",
     "cell_snm": "schematic",
     "cell_write": "schematic",
     "sa_offset": "schematic",
-    "hold_margin": "schematic, extracted column",
-    "model": "model, against the extracted column",
+    "hold_margin": "extracted column and power block",
+    "model": "model, against the extracted column and periphery",
     "sequencer": "RTL",
     "sequencer_flow": "routed netlist",
 }

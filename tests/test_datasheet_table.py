@@ -48,8 +48,8 @@ def test_the_goal_is_taken_corner_by_corner_and_worst_over_worst(rows):
 
 def test_a_row_without_figures_says_so_and_keeps_its_source(rows):
     assert rows["model_access_agreement"][4] == "not yet run"
-    assert rows["model_access_agreement"][7] == "model, against the extracted column"
-    assert rows["access_time"][7] == "extracted column" and rows["access_time"][8] == "abc1234"
+    assert rows["model_access_agreement"][7] == "model, against the extracted column and periphery"
+    assert rows["access_time"][7] == "extracted column and periphery" and rows["access_time"][8] == "abc1234"
 
 
 def test_a_missing_or_garbled_values_file_fails(tmp_path):
