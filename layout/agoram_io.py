@@ -30,25 +30,6 @@ STEP = 0.39          # contact row to gate line
 ISLAND_GAP = 0.56    # last row of one island to the first of the next
 
 
-def mcon(s, x, y):
-    """mcon with its met1 pad long in x, so met1 rows can sit 0.39 from the gate lines."""
-    s.square("mcon", x, y, HALF)
-    s.box("met1", x - HALF - 0.06, y - HALF - 0.03, x + HALF + 0.06, y + HALF + 0.03)
-
-
-def via(s, x, y, met1=True, met2=True):
-    s.square("via", x, y, 0.075)
-    if met1:
-        s.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    if met2:
-        s.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def diff_contact(s, x, y):
-    s.square("licon", x, y, HALF)
-    s.box("li", x - HALF, y - HALF - 0.08, x + HALF, y + HALF + 0.08)
-
-
 def gate_contact(s, x, y):
     s.poly_contact(x, y, wide_x=True)
 
@@ -95,9 +76,9 @@ class Island:
             s.box("poly", left, self.gates[k] - 0.075, right, self.gates[k] + 0.075)
         for k, y_row in enumerate(self.rows):
             if k in self.n_rows:
-                diff_contact(s, X_NCONTACT, y_row)
+                s.diff_contact(X_NCONTACT, y_row)
             if k in self.p_rows:
-                diff_contact(s, X_PCONTACT, y_row)
+                s.diff_contact(X_PCONTACT, y_row)
 
 
 def draw_flop(s, y0):
@@ -110,7 +91,7 @@ def draw_flop(s, y0):
     s.box("psdm", 0, y_tap - TAP_HEIGHT / 2 - 0.125, PITCH, y_tap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_tap, HALF)
-        mcon(s, x, y_tap)
+        s.mcon(x, y_tap, long_x=True)
     s.box("li", 0, y_tap - HALF, PITCH, y_tap + HALF)
     s.box("met1", 0, y_tap - 0.17, PITCH, y_tap + 0.17)
     got["vss"] = y_tap
@@ -141,21 +122,21 @@ def draw_flop(s, y0):
 
     # clock lines
     for name, y_line in (("ckb", i2.gates[0]), ("ck", i2.gates[1]), ("ck", i4.gates[0]), ("ckb", i4.gates[1])):
-        mcon(s, X_GATE, y_line)
+        s.mcon(X_GATE, y_line, long_x=True)
         s.box("met1", 0, y_line - 0.115, PITCH, y_line + 0.115)
         got.setdefault(name, []).append(y_line)
 
     # sources
     for island in (i1, i3, i5):
         y_row = island.rows[1]
-        mcon(s, X_NCONTACT, y_row)
-        via(s, LANE_VSS, y_row, met2=False)
+        s.mcon(X_NCONTACT, y_row, long_x=True)
+        s.via(LANE_VSS, y_row, met2=False, long_x=True)
         met1_row(s, LANE_VSS, X_NCONTACT, y_row)
-        mcon(s, X_PCONTACT, y_row)
-        via(s, LANE_VDDP, y_row, met2=False)
+        s.mcon(X_PCONTACT, y_row, long_x=True)
+        s.via(LANE_VDDP, y_row, met2=False, long_x=True)
         met1_row(s, X_PCONTACT, LANE_VDDP, y_row)
-    mcon(s, X_PCONTACT, i5.rows[3])
-    via(s, LANE_VDDP, i5.rows[3], met2=False)
+    s.mcon(X_PCONTACT, i5.rows[3], long_x=True)
+    s.via(LANE_VDDP, i5.rows[3], met2=False, long_x=True)
     met1_row(s, X_PCONTACT, LANE_VDDP, i5.rows[3])
     vss_vias = [island.rows[1] for island in (i1, i3, i5)]
     vddp_vias = [island.rows[1] for island in (i1, i3, i5)] + [i5.rows[3]]
@@ -172,8 +153,8 @@ def draw_flop(s, y0):
         s.box("li", -0.08, low.rows[2] - HALF, 0.09, high.rows[2] + HALF)
 
     # d up from the bottom edge to the input gate
-    mcon(s, X_GATE, i1.gates[0])
-    via(s, LANE_B, i1.gates[0])
+    s.mcon(X_GATE, i1.gates[0], long_x=True)
+    s.via(LANE_B, i1.gates[0], long_x=True)
     pin_lane(s, LANE_B, i1.gates[0], y0)
     got["d"] = (LANE_B, y0)
 
@@ -181,56 +162,56 @@ def draw_flop(s, y0):
     s.box("li", X_NCONTACT, i1.rows[0] - HALF, LANE_A + HALF, i1.rows[0] + HALF)
     s.box("li", X_NCONTACT, i2.rows[0] - HALF, LANE_A + HALF, i2.rows[0] + HALF)
     for y_row in (i1.rows[0], i2.rows[0]):
-        mcon(s, LANE_A, y_row)
-        via(s, LANE_A, y_row)
-    mcon(s, X_PCONTACT, i2.rows[2])
-    via(s, LANE_A, i2.rows[2])
+        s.mcon(LANE_A, y_row, long_x=True)
+        s.via(LANE_A, y_row, long_x=True)
+    s.mcon(X_PCONTACT, i2.rows[2], long_x=True)
+    s.via(LANE_A, i2.rows[2], long_x=True)
     met1_row(s, LANE_A, X_PCONTACT, i2.rows[2])
     lane(s, LANE_A, i1.rows[0], i2.rows[2])
 
     # m to the master inverter
-    mcon(s, LANE_C, i2.rows[1])
-    via(s, LANE_C, i2.rows[1])
-    mcon(s, X_GATE, i3.gates[0])
-    via(s, LANE_C, i3.gates[0])
+    s.mcon(LANE_C, i2.rows[1], long_x=True)
+    s.via(LANE_C, i2.rows[1], long_x=True)
+    s.mcon(X_GATE, i3.gates[0], long_x=True)
+    s.via(LANE_C, i3.gates[0], long_x=True)
     met1_row(s, X_GATE, LANE_C, i3.gates[0])
     lane(s, LANE_C, i2.rows[1], i3.gates[0])
 
     # mb from the master inverter to the feedback gate and the slave's pass gates
-    mcon(s, X_GATE, i1.gates[1])
-    via(s, LANE_D, i1.gates[1])
+    s.mcon(X_GATE, i1.gates[1], long_x=True)
+    s.via(LANE_D, i1.gates[1], long_x=True)
     met1_row(s, X_GATE, LANE_D, i1.gates[1])
     s.box("li", X_PCONTACT, i3.rows[0] - HALF, LANE_D + HALF, i3.rows[0] + HALF)
-    mcon(s, LANE_D, i3.rows[0])
-    via(s, LANE_D, i3.rows[0])
-    mcon(s, X_NCONTACT, i4.rows[0])
-    via(s, LANE_D, i4.rows[0])
+    s.mcon(LANE_D, i3.rows[0], long_x=True)
+    s.via(LANE_D, i3.rows[0], long_x=True)
+    s.mcon(X_NCONTACT, i4.rows[0], long_x=True)
+    s.via(LANE_D, i4.rows[0], long_x=True)
     met1_row(s, X_NCONTACT, LANE_D, i4.rows[0])
-    mcon(s, X_PCONTACT, i4.rows[2])
-    via(s, LANE_D, i4.rows[2])
+    s.mcon(X_PCONTACT, i4.rows[2], long_x=True)
+    s.via(LANE_D, i4.rows[2], long_x=True)
     met1_row(s, X_PCONTACT, LANE_D, i4.rows[2])
     lane(s, LANE_D, i1.gates[1], i4.rows[2])
 
     # s to the slave inverter
-    mcon(s, LANE_C, i4.rows[1])
-    via(s, LANE_C, i4.rows[1])
-    mcon(s, X_GATE, i5.gates[0])
-    via(s, LANE_C, i5.gates[0])
+    s.mcon(LANE_C, i4.rows[1], long_x=True)
+    s.via(LANE_C, i4.rows[1], long_x=True)
+    s.mcon(X_GATE, i5.gates[0], long_x=True)
+    s.via(LANE_C, i5.gates[0], long_x=True)
     met1_row(s, X_GATE, LANE_C, i5.gates[0])
     lane(s, LANE_C, i4.rows[1], i5.gates[0])
 
     # sb to the slave's feedback gate and the output
-    mcon(s, X_GATE, i3.gates[1])
-    via(s, LANE_B, i3.gates[1])
-    mcon(s, LANE_B, i5.rows[0])
-    via(s, LANE_B, i5.rows[0])
-    mcon(s, X_GATE, i5.gates[1])
-    via(s, LANE_B, i5.gates[1])
+    s.mcon(X_GATE, i3.gates[1], long_x=True)
+    s.via(LANE_B, i3.gates[1], long_x=True)
+    s.mcon(LANE_B, i5.rows[0], long_x=True)
+    s.via(LANE_B, i5.rows[0], long_x=True)
+    s.mcon(X_GATE, i5.gates[1], long_x=True)
+    s.via(LANE_B, i5.gates[1], long_x=True)
     lane(s, LANE_B, i3.gates[1], i5.gates[1])
 
     # q
-    mcon(s, LANE_A, i5.rows[2])
-    via(s, LANE_A, i5.rows[2])
+    s.mcon(LANE_A, i5.rows[2], long_x=True)
+    s.via(LANE_A, i5.rows[2], long_x=True)
     got["q"] = (LANE_A, i5.rows[2])
 
     # n-well tap on vdd, then the vddp rail
@@ -244,13 +225,13 @@ def draw_flop(s, y0):
     s.box("nsdm", 0, y_ntap - TAP_HEIGHT / 2 - 0.125, PITCH, y_ntap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_ntap, HALF)
-        mcon(s, x, y_ntap)
+        s.mcon(x, y_ntap, long_x=True)
     s.box("li", 0, y_ntap - HALF, PITCH, y_ntap + HALF)
     s.box("met1", 0, y_ntap - 0.17, PITCH, y_ntap + 0.17)
     got["vdd"] = y_ntap
     y_vddp = y_ntap + 0.17 + 0.14 + 0.17
     s.box("met1", 0, y_vddp - 0.17, PITCH, y_vddp + 0.17)
-    via(s, LANE_VDDP, y_vddp)
+    s.via(LANE_VDDP, y_vddp, long_x=True)
     got["vddp"] = y_vddp
     got["well_top"] = y_ntap + TAP_HEIGHT / 2 + 0.18
     got["well_bottom"] = well_bottom
@@ -259,12 +240,12 @@ def draw_flop(s, y0):
     # supply lanes
     lane(s, LANE_VSS, y_tap, max(vss_vias))
     got["vss_top"] = max(vss_vias)
-    via(s, LANE_VSS, y_tap, met1=False)
+    s.via(LANE_VSS, y_tap, met1=False, long_x=True)
     lane(s, LANE_VDDP, min(vddp_vias), y_vddp)
     for y_via in vss_vias:
-        via(s, LANE_VSS, y_via, met1=False)
+        s.via(LANE_VSS, y_via, met1=False, long_x=True)
     for y_via in vddp_vias:
-        via(s, LANE_VDDP, y_via, met1=False)
+        s.via(LANE_VDDP, y_via, met1=False, long_x=True)
     got["top"] = y_vddp + 0.17
     return got
 
@@ -315,7 +296,7 @@ def draw_isolation(s, flop):
     s.box("diff", 1.125, y_n_top - nor_n, 2.375, y_n_top)
     y_n = y_n_top - 0.21
     for x in (X_DOUTB_NODE, X_INNER, X_NOR_LEFT, X_NOR_MID, X_OUTER):
-        diff_contact(s, x, y_n)
+        s.diff_contact(x, y_n)
 
     for x in (X_DOUT, X_SLEEP, X_DOUTB):
         s.box("poly", x - 0.075, y_p - ENDCAP, x + 0.075, y_n_top + ENDCAP)
@@ -325,25 +306,25 @@ def draw_isolation(s, flop):
     s.box("npc", X_SLEEP - HALF - 0.1, y_sleep - HALF - 0.1, X_DOUTB + HALF + 0.1, y_doutb + HALF + 0.1)
 
     # dout up to the top edge
-    mcon(s, 0.62, y_dout)
-    via(s, LANE_C, y_dout)
+    s.mcon(0.62, y_dout, long_x=True)
+    s.via(LANE_C, y_dout, long_x=True)
     met1_row(s, 0.62, LANE_C, y_dout)
     got["dout"] = (LANE_C, y_dout)
 
     # sleep line
-    mcon(s, X_SLEEP, y_sleep)
+    s.mcon(X_SLEEP, y_sleep, long_x=True)
     s.box("met1", 0, y_sleep - 0.115, PITCH, y_sleep + 0.115)
     got["sleep"] = y_sleep
 
     # doutb: both drains up the left, over to the NOR's second gate
     s.box("li", X_DOUTB_NODE - HALF, y_p + 0.25, X_DOUTB_NODE + HALF, y_n)
-    mcon(s, X_DOUTB_NODE, y_doutb)
-    mcon(s, X_DOUTB, y_doutb)
+    s.mcon(X_DOUTB_NODE, y_doutb, long_x=True)
+    s.mcon(X_DOUTB, y_doutb, long_x=True)
     met1_row(s, X_DOUTB_NODE, X_DOUTB, y_doutb)
 
     # supplies: inverter source to the vddp rail, NOR source into the n-well tap, NMOS sources up
     # into the top substrate tap
-    mcon(s, X_INNER, y_p + 0.25)
+    s.mcon(X_INNER, y_p + 0.25, long_x=True)
     s.box("met1", X_INNER - 0.145, flop["vddp"], X_INNER + 0.145, y_p + 0.25 + 0.115)
     s.box("li", X_NOR_LEFT - HALF, flop["vdd"], X_NOR_LEFT + HALF, y_p + 0.25)
     y_tap = y_n_top + 0.27 + TAP_HEIGHT / 2
@@ -354,23 +335,23 @@ def draw_isolation(s, flop):
     s.box("psdm", 0, y_tap - TAP_HEIGHT / 2 - 0.125, PITCH, y_tap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_tap, HALF)
-        mcon(s, x, y_tap)
+        s.mcon(x, y_tap, long_x=True)
     s.box("li", 0, y_tap - HALF, PITCH, y_tap + HALF)
     s.box("met1", 0, y_tap - 0.17, PITCH, y_tap + 0.17)
     got["vss"] = y_tap
 
     # vss lane of the flop on up to this tap, so both rails are one net in metal
     lane(s, LANE_VSS, flop["vss_top"], y_tap)
-    via(s, LANE_VSS, y_tap)
+    s.via(LANE_VSS, y_tap, long_x=True)
 
     # q: the three drains, then down to the bottom edge in met3
     y_q = y_p + 1.0
-    mcon(s, X_NOR_LEFT, y_n)
-    mcon(s, X_OUTER, y_n)
+    s.mcon(X_NOR_LEFT, y_n, long_x=True)
+    s.mcon(X_OUTER, y_n, long_x=True)
     met1_row(s, X_NOR_LEFT, X_OUTER, y_n)
-    via(s, X_OUTER, y_n)
-    mcon(s, X_OUTER, y_q)
-    via(s, X_OUTER, y_q)
+    s.via(X_OUTER, y_n, long_x=True)
+    s.mcon(X_OUTER, y_q, long_x=True)
+    s.via(X_OUTER, y_q, long_x=True)
     lane(s, X_OUTER, y_q, y_n)
     s.via2(X_OUTER, y_q)
     got["q_top"] = y_q
@@ -404,7 +385,7 @@ def clock_island(s, y, n_widths, p_widths):
         s.box("diff", CLOCK_PDIFF, low, CLOCK_PDIFF + wp, high)
         s.box("poly", left, gates[k] - 0.075, CLOCK_PDIFF + wp + ENDCAP, gates[k] + 0.075)
         s.poly_contact(CLOCK_GATE, gates[k], wide_x=True)
-        mcon(s, CLOCK_GATE, gates[k])
+        s.mcon(CLOCK_GATE, gates[k], long_x=True)
     s.box("poly", CLOCK_GATE - 0.075, gates[0], CLOCK_GATE + 0.075, gates[-1])
     s.box("met1", CLOCK_GATE - 0.145, gates[0] - 0.115, CLOCK_GATE + 0.145, gates[-1] + 0.115)
 
@@ -438,37 +419,37 @@ def draw_clock(s, flop):
     for rows in (ckb_rows, ck_rows):
         y_row = rows[1]
         for x in n_xs[0:3:2]:
-            mcon(s, x, y_row)
-        via(s, CLOCK_VSS, y_row)
+            s.mcon(x, y_row, long_x=True)
+        s.via(CLOCK_VSS, y_row, long_x=True)
         met1_row(s, CLOCK_VSS, n_xs[2], y_row)
         for y_row in (rows[1], rows[3]):
             for x in p_xs[-3::2]:
-                mcon(s, x, y_row)
-            via(s, CLOCK_VDDP, y_row)
+                s.mcon(x, y_row, long_x=True)
+            s.via(CLOCK_VDDP, y_row, long_x=True)
             met1_row(s, p_xs[-3], p_xs[-1], y_row)
-    via(s, CLOCK_VSS, flop["vss"])
+    s.via(CLOCK_VSS, flop["vss"], long_x=True)
     lane(s, CLOCK_VSS, flop["vss"], ck_rows[1])
-    via(s, CLOCK_VDDP, flop["vddp"])
+    s.via(CLOCK_VDDP, flop["vddp"], long_x=True)
     lane(s, CLOCK_VDDP, ckb_rows[1], flop["vddp"])
 
     # drains to the ckb and ck lanes, and the clock lines from those lanes to the first flop
     for rows, indices, x_lane in ((ckb_rows, (0, 2), CLOCK_CKB), (ck_rows, (0, 2, 4), CLOCK_CK)):
         for k in indices:
-            mcon(s, p_xs[-1], rows[k])
-            via(s, x_lane, rows[k])
+            s.mcon(p_xs[-1], rows[k], long_x=True)
+            s.via(x_lane, rows[k], long_x=True)
             met1_row(s, p_xs[-1], x_lane, rows[k])
-    via(s, CLOCK_CKB, ck_gates[0])
+    s.via(CLOCK_CKB, ck_gates[0], long_x=True)
     met1_row(s, CLOCK_GATE, CLOCK_CKB, ck_gates[0])
     for name, x_lane in (("ckb", CLOCK_CKB), ("ck", CLOCK_CK)):
         for y_line in flop[name]:
-            via(s, x_lane, y_line)
+            s.via(x_lane, y_line, long_x=True)
             s.box("met1", x_lane - 0.16, y_line - 0.115, CLOCK_WIDTH, y_line + 0.115)
     lane(s, CLOCK_CKB, ckb_rows[0], max(flop["ckb"]))
     lane(s, CLOCK_CK, ck_rows[0], max(flop["ck"] + [ck_rows[4]]))
     s.box("met1", CLOCK_CK - 0.16, ck_rows[0], CLOCK_CK + 0.16, max(flop["ck"] + [ck_rows[4]]))
 
     # clkf up to the top edge
-    via(s, CLOCK_GATE, ckb_gates[0])
+    s.via(CLOCK_GATE, ckb_gates[0], long_x=True)
     return CLOCK_GATE, ckb_gates[0]
 
 
@@ -482,7 +463,7 @@ def band(s, x1, x2, flop, n_tap_from):
         xs = [start + 0.3 + 0.46 * k for k in range(int((x2 - start - 0.4) / 0.46) + 1)]
         for x in xs:
             s.square("licon", x, y_tap, HALF)
-            mcon(s, x, y_tap)
+            s.mcon(x, y_tap, long_x=True)
         s.box("li", start, y_tap - HALF, x2, y_tap + HALF)
         s.box("met1", x1, y_tap - 0.17, x2, y_tap + 0.17)
     s.box("met1", x1, flop["vddp"] - 0.17, x2, flop["vddp"] + 0.17)

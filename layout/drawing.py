@@ -73,17 +73,24 @@ class Sketch:
             self.box("li", x - HALF, y - long, x + HALF, y + long)
         self.square("npc", x, y, HALF + 0.1)
 
-    def mcon(self, x, y):
-        """mcon on li, with a met1 pad."""
+    def mcon(self, x, y, long_x=False):
+        """mcon on li, with a met1 pad long in y (or in x)."""
         self.square("mcon", x, y, HALF)
-        self.box("met1", x - HALF - 0.03, y - HALF - 0.06, x + HALF + 0.03, y + HALF + 0.06)
+        if long_x:
+            self.box("met1", x - HALF - 0.06, y - HALF - 0.03, x + HALF + 0.06, y + HALF + 0.03)
+        else:
+            self.box("met1", x - HALF - 0.03, y - HALF - 0.06, x + HALF + 0.03, y + HALF + 0.06)
 
-    def via(self, x, y, met1=True, met2=True):
+    def via(self, x, y, met1=True, met2=True, long_x=False):
+        """via with met1 and met2 pads long in y; long_x lays the met1 pad along x and trims the met2 pad to 0.32 um."""
         self.square("via", x, y, 0.075)
         if met1:
-            self.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+            if long_x:
+                self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+            else:
+                self.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
         if met2:
-            self.box("met2", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+            self.box("met2", x - 0.13, y - 0.17 + 0.01 * long_x, x + 0.13, y + 0.17 - 0.01 * long_x)
 
     def via2(self, x, y):
         self.square("via2", x, y, 0.1)
