@@ -82,7 +82,8 @@ class Sketch:
             self.box("met1", x - HALF - 0.03, y - HALF - 0.06, x + HALF + 0.03, y + HALF + 0.06)
 
     def via(self, x, y, met1=True, met2=True, long_x=False):
-        """via with met1 and met2 pads long in y; long_x lays the met1 pad along x and trims the met2 pad to 0.32 um."""
+        """via with met1 and met2 pads long in y. long_x lays the met1 pad along x and trims the met2
+        pad to 0.32 um."""
         self.square("via", x, y, 0.075)
         if met1:
             if long_x:
