@@ -23,67 +23,67 @@ from the CLK edge at the pin.
      - 0.255
      - 0.322
      - 0.067
-     - 47
+     - 29
    * - ss_cold
      - 0.35
      - 0
      - 0.255
      - 0.372
      - 0.117
-     - 31
+     - 28
    * - ss_cold
      - 0.4
      - 0
      - 0.255
      - 0.422
      - 0.167
-     - 34
+     - 32
    * - ss_cold
      - 0.45
      - 0
      - 0.255
      - 0.472
      - 0.216
-     - 45
+     - 27
    * - ss_cold
      - 0.5
      - 0
      - 0.255
      - 0.521
      - 0.266
-     - 38
+     - 28
    * - ff_hot
      - 0.3
      - 0
      - 0.158
      - 0.305
      - 0.147
-     - 36
+     - 30
    * - ff_hot
      - 0.35
      - 0
      - 0.158
      - 0.355
      - 0.198
-     - 41
+     - 33
    * - ff_hot
      - 0.4
      - 0
      - 0.158
      - 0.405
      - 0.248
-     - 41
+     - 31
    * - ff_hot
      - 0.45
      - 0
      - 0.158
      - 0.456
      - 0.298
-     - 38
+     - 31
    * - ff_hot
      - 0.5
      - 0
      - 0.158
      - 0.506
      - 0.348
-     - 49
+     - 31
