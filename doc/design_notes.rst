@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while bringing up the first-cut macro, with its cause and the fix.
+Each entry is a failure met while bringing up the macro and drawing its blocks, with its cause and the fix.
 The figures come from ``signoff sim signoff/agoram.toml read_access --corner tt`` unless another
 run is named.
 
@@ -603,3 +603,193 @@ trapezoidal rule, and ``trtol=1`` also kept the master but took 297 s. The ``wak
 ``reset_write`` decks still use the trapezoidal rule with ``xtrtol=7``, so the same kind of jump is
 possible there.
 
+
+Sleep figures below ngspice's gmin
+----------------------------------
+
+ngspice puts its gmin of 1e-12 S across every junction, which adds about 9 pA a cell at 1.8 V. A
+cell at tt or cold leaks less than that, so the recorded sleep currents at tt and the cold corners
+were mostly the simulator's floor, and the source bias's cut there (14.1% at tt) was the floor's
+too. Fix: every deck that measures a leakage sets ``.options gmin=1e-15`` (``benchgen.low_gmin``):
+``sleep_leakage``, the model's cell and power-block leakage deck, and the whole ``macro`` bench,
+whose operating point and transient still converge at every corner with it.
+
+That exposed a second floor in the ``macro`` bench. It presets VSSA and VDDP to their solved sleep
+levels after the clock stops and measured 3 us after their release. With the real leakage, in
+picoamperes at tt and cold, the nodes that the preset leaves alone take far longer than that to
+settle, and their displacement current swamped the leakage: VDDP drifted 1.6, 2.8 and 1.5 mV over
+the 1 us window at tt, sf_hot and fs_cold (against at most 1 mV in ``vddp_drift``), and the window's
+current came out at -0.026 nA at tt and -1.32 nA at fs_cold (sign-off run of commit 3e1748e). With
+30 us from the release to the window the drifts were 0.011 mV at tt and 0.007 mV at fs_cold, and
+the currents 0.208 nA and 0.0074 nA, at 983 s and 1064 s of analysis against 1078 s and 1134 s
+(scratch runs of commit 3e1748e with the longer dwell). A quiet dwell costs little. At the cold
+corners the window still reads tens of picoamperes low against the settled operating point of
+``sleep_leakage``, whose figures the datasheet gives for the split by block.
+
+The sleeping macro against the register file it replaces
+--------------------------------------------------------
+
+The ``macro`` bench holds two of the kit's sky130_fd_sc_hd__dfxtp_1 beside the macro, on a supply of
+their own, one storing 0 and one storing 1, with their clock low after one pulse, and prints
+``flop_file_current`` (128 times their sum, the 256 flops of today's register file) and
+``flop_ratio`` (that over the macro's power-down current, sequencer included). In run 4e4954f the
+register file would leak 2.22 nA at tt, 0.64 at ss_cold, 59.2 at ff_hot, 16.7 at sf_hot and 0.62 at
+fs_cold, and the ratio was 10.9, 10.7, 3.8, 4.1 and 46.5. That is short of the 10 aimed at at the
+hot corners, and the ratio stands in ``signoff/pending``. The cold ratios read high, because the
+window reads tens of picoamperes low there. Each flop leaks 0.24 to 0.27 nA at ff, 1.98 V and 85 C
+(a deck of the two flops alone gave 0.274 nA holding 0 and 0.237 nA holding 1), about half the 0.36
+and 0.56 nA of the review. Where the difference comes from was not looked into.
+
+At the hot corners the array is most of the macro's figure (10.7 of 12.2 nA at ff_hot in the
+sleep-leakage run 46e924c), and its off pull-ups set that part. The hvt pull-ups below cut it by
+more than half, which would still leave the ratio near 6.6 at ff_hot.
+
+hvt pull-ups tried and not kept
+-------------------------------
+
+The cell's pull-ups were tried in pfet_01v8_hvt at the same 0.63/0.23 um, in the netlist and the
+drawn column (branch hvt, on commit bc0c601 and then merged with e1799e3's parent). The column
+stayed clean in DRC and LVS. Against the standard pull-ups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Standard (run 69834c5)
+     - hvt (scratch runs)
+   * - read_snm, worst
+     - 268.8 mV (sf_hot, 85 C)
+     - 268.3 mV (sf_hot, 85 C)
+   * - write_trip, worst
+     - 386.6 mV (fs_cold, 85 C)
+     - 416.3 mV (fs_cold, 85 C)
+   * - storage_node_rise, worst
+     - 219.7 mV (ff_hot)
+     - 225.2 mV (ff_hot)
+   * - column_split, worst
+     - 531.5 mV (fs_cold)
+     - 531.7 mV (fs_cold)
+   * - hold_margin
+     - at least 386.5 mV
+     - 469.7 to 614.8 mV at tt, ff_hot, sf_hot and fs_cold, and no figure at ss_cold
+   * - sleep_leakage at ff_hot, gmin 1e-15
+     - array 10.68 nA, 12.25 nA in all, cut 58.6% (review)
+     - array 4.41 nA, 5.97 nA in all, cut 74.5%
+   * - sleep_leakage at tt, gmin 1e-15
+     - array 0.059 nA, 0.104 nA in all, cut 79.8% (review)
+     - array 0.042 nA, 0.087 nA in all, cut 85.7%
+
+At ss_cold both hold decks stopped in ``snm.py``'s span check: the weak hvt pull-up at -20 C let
+the storage nodes overshoot the rails by 24 to 35 mV during the bench's forced sweep, so no
+butterfly could be read. That row no longer holds, and the gain does not reach the aim either: with
+the array's part of the ff_hot figure cut to 4.4 nA the ratio against the flops would be about 6.6,
+and at ss_cold, where the array leaks almost nothing, it stays near 4. The cell keeps its standard
+pull-ups. Making the hold bench read an hvt cell at ss_cold (a slower forced sweep) is left for a
+later attempt.
+
+Drawn sense amplifier's offset 1.5 times the schematic's
+--------------------------------------------------------
+
+``sa_offset_drawn`` runs the bisection of ``sa_offset`` (now shared through
+``benches/sa_offset_search.inc``) on the extracted column, with its bitlines driven through 5 kohm
+from the bench. Thirty samples gave a sigma of 9.45 mV at tt, 8.65 at ss_cold, 10.89 at ff_hot, 9.96
+at sf_hot and 8.69 at fs_cold (scratch runs of commit ac3a243), against 5.97 mV at tt for the
+schematic amplifier. The drawing splits each 4.0 um input and latch device into four 1 um fingers,
+and the kit's mismatch for a 1 um wide device is larger than the area law gives, as it was for the
+first amplifier's narrow devices. The sense margin still holds by far (the goal
+``sense_margin_sigmas`` is above 60 with either sigma), but ``sa_offset_sigma``'s 10 mV is missed
+at ff_hot by the drawn amplifier. The column configuration carries it as a stretch row at ff_hot,
+and ``signoff/pending`` lists it. Fewer, wider fingers, or a schematic with the drawn fingers so
+that ``sa_offset`` sees them, are the ways out.
+
+VSSA drop along a column
+------------------------
+
+The capacitance-only extraction cannot see the drop along a supply lane, so it is worked by hand.
+A read puts one cell's current into each column's VSSA lane at the cell's height, up to 233 uA at
+ff_hot. The first drawn column's lane was one met2 strip of 0.26 um over the 68.4 um of the array,
+33 ohm at 0.125 ohm a square, so word 0, the farthest from the footer at the top, raised its own
+VSSA by 7.7 mV. The lane is now as wide as the bitline lanes allow with 0.34 um between them
+(1.11 um), narrowed to 0.26 to 0.74 um where it passes the vdd and vss via pads. Integrating the
+drawn width gives 7.9 ohm over the array and 7.8 ohm from word 0 to the top, so 1.8 mV at 233 uA.
+The bitlines keep 0.34 um of met2 to it.
+
+VDDP runs in the column periphery on one met2 strip of 0.26 um from the sense amplifier (y 3.6 um) to
+the precharge (y 32.4 um), 13.9 ohm. Fed at either end, the far end's current (the precharge's
+restore or the sense amplifier's latch, each at most about 0.2 mA a column for a few hundred
+picoseconds) drops at most 2.8 mV. The drawn power block's own drop is about 3.5 mV from VDD to VDDP
+and 3 to 4 mV from VSSA to VSS at a whole word's 3.7 mA, most of it in contacts and vias. The straps
+between the power block and the columns belong to the top, which the whole macro's assembly draws;
+the drop along them is to be added there.
+
+Row decoder layout: DRC and LVS on the first draw
+-------------------------------------------------
+
+The dummy load's drawing returned its top in its own coordinates, so the dummy driver was drawn over
+the a1 inverter and a1, wlp, sleep, dwl, vddp and vss came out as one net in LVS. It now returns the
+strip's y. The two tap stages below the array put the N+ tap's implant of the PMOS column against
+the P+ tap's implant of the NMOS column corner to corner (nsdm and psdm spacing), so the P+ implant
+now starts 0.4 um inside the NMOS column. Gate contacts drawn sideways came 0.14 to 0.155 um from
+the source li (li.3), and are now drawn long in y. Tap contacts placed by an even division fell off
+the 5 nm grid and are rounded onto it.
+
+Power block layout: DRC and the footer's drop
+---------------------------------------------
+
+The poly bridge to each buffer's input contact was lower than the contact pad, leaving a 5 nm notch
+(poly.2), and is now as tall as the pad. The first wide met2 vss plate over the footer sat 0.27 um
+from the pdn gate run where wide metal needs 0.28 (m2.3ab), so the footer's gate contact moved
+down. via2s at the ends of the 0.3 um strips lacked 0.085 um of enclosure on two adjacent edges and
+now start 0.2 um inside the strip ends. In the first cut the footer's vss current ran 4 to 5 um
+along met1 rows, about 6 mV at a word's current, so the rows now rise into interleaved met2 and met3
+strips.
+
+io layout: DRC, and the clock wire
+----------------------------------
+
+Implant islands between the flop's diffusions were 0.38 um apart (nsdm.1, psdm.1), so one implant
+box now runs down each column. mcons 0.34 um apart in the clock stage's source rows broke their
+spacing and now sit on every other contact. The clock stage's first ck row fell 0.29 um from the
+flops' ck line and is now drawn on the line. Bit 0's isolation PMOS sat 0.135 um inside its n-well
+edge against a lower well on its left (diff/tap.8), so the well extends 0.2 um past each end of the
+bits.
+
+The extracted ck and ckb carry about 42 fF of wire each (four met1 lines along the 65 um strip),
+close to the flops' own gate load, so the masters close 0.09 to 0.135 ns later than in the schematic
+and the io's own hold margin at ss_cold falls from 0.355 to 0.247 ns (row ``io_hold_margin``, at
+least 0.2 ns). One line a phase, or a stronger clock stage, would win it back.
+
+Control block: a placer and router in the first cut, and its wire
+-----------------------------------------------------------------
+
+The first drawing of the control block read its devices from ``cells/agoram_control.sp``, placed
+them from a table, and gave each net a met1 track by left-edge packing and a met2 vertical by a slot
+picker. That is a small placer and router, which a leaf script must not be, and it was slow: every
+gate's poly and drain strap crossed a 3 um channel of tracks, so each minimum net carried 1.2 to
+1.5 fF of wire against about 2.7 fF of gates. At tt the extracted block took CLK to wlp in 0.955 ns
+against 0.611 ns in the schematic, and its write pulse was 3.38 ns against 2.38 ns.
+
+Fix: the block is drawn by hand in five rows mirrored in pairs, each gate on its own diffusion with
+its stages joined in li across the gap between NMOS and PMOS, the long nets on met1 tracks in the
+gaps and met2 between rows, each written down in the script. It is 12.45 x 30 um against
+26.05 x 30.14 um. At tt CLK to wlp is 0.820 ns (a probe deck), sae_delay 0.230 ns against 0.215 ns,
+and the write pulse 2.78 ns, still 16.7% over the schematic because each l=1 stage's output carries
+about 1 fF of wire on 11 fF of gate. The rules met while drawing it: a 5 nm slot between an mcon pad
+and a via pad on a thin track (m1.2, tracks now as tall as the mcon pad), the AOI 0.255 um from the
+set inverter's diffusion (difftap.3), two AOI gate contacts 0.19 um apart diagonally (poly.2), a
+width step in the doneb NOR's NMOS too close to its gates (poly.7, poly.4), met3 doglegs and via2s
+too close, and in LVS the write-pulse NAND with wlp's NMOS by vss where the netlist has we's.
+
+Access time after the periphery was drawn
+-----------------------------------------
+
+With every block simulated from its extraction, ``read_access`` gave 2.009 ns at tt and 3.122 ns
+at ss_cold (run 4e4954f), against 1.64 and 2.53 ns with the schematic periphery (run 69834c5), and
+3.361 ns at ss_cold with the control block's first cut (sign-off run of commit 3e1748e). The
+specification's 5 ns still holds with room, but the architecture's 3.0 ns for the whole extracted
+macro at ss_cold does not. The time goes into wire that the schematics did not carry: CLK to wlp in
+the control block (0.820 ns against 0.611 ns at tt), the io flops' clock lines (their clock to Q
+0.390 ns against 0.235 ns at tt in ``io_flop``), and the decoder's wordline and dummy wordline
+(0.274 and 0.235 ns against 0.248 and 0.184 ns). Shortening the io's clock lines, the control's
+twelve-stage settling chain now that its stages carry wire, and the decoder's dwl run are the first
+places to look, together with the straps of the whole macro, whose extraction holds that budget.
