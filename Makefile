@@ -86,7 +86,7 @@ reset-write: build
 
 hold-sweep: build
 	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns (about 10 CPU minutes on 3 cores)."
-	$(PYTHON) scripts/hold_sweep.py -j 3
+	$(PYTHON) scripts/hold_sweep.py -j 3 --run $(RUN)
 
 drawn-sa-offset: build
 	@echo "Running the drawn sense amplifier's offset, 30 samples at each of the five corners (about 13 CPU minutes)."
