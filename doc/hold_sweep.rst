@@ -5,7 +5,8 @@ Every input of the io block changes a given time (the launch) after each CLK edg
 directions, over four edges. Written by ``make hold-sweep`` (``scripts/hold_sweep.py``), which
 runs ``benches/io_hold.sp`` at each corner and launch. Errors count wrong captures out of 88.
 The margin is the data's arrival at the master's pass gates less the master's closing, both
-from the CLK edge at the pin.
+from the CLK edge at the pin. The drawn blocks are simulated from their extractions
+(``benches/sweeps.toml``). Run 774eda8 (make hold-sweep, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -17,73 +18,84 @@ from the CLK edge at the pin.
      - Data arrives (ns)
      - Margin (ns)
      - CPU (s)
+     - Note
    * - ss_cold
      - 0.3
      - 0
-     - 0.255
-     - 0.322
-     - 0.067
-     - 29
+     - 0.423
+     - 0.350
+     - -0.073
+     - 36
+     - 
    * - ss_cold
      - 0.35
      - 0
-     - 0.255
-     - 0.372
-     - 0.117
-     - 28
+     - 0.424
+     - 0.399
+     - -0.025
+     - 47
+     - the transient stopped at 80 ns (timestep too small), so its errors cover the edges before that
    * - ss_cold
      - 0.4
      - 0
-     - 0.255
-     - 0.422
-     - 0.167
-     - 32
+     - 0.419
+     - 0.448
+     - 0.029
+     - 44
+     - 
    * - ss_cold
      - 0.45
      - 0
-     - 0.255
-     - 0.472
-     - 0.216
-     - 27
+     - 0.419
+     - 0.498
+     - 0.079
+     - 38
+     - the transient stopped at 80 ns (timestep too small), so its errors cover the edges before that
    * - ss_cold
      - 0.5
      - 0
-     - 0.255
-     - 0.521
-     - 0.266
-     - 28
+     - 0.419
+     - 0.547
+     - 0.128
+     - 45
+     - 
    * - ff_hot
      - 0.3
      - 0
-     - 0.158
-     - 0.305
-     - 0.147
-     - 30
+     - 0.245
+     - 0.318
+     - 0.073
+     - 39
+     - 
    * - ff_hot
      - 0.35
      - 0
-     - 0.158
-     - 0.355
-     - 0.198
-     - 33
+     - 0.245
+     - 0.367
+     - 0.122
+     - 38
+     - the transient stopped at 80 ns (timestep too small), so its errors cover the edges before that
    * - ff_hot
      - 0.4
      - 0
-     - 0.158
-     - 0.405
-     - 0.248
-     - 31
+     - 0.245
+     - 0.416
+     - 0.170
+     - 40
+     - 
    * - ff_hot
      - 0.45
      - 0
-     - 0.158
-     - 0.456
-     - 0.298
-     - 31
+     - 0.245
+     - 0.466
+     - 0.221
+     - 35
+     - the transient stopped at 80 ns (timestep too small), so its errors cover the edges before that
    * - ff_hot
      - 0.5
      - 0
-     - 0.158
-     - 0.506
-     - 0.348
-     - 31
+     - 0.245
+     - 0.516
+     - 0.271
+     - 55
+     - 
