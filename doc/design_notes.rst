@@ -793,3 +793,15 @@ the control block (0.820 ns against 0.611 ns at tt), the io flops' clock lines (
 (0.274 and 0.235 ns against 0.248 and 0.184 ns). Shortening the io's clock lines, the control's
 twelve-stage settling chain now that its stages carry wire, and the decoder's dwl run are the first
 places to look, together with the straps of the whole macro, whose extraction holds that budget.
+
+Input hold margin halved by the drawn clock path
+------------------------------------------------
+
+With the control and io blocks drawn, the io masters close 0.419 ns after CLK at ss_cold and
+0.245 ns at ff_hot, against 0.255 and 0.158 ns with the schematics, so an input launched 0.5 ns
+after the edge keeps 0.128 and 0.271 ns of margin (``make hold-sweep``, run 774eda8) against
+0.266 and 0.348 ns. The clkf stage in the control and the io's own ck and ckb lines (about 42 fF
+each) carry the delay. Every launch from 0.3 to 0.5 ns still captured correctly, but the hub's
+0.5 ns launch now has half its former room at ss_cold. Two of the ten runs (launch 0.35 and 0.45 ns)
+stopped at 80 ns with a timestep too small, after the edges they had measured, and the table says
+so. The same fixes as for the access time, a shorter clock path to the io, would give it back.

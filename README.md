@@ -38,39 +38,77 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 The datasheet (`doc/datasheet.rst`) holds every row corner by corner, with its limit, margin,
 source and run, together with the ports, the sleep and wake sequence, the sense margin, what sets
 the power-down current, and the plots. Its figures come from one run of `.ci/run` on a clean clone
-of commit 69834c5, with an empty HOME, on 2026-12-25 (called run 69834c5 here). The column is
-simulated from its extracted netlist in `read_access`, `macro`, `wakeup` and `model`, the decoder,
-control, io and power blocks are schematics, and in `macro` and `macro_short` the sequencer is its
-routed netlist on the kit's cell SPICE. `signoff run` ended in SIGNOFF PASS for
-`signoff/column.toml` and in SIGNOFF OPEN for `signoff/agoram.toml`, where every row and goal
-passed and only three planted faults that no bench catches stand open, each listed in
-`signoff/pending`. The rows at their worst corner were:
+of commit 4e4954f, with an empty HOME, on 2026-12-26 (called run 4e4954f here). In that run the
+column and the four periphery leaves (row decoder, control, io, power) are simulated from their
+extractions in `read_access`, `macro`, `macro_short`, `wakeup` and `model`, and in `macro` and
+`macro_short` the sequencer is its routed netlist on the kit's cell SPICE. Every row and goal
+passed, every drawn configuration ended in SIGNOFF PASS, and `signoff/agoram.toml` failed only on
+planted faults: the three that no bench catches, and `write_pulse_on_reads`, a slip in the control
+block's netlist alone, which no longer reaches the benches now that the control is simulated from
+its drawing. Its drawn twin `write_pulse_on_reads_drawn` was caught. All four misses are listed in
+`signoff/pending` from commit 080e087 on, and FINALRUN
+
+The rows at their worst corner were:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| access_time | at most 5 ns (stretch 3.5 at tt) | 2.53 ns (1.64 at tt) | ss_cold | extracted column |
-| storage_node_rise | at most 300 mV | 219.7 mV | ff_hot | extracted column |
+| access_time | at most 5 ns (stretch 3.5 at tt) | 3.122 ns (2.009 at tt) | ss_cold | extracted column and periphery |
+| storage_node_rise | at most 300 mV | 224.7 mV | ff_hot | extracted column and periphery |
 | read_snm | at least 50 mV | 268.8 mV | sf_hot, 85 C | schematic |
 | write_trip | at least 300 mV | 386.6 mV | fs_cold, 85 C | schematic |
-| powerdown_current | at most 2 uA (stretch 0.5) | 0.0191 uA | ff_hot | schematic, extracted column, gate-level sequencer |
-| wakeup_time | at most 50 ns | 23.11 ns | ss_cold | schematic, extracted column, sequencer RTL |
-| supply_current, 50 MHz | at most 400 uA at tt | 182.2 uA | tt | schematic, extracted column, gate-level sequencer |
-| model_access_agreement | at most 15% | 7.62% | ff_hot | model, against the extracted column |
+| powerdown_current | at most 2 uA (stretch 0.5) | 0.0156 uA | ff_hot | extracted column and periphery, gate-level sequencer |
+| wakeup_time | at most 50 ns | 23.65 ns | ss_cold | extracted column and periphery, sequencer RTL |
+| supply_current, 50 MHz | at most 400 uA at tt | 215.0 uA | tt | extracted column and periphery, gate-level sequencer |
+| model_access_agreement | at most 15% | 9.56% | fs_cold | model, against the extracted column and periphery |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | | RTL in Icarus |
 | sequencer setup and hold slack | at least 0 ns | 4.358 and 0.217 ns | slow and fast Liberty | routed netlist |
 | sequencer_route_violations | 0 | 0 | | routed netlist |
-| sense_margin_sigmas (goal) | at least 6 | 99.8 | worst split over worst sigma | extracted column and schematic |
+| sense_margin_sigmas (goal) | at least 6 | 116.3 | worst split over worst sigma | extracted column and schematic |
 
 Every function row read all its bits (512 at every corner, 256 retained after power-down, 64 in
 `macro_short`, 16 in the first write after a wake), the drifts of VSSA and VDDP over the
-power-down window were at most 0.18 mV, and the hold margin was at least 386.5 mV (fs, 85 C).
+power-down window were at most 0.51 mV, and the hold margin was at least 377.5 mV (fs, 85 C).
+Drawing the periphery cost access time: 3.122 ns at ss_cold against 2.53 ns with the schematic
+periphery (run 69834c5), inside the specification's 5 ns but above the 3.0 ns that the
+architecture budgets for the whole extracted macro. The design notes say where the time went.
 
-The planted faults are a write pulse left on during reads (caught by `function_short`), the
-cell's pull-downs at the access width in its netlist and drawing (caught by `storage_node_rise`),
-the sequencer releasing SLEEP before PD (caught by `sequencer_bench`), and a missing contact in
-the column (caught by LVS in `signoff/column.toml`). Three more cases are listed misses: the
-cell-ratio slip in the netlist alone still leaves 123 mV of read SNM, and an early wordline or a
-short write pulse still writes and reads correctly at tt, ss_cold and fs_cold.
+The planted faults caught are a write pulse left on during reads, in the netlist and the drawn
+control block (`function_short`), the cell's pull-downs at the access width in its netlist and
+drawing (`storage_node_rise`), the sequencer releasing SLEEP before PD (`sequencer_bench`), and a
+missing contact in the column (LVS in `signoff/column.toml`). The listed misses are the cell-ratio
+slip in the netlist alone (123 mV of read SNM is left), an early wordline and a short write pulse
+(each still wrote and read correctly at tt, ss_cold and fs_cold while the control was a
+schematic), and the write pulse on reads in the control's netlist alone. The last three patch the
+control block's netlist only, so they no longer reach the benches at all.
+
+### Sleep current
+
+Every deck that measures a leakage runs with gmin at 1e-15 S, because ngspice's default of
+1e-12 S adds about 9 pA a cell, more than a cell leaks at tt or cold. The `macro` bench measures
+the power-down current over a 1 us window that starts 30 us after VSSA and VDDP are released from
+their solved levels. The bench also holds two of the kit's dfxtp_1 flip-flops on a supply of their
+own, one storing 0 and one 1 with their clock low, and prints the current of the register file of
+256 such flops that AGORAM replaces, and its ratio to the sleeping macro's current. In run
+4e4954f:
+
+| Corner | powerdown_current (nA) | of which the sequencer (nA) | Register file of 256 flops (nA) | flop_ratio | VSSA, VDDP (mV) | Drifts (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.203 | 0.088 | 2.22 | 10.9 | 272.9, 474.5 | 0.004, 0.008 |
+| ss_cold | 0.060 | 0.021 | 0.64 | 10.7 | 318.0, 670.1 | 0.000, 0.004 |
+| ff_hot | 15.6 | 3.74 | 59.2 | 3.8 | 354.6, 218.9 | 0.027, 0.512 |
+| sf_hot | 4.02 | 0.80 | 16.7 | 4.1 | 260.7, 381.0 | 0.083, 0.382 |
+| fs_cold | 0.013 | 0.025 | 0.62 | 46.5 | 334.3, 476.3 | 0.001, 0.012 |
+
+At the cold corners the window still reads tens of picoamperes low (at fs_cold it is under the
+sequencer's own share), so those ratios read high. The settled split by block comes from the
+operating point of `make sleep-leakage` (`doc/sleep_leakage.rst`, run 46e924c, io schematic): 0.100
+nA at tt, 0.015 at ss_cold, 12.2 at ff_hot, 3.28 at sf_hot and 0.020 at fs_cold, the array 10.7 nA
+of the ff_hot figure. The source bias cuts the array's leakage by 79.7% at tt, 90.2% at ss_cold,
+58.6% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C. At the hot corners
+the off pull-ups set the floor, and the flop ratio stays near 4 against the 10 aimed at. hvt
+pull-ups cut the array's share at ff_hot by more than half, but at ss_cold the hold bench no longer
+gave a figure with them, so the cell keeps its standard pull-ups (design notes). The ratio, the
+cut and the drawn amplifier's offset are listed in `signoff/pending`.
 
 ### Model
 
@@ -79,15 +117,15 @@ bitline as C_bit discharged by I_cell. The command bench `model` fits it at each
 runs of its own, simulates the extracted column in the same command, and prints
 `access_error_pct`. `doc/model.rst` explains the relations, the decks, the sweeps of
 `make model-sweeps` and what is still off (its split is 34 to 48% above the column's, and its
-offset sigma above the `sa_offset` bench's). In run 69834c5:
+offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery extracted:
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|
-| access_error_pct (at most 15) | 6.64 | 4.17 | 7.62 | 5.24 | 7.30 | % |
-| model access time | 1.566 | 2.444 | 1.211 | 1.858 | 1.984 | ns |
-| extracted column access time | 1.677 | 2.550 | 1.311 | 1.960 | 2.140 | ns |
-| cell read current | 185.3 | 128.1 | 233.0 | 148.0 | 132.8 | uA |
-| read margin (split and cell spread over offset) | 17.4 | 13.4 | 20.7 | 16.2 | 12.8 | sigmas |
+| access_error_pct (at most 15) | 8.41 | 7.39 | 6.21 | 7.33 | 9.56 | % |
+| model access time | 1.871 | 2.946 | 1.462 | 2.248 | 2.348 | ns |
+| extracted column access time | 2.043 | 3.181 | 1.559 | 2.426 | 2.596 | ns |
+| cell read current | 188.5 | 130.6 | 235.1 | 150.6 | 135.3 | uA |
+| read margin (split and cell spread over offset) | 17.7 | 13.6 | 20.9 | 16.4 | 13.1 | sigmas |
 
 ### Corners and recorded runs
 
