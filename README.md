@@ -138,44 +138,58 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
   wordline rose 0.736 ns after that edge, SLEEP 1.389 ns, and the wordline fell at 1.980 ns. The
   write still completed (16 of 16 bits of the new data in the struck word), and the other fifteen
   words read back intact (240 of 240 bits). It took 11.6 CPU minutes and 2.66 GB.
-- `make hold-sweep`: the input flip-flops keep 0.266 ns of hold margin at ss_cold and 0.348 ns at
-  ff_hot with the inputs launched 0.5 ns after the edge (`doc/hold_sweep.rst`).
+- `make hold-sweep` (run 774eda8, drawn blocks extracted): the input flip-flops keep 0.128 ns of
+  hold margin at ss_cold and 0.271 ns at ff_hot with the inputs launched 0.5 ns after the edge,
+  against 0.266 and 0.348 ns with the schematic io and control (`doc/hold_sweep.rst`).
+- `make sleep-leakage` (run 46e924c, gmin 1e-15, io schematic): the settled split by block at every
+  corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`).
+- `make drawn-sa-offset` (commit ac3a243): the drawn sense amplifier's offset sigma in the extracted
+  column, 30 samples a corner, was 9.45 mV at tt, 8.65 at ss_cold, 10.89 at ff_hot, 9.96 at sf_hot
+  and 8.69 at fs_cold, against 5.1 to 7.3 mV for the schematic amplifier and the 10 mV of
+  `sa_offset_sigma`. CI runs it at ff_hot as a stretch row of `signoff/column.toml`.
 - `make vssa-settling`, `make wakeup-trace` and `make model-sweeps` make the datasheet's settling,
   wake-up and model plots (runs 8d29332, 6be7be6 and 3768495).
 
 ### CPU time and memory
 
-Run 69834c5 took 23 min 43 s of wall time on 8 cores and 138.0 CPU minutes in all (user and
-system time of `.ci/run`, apt and pip included), so it would take about 70 minutes on 2 cores. A
-second `.ci/run` on a clean clone of commit b3296d0, after changes to documents, the datasheet's
-scripts and the bench generators (whose decks came out byte for byte the same), gave every figure
-of both `spec/values.csv` files unchanged, in 24 min 57 s and 147.0 CPU minutes. What
-made it 9 CPU minutes dearer than run 69834c5 was not looked into. The
-table gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
-(`scripts/bench_costs.py build/signoff/agoram`), and the largest program size of one run. The
-model bench is summed over its eight decks. Netlist expansion adds about 7 s a run to the big
-decks, and the planted faults rerun their rows on top of this.
+Run 4e4954f took 31 min 23 s of wall time on 8 cores and 178.8 CPU minutes in all (user and
+system time of `.ci/run`, apt and pip included), against about 30 minutes and 150 CPU minutes
+aimed at, so it stands in `signoff/pending`. On 2 cores it would take about 95 minutes. `make test`
+runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
+machine's 23 GB, never more than the cores), and each whole-macro run peaked at 2.81 GB. The table
+gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
+(`scripts/bench_costs.py build/signoff/<configuration>`), and the largest program size of one run.
+The model bench is summed over its eight decks. Netlist expansion adds about 7 s a run to the big
+decks, and the planted faults rerun their rows on top of this (five `macro_short` runs at tt, one
+`read_access` and one `cell_snm` at every corner, and `make layout` for the three drawn faults).
 
-| Bench | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
-|---|---|---|---|---|---|---|---|
-| macro | 1 | 14.2 | 17.1 | 13.0 | 13.2 | 16.3 | 2746 |
-| wakeup | 1 | 2.5 | 5.1 | 1.8 | 1.9 | 3.8 | 2662 |
-| model | 8 decks | 0.8 | 1.0 | 0.8 | 0.8 | 0.9 | 1385 |
-| hold_margin | 2 (4 at fs_cold) | 0.6 | 2.2 | 0.5 | 0.5 | 1.0 | 1937 |
-| read_access | 1 | 0.5 | 0.7 | 0.6 | 0.5 | 0.4 | 1385 |
-| cell_snm | 60 | 0.5 | 0.4 | 0.6 | 0.4 | 0.4 | 54 |
-| sa_offset | 30 | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | 50 |
-| cell_write | 60 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 54 |
-| macro_short | 1 | 1.8 | | | | | 2743 |
+| Bench | Configuration | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
+|---|---|---|---|---|---|---|---|---|
+| macro | agoram | 1 | 17.8 | 22.9 | 16.7 | 16.7 | 22.5 | 2813 |
+| wakeup | agoram | 1 | 2.8 | 5.1 | 2.1 | 2.2 | 4.6 | 2700 |
+| hold_margin | agoram | 2 (4 at fs_cold) | 0.6 | 1.8 | 0.5 | 0.5 | 1.0 | 1937 |
+| read_access | agoram | 1 | 0.7 | 0.7 | 0.7 | 0.7 | 0.8 | 1423 |
+| cell_snm | agoram | 60 | 0.6 | 0.5 | 0.6 | 0.5 | 0.5 | 54 |
+| sa_offset | agoram | 30 | 0.5 | 0.4 | 0.4 | 0.5 | 0.5 | 50 |
+| cell_write | agoram | 60 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 54 |
+| macro_short | agoram | 1 | 2.1 | | | | | 2780 |
+| sa_offset_drawn | column | 30 | | | 2.3 | | | 141 |
+| column_read | column | 1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 171 |
+| io_flop | io | 1 | 0.4 | 0.5 | 0.5 | | | 507 |
+| decoder_wordline | row_decoder | 1 | 0.1 | 0.1 | 0.1 | | | 263 |
+| control_sae | control | 1 | 0.1 | 0.1 | 0.1 | | | 152 |
+| power_up | power | 1 | 0.0 | 0.0 | 0.0 | | | 64 |
 
-The sequencer's flow took 53 CPU seconds and 576 MB, and runs twice (in `make build` and as the
-bench). A whole-macro ngspice run holds 2.75 GB, almost all of it reached while the netlist is
-expanded, because each kit transistor brings its own copy of its model card. The design notes say
-what each change to the benches bought: `read_access` and the model's column deck hold their 20 ps
-step only around the two reads they measure, `cell_snm` and `hold_margin` no longer fall back to
-gmin stepping, and the macro benches with the gate-level sequencer integrate with Gear's method,
-which costs about a quarter more than the trapezoidal rule but keeps a closed input latch from a
-numerical jump.
+The macro bench cost 96.6 CPU minutes over its five corners, against 73.8 with the schematic
+periphery in run 69834c5. About 11% of that comes from the extracted periphery (`macro_short` at
+tt took 136 s against 123 s on the same machine), and gmin at 1e-15 adds about a tenth more at the
+cold corners. The 30 us settling dwell before the power-down window costs little, because nothing
+holds the step small there. Each leaf configuration's DRC, LVS and extraction took seconds, and
+the four took about 3 CPU minutes with their benches. The sequencer's flow took 53 CPU seconds and
+576 MB, and runs twice (in `make build` and as the bench). A whole-macro ngspice run holds about
+2.8 GB, almost all of it reached while the netlist is expanded, because each kit transistor brings
+its own copy of its model card. The macro with every leaf drawn has 3,169 kit devices against 3,126
+with the schematic periphery. The design notes say what each earlier change to the benches bought.
 
 ## Drawn column
 
@@ -184,9 +198,12 @@ script, under the kit's ordinary logic rules. It is 2.61 um wide, the pitch at w
 sit side by side, and 102.34 um tall. From the bottom it holds the sense amplifier, the write driver,
 the precharge and the sixteen cells, which are 2.61 by 4.065 um each and mirrored in pairs around a
 shared N+ tap. A P+ substrate tap row follows every four cells. bl and blb run in met2 over the
-outer contacts, vssa (in the array) and vddp (in the periphery) in met2 down the middle, and vdd and
-vss in met3. The wordlines, pre_b, wp, sae and d cross the column in met1, so neighbouring columns
-join them by abutment. The six bitcell sizes are constants at the top of the script.
+outer contacts, vssa (in the array, 1.11 um wide between the via pads) and vddp (in the periphery)
+in met2 down the middle, and vdd and vss in met3. The wordlines, pre_b, wp and sae cross the column
+in met1, so neighbouring columns join them by abutment. The d line crosses it in met1 too, which
+the top must cut between columns (see `signoff/pending`). The six bitcell sizes are constants at
+the top of the script, and the rule distances and drawing helpers that the leaves share are in
+`layout/drawing.py`.
 
 The sense amplifier's input pair and latch NMOS are split into 1 um fingers in common-centroid
 order (A A B B B B A A, with a dummy gate at each end of the input strip), and sae climbs the
@@ -200,16 +217,18 @@ deck and Magic's full rules), an LVS match against the column and its four subce
 the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
 buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
 wordline, and takes the worse bitline split. The configuration also plants a missing contact
-(`tests/faults/column_missing_contact.patch`), which LVS must catch. In run 69834c5 the
-configuration ended in SIGNOFF PASS, with the fault caught:
+(`tests/faults/column_missing_contact.patch`), which LVS must catch, and prints the drawn sense
+amplifier's offset at ff_hot as a stretch row. In run 4e4954f the configuration ended in SIGNOFF
+PASS, with the fault caught:
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| column_split (extracted) | at least 150 | 775.0 | 557.0 | 1043.6 | 664.4 | 531.5 | mV |
-| sense delay, sae to dout (printed only) | | 0.435 | 0.699 | 0.320 | 0.483 | 0.610 | ns |
+| column_split (extracted) | at least 150 | 744.6 | 534.4 | 1003.6 | 637.2 | 510.9 | mV |
+| sense delay, sae to dout (printed only) | | 0.436 | 0.699 | 0.320 | 0.483 | 0.610 | ns |
+| drawn_sa_offset_sigma (stretch) | at most 10 | | | 10.88 | | | mV |
 
-There DRC took 4 s, LVS 1 s, extraction 1 s and the five column_read runs 8 s of wall time
-(about 7 s of CPU and 171 MB each).
+The split fell by 4 to 6% from run 69834c5, when the VSSA lane was widened beside the bitlines.
+DRC took 3 s, LVS 1 s and extraction 1 s.
 
 The macro configuration gives the column its layout, so `read_access`, `macro` and `wakeup`
 simulate its extraction, and `benches/column_loads.inc` carries fifteen times one column's
@@ -223,20 +242,77 @@ names (for example `v(xm.xcol0.xc0_q)`), because signoff maps a schematic probe 
 extracted cell only where that cell is placed at the deck's top level. These two benches therefore
 no longer run with `signoff sim --schematic`, where those nodes do not exist.
 
+## Drawn periphery
+
+The four periphery blocks are drawn too, one klayout.db script a leaf, under the same rules as the
+column and with the column's rule distances and drawing helpers (`layout/drawing.py`). Each leaf is
+drawn for the floorplan of the architecture, in the column's own y coordinates, so that the top can
+place it beside the columns. Each script places its own devices and wires at written coordinates.
+
+| Leaf | Script | Outline (um) | Area (um2) | Kit devices, extracted (schematic) | Where it sits |
+|---|---|---|---|---|---|
+| `agoram_row_decoder` | `layout/agoram_row_decoder.py` | 11.26 x 102.34 | 1151.8 | 241 (241) | a strip left of the array: the sixteen wordline drivers and clamps at the cells' 4.065 um pitch, mirrored in pairs with the array's tap rows, each `wl` leaving in met1 at its wordline's height; predecoders, address inverters, the dummy driver and its 32-gate load below the array |
+| `agoram_control` | `layout/agoram_control.py` | 12.45 x 30.00 | 373.5 | 118 (104) | beside the column periphery, with `pre_b`, `wp` and `sae` leaving its right edge in met1 at the column's heights |
+| `agoram_io` | `layout/agoram_io.py` | 65.25 x 17.53 | 1147.3 | 569 (540) | a strip under the columns: each bit's D flop and isolation gate folded into the 2.61 um pitch, the A, CE and WE flops and the clock stage at its left end |
+| `agoram_power` | `layout/agoram_power.py` | 10.70 x 102.34 | 1095.0 | 33 (33) | a strip at the left edge: footer switches and diode at the top, where VSSA leaves on a met3 plate, headers at the bottom by the periphery, the PD and SLEEP buffers between |
+
+The extra devices are fingers of wide drivers (the SAE, pre_b, wlp, wp and clkf drivers, the io
+clock stage and each flop's output PMOS), drawn only where the rows needed them. The whole macro
+then has 3,169 kit devices against 3,126 with the schematic periphery, 1.4% more. Sixteen columns
+and the four leaves draw 8,041 um2 before the top's straps, against the architecture's 9,000. The
+dummy
+wordline's load stays in the decoder strip. Moving it into the columns as a seventeenth row
+changes the column's ports and every bench, so it is left for the top, which also has to resolve
+where the leaves meet (see `signoff/pending`).
+
+![The drawn leaves, left to right: power, row decoder, the column for scale, control, io](doc/agoram_leaves.png)
+
+Each leaf has its own configuration of kind analog (`signoff/row_decoder.toml`,
+`signoff/control.toml`, `signoff/io.toml`, `signoff/power.toml`) at tt, ss_cold and ff_hot, with zero
+DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on its
+extraction from a short bench that drives it through kit buffers and loads it with its next stage.
+In run 4e4954f each ended in SIGNOFF PASS (the schematic column is from scratch runs made while
+drawing):
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Schematic at ss_cold |
+|---|---|---|---|---|---|---|
+| `wordline_rise`: wlp at 50% to the selected wordline at 90%, every wordline loaded by 16 columns | `decoder_wordline` | at most 0.5 ns | 0.274 | 0.400 | 0.219 | 0.354 |
+| `sae_delay`: the dummy wordline at 50% to SAE at 50% on a read | `control_sae` | at most 0.45 ns | 0.230 | 0.346 | 0.184 | 0.321 |
+| `io_hold_margin`: input launched 0.5 ns after the clock, arrival at the master less its closing | `io_flop` | at least 0.2 ns | 0.315 | 0.247 | 0.344 | 0.355 |
+| `vddp_rise`: PD at 50% falling to VDDP at 90% of VDD, on the periphery's load | `power_up` | at most 2.5 ns | 1.205 | 1.866 | 1.335 | 1.692 |
+
+`signoff/agoram.toml` gives every leaf its layout, so `read_access`, `macro`, `macro_short`,
+`wakeup`, `hold_margin` and the model simulate the column, decoder, control, io and power blocks
+from their extractions. The cells hold devices only. The wire estimates that no drawn block
+carries yet live in `benches/wire_estimates.inc`, which now holds only the sleep line across the
+top (10 fF), and the top netlist `cells/agoram.sp` is still included by the decks, never listed.
+
+### Supply lanes
+
+The extraction is capacitance only, so each supply lane's drop is worked by hand from the drawn
+widths (met2 at 0.125 ohm a square). The column's VSSA lane is 1.11 um of met2 between the via pads
+and 7.9 ohm over the array, so a read of word 0, the farthest from the footer, raises its cell's
+VSSA by 1.8 mV at ff_hot (233 uA). VDDP runs 28.9 um of 0.26 um met2 in the column periphery,
+13.9 ohm, at most 2.8 mV at the 0.2 mA peak of a precharge restore. The power block's own drop is
+about 3.5 mV from VDD to VDDP and 3 to 4 mV from VSSA to VSS at a whole word's 3.7 mA. The straps
+between the power strip and the columns are drawn with the top, and their drop adds there. The
+design notes give the working.
+
 ## Commands
 
 | Command | What it does | Cost |
 |---|---|---|
-| `make` | builds the co-simulation object, the gate-level sequencer (through the OpenROAD flow, about 1 CPU minute), the generated netlists and the column's GDS, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 3 CPU minutes with the flow, 2.7 GB |
-| `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 14 CPU minutes, 2.7 GB |
+| `make` | installs the Python packages of `requirements.txt`, builds the co-simulation object, the gate-level sequencer (through the OpenROAD flow, about 1 CPU minute), the generated netlists and the GDS of the column and the four leaves, then runs the short macro bench (`benches/macro_short.sp`, four words written and read back) at tt through `signoff sim` and prints its figures and time | about 3.5 CPU minutes with the flow, 2.8 GB |
+| `make macro` | the whole macro bench at tt: the checkerboard and its inverse, power-down on the settled bias, wake and read-back | about 18 CPU minutes, 2.8 GB |
 | `make sequencer` | the sequencer's Icarus bench and reset test through `signoff sim` (`make sequencer-tb` runs them directly) | 1 s |
 | `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its slack and route violations, through `signoff sim` | about 1 CPU minute, 0.6 GB |
-| `make layout` | draws the column into `build/layout/agoram_column.gds` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
-| `make picture` | renders `doc/agoram_column.png` from that GDS | seconds |
-| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml` and `column.toml`), and prints `signoff/pending` | see CPU time and memory below |
+| `make layout` | draws the column and the four leaves into `build/layout/` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
+| `make picture` | renders `doc/agoram_column.png` and the sheet of leaves `doc/agoram_leaves.png` from those GDS | seconds |
+| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml`, `column.toml` and the four leaves'), with as many runs at once as the memory holds at 3 GB each, and prints `signoff/pending` | about 180 CPU minutes (CPU time and memory above) |
 | `make reset-write` | recorded run: RST_N falls during a write at ff_hot, then all 16 words are read back | about 12 CPU minutes, 2.7 GB |
-| `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, written to `doc/hold_sweep.rst` | about 10 CPU minutes |
-| `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | about 5 CPU minutes a corner at tt, far more cold |
+| `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, drawn blocks extracted, written to `doc/hold_sweep.rst` | about 7 CPU minutes, 3 runs at once |
+| `make drawn-sa-offset` | recorded run: the drawn sense amplifier's offset, 30 samples on the extracted column at each of the five corners | about 13 CPU minutes, 2 runs at once |
+| `make sleep-leakage` | recorded run: the sleep-state current split by block and the source bias's cut, written to `doc/sleep_leakage.rst` | 1 to 29 CPU minutes a corner (8 at tt, 29 at ss_cold), 2.5 GB a run, 2 at once |
 | `make crossings` | recorded run: each block's shortest bench at the corner crossings, written to `doc/crossings.rst` | about 3 hours of CPU, 6 runs at once |
 | `make vssa-settling` | recorded run: VSSA from ground to its sleep level after PD rises, power block and array, 10 ms at tt, ff_hot, ss_cold and fs at 85 C, drawn into `doc/plots/vssa_settling.png` | about 17 CPU minutes, 1.9 GB a run, 2 at once |
 | `make wakeup-trace` | recorded run: the wakeup bench at tt with its first wake written out, drawn into `doc/plots/wakeup.png` | about 3 CPU minutes, 2.7 GB |
@@ -247,8 +323,10 @@ no longer run with `signoff sim --schematic`, where those nodes do not exist.
 The project needs the sign-off command `signoff`, which is installed on the build machine. It runs
 the benches at every corner, with the fixed-seed mismatch samples, and holds each figure to its
 limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. ngspice 45 and Icarus Verilog 13 are also needed,
-and `.ci/run` installs the Python packages from `requirements.txt`.
+everything that failed is on the pending list. ngspice 45, Icarus Verilog 13, Magic, KLayout and
+the OpenROAD flow are also needed, as the build machine has them. On a fresh machine, run
+`apt-get install make patch rsync time` first; `make` and `make test` then install the Python
+packages themselves, as `.ci/run` does.
 
 ## Ports
 
@@ -373,17 +451,17 @@ With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bit
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
-| `layout/` | `agoram_column.py` draws the column, `render_column.py` makes its picture |
+| `layout/` | one script a drawn block (`agoram_column.py`, `agoram_row_decoder.py`, `agoram_control.py`, `agoram_io.py`, `agoram_power.py`), the rule distances and helpers they share (`drawing.py`), and the picture scripts (`render_column.py`, `render_leaves.py`) |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
 | `tb/` | the sequencer's self-checking Icarus bench and its reset test |
 | `flow/` | the sequencer's ORFS configuration, its SDC and the slack report that `scripts/sequencer_flow.py` runs on the routed block |
-| `benches/` | ngspice decks; `macro.sp`, `macro_short.sp`, `wakeup.sp`, `reset_write.sp`, `sleep_leakage.sp` and `hold_margin.sp` are generated by the `scripts/gen_*.py` generators, as the Makefile lists |
+| `benches/` | ngspice decks, the wire estimates that no drawn block carries yet (`wire_estimates.inc`) and the recorded sweeps' configuration (`sweeps.toml`); `macro.sp`, `macro_short.sp`, `wakeup.sp`, `reset_write.sp`, `sleep_leakage.sp` and `hold_margin.sp` are generated by the `scripts/gen_*.py` generators, as the Makefile lists |
 | `scripts/` | the generators, `crossings.py`, `sleep_table.py` and `hold_sweep.py` for the recorded runs, and `bench_costs.py`, which sums each bench's CPU time and peak memory from a run |
 | `model/` | the model, its command bench and the sweep script |
-| `signoff/` | the macro's sign-off configuration with the locked limits, the column's own configuration, and the pending list |
-| `doc/design_review.rst` | the findings of the plan's review and of the first whole macro's, with their fixes and covering tests |
+| `signoff/` | the macro's sign-off configuration with the locked limits, the own configurations of the column and of the four leaves (`row_decoder.toml`, `control.toml`, `io.toml`, `power.toml`), and the pending list |
+| `doc/design_review.rst` | the findings of the plan's review, of the first whole macro's and of the built specification's, with their fixes and covering tests |
 | `doc/datasheet.rst` | the datasheet, with its plots under `doc/plots/` (each drawn by `scripts/datasheet_plots.py` or `scripts/timing_diagram.py`) |
-| `doc/design_notes.rst` | the failures met during bring-up, with their causes and fixes |
+| `doc/design_notes.rst` | the failures met during bring-up and drawing, with their causes and fixes, and the hand working of the supply lanes |
 | `doc/crossings.rst`, `doc/sleep_leakage.rst`, `doc/hold_sweep.rst` | the recorded runs' tables, each written by its script |
 | `doc/model.rst` | the model, its figures at the corners, its sweeps and the planted cell fault |
 | `tests/` | pytest cases for the measurement code and the generators, and the planted faults under `tests/faults/` |
