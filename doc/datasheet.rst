@@ -2,8 +2,9 @@ AGORAM datasheet
 ================
 
 AGORAM is a 256-bit synchronous SRAM hard macro on SKY130, organised as 16 words of 16 bits, with
-a retention mode for a sensor hub that sleeps between sample bursts. It reads in 2.53 ns at the
-slowest corner and keeps its data through power-down on 3 to 19 nA. Every block is
+a retention mode for a sensor hub that sleeps between sample bursts. It reads in 3.12 ns at the
+slowest corner and keeps its data through power-down on 0.2 nA at the typical corner and 16 nA at
+the fast and hot one, sequencer included. Every block is
 hand-written SPICE on the kit's 1.8 V devices, and a small SystemVerilog sequencer orders
 power-down and wake-up.
 
@@ -13,10 +14,10 @@ ground by the always-on SLEEP signal, and the array holds its data on a raised a
 needs no bias circuit. Raising VSSA back-biases every cell NMOS and puts the access devices at a
 negative gate-source voltage, while each cell keeps a full inverter pair between its nodes.
 
-Every figure quoted here names the run that made it. Run 69834c5 is a CI run, made by ``.ci/run``
-on a clean clone of that commit. A later CI run on commit b3296d0, after changes to documents,
-scripts and the pending list that left every generated deck the same, gave every figure
-unchanged.
+Every figure quoted here names the run that made it. Run 4e4954f is a CI run, made by ``.ci/run``
+on a clean clone of that commit, with the column and the four periphery blocks simulated from
+their drawn layouts' extractions. Runs 69834c5 and b3296d0 are the earlier CI runs, with the
+periphery as schematics.
 
 Ports
 -----
@@ -90,19 +91,19 @@ precharge restores the bitlines.
      - 20 ns (50 MHz) in every bench
      -
    * - Input launch after the rising edge
-     - 0.5 ns in every bench. The input flip-flops keep 0.266 ns of hold margin at ss_cold and
-       0.348 ns at ff_hot there (Input hold sweep, ``make hold-sweep``).
-     - 48c2076
+     - 0.5 ns in every bench. The input flip-flops keep 0.128 ns of hold margin at ss_cold and
+       0.271 ns at ff_hot there (Input hold sweep, ``make hold-sweep``, drawn blocks extracted).
+     - 774eda8
    * - Input setup before the rising edge
      - Not characterised. The benches launch every input 0.5 ns after the previous edge, which
        leaves 19.5 ns.
      -
    * - Read access, CLK to Q with 10 fF
-     - 2.53 ns at ss_cold, 1.64 ns at tt
-     - 69834c5
+     - 3.12 ns at ss_cold, 2.01 ns at tt
+     - 4e4954f
    * - Supply current at 50 MHz, alternating read and write, tt
-     - 182 uA
-     - 69834c5
+     - 215 uA
+     - 4e4954f
 
 Sleep and wake
 --------------
@@ -172,9 +173,9 @@ The hub must keep these rules:
   above, it leads E1 by 19.5 ns.
 
 The 3.5 ns lead is the late wake of the wakeup bench, which starts from the collapsed sleep levels
-and read its word correctly at all five corners in run 69834c5. At tt a read was still right with
-1.75 ns of lead and wrong at 1.5 ns. The wake-up time, from EN to the first correct read, was at
-most 23.11 ns (ss_cold) against 50 ns, and a write taken as the first access after a wake was read
+and read its word correctly at all five corners in run 4e4954f. At tt a read was still right with
+1.75 ns of lead and wrong at 1.5 ns (with the schematic periphery). The wake-up time, from EN to
+the first correct read, was at most 23.65 ns (ss_cold) against 50 ns, and a write taken as the first access after a wake was read
 back intact at every corner.
 
 Figures
@@ -185,16 +186,19 @@ figure and its margin to the specification's limit. The mismatch rows give mean 
 of 30 fixed-seed samples, or the sigma for the offset, and a row with two seeded decks gives the
 worse one. Source says what was simulated:
 
-- extracted column: the drawn column from its extraction, driven by the schematic decoder and
-  control (``read_access`` and the column's own ``column_read``).
-- schematic, extracted column: the whole macro with the extracted column in every one of its
-  sixteen places and the other blocks as schematics (``wakeup``, with the sequencer's RTL in
-  co-simulation). In ``macro`` and ``macro_short`` the sequencer is the flow's routed netlist on
-  the kit's cell SPICE (gate-level sequencer). The hold bench is of this kind too, because its
-  thirty schematic cells sit on the sleep levels of the power block and the extracted array.
+- extracted column and periphery: the drawn column and the drawn row decoder, control, io and
+  power blocks, each from its extraction (``read_access``, and the whole macro in ``macro``,
+  ``macro_short`` and ``wakeup``). In ``wakeup`` the sequencer is its RTL in co-simulation, and in
+  ``macro`` and ``macro_short`` the flow's routed netlist on the kit's cell SPICE (gate-level
+  sequencer). Only the top's own wiring is an estimate, the sleep line's 10 fF.
+- extracted column, or an extracted leaf: one drawn block alone in its own configuration, driven
+  through kit buffers (``column_read``, ``sa_offset_drawn``, ``decoder_wordline``,
+  ``control_sae``, ``io_flop``, ``power_up``).
+- extracted column and power block: the hold bench's thirty schematic cells on the sleep levels
+  of the extracted power block and array.
 - schematic: a block bench on schematic cells (``cell_snm``, ``cell_write``, ``sa_offset``).
-- model, against the extracted column: the Python model fitted at the corner from block runs,
-  with the extracted column simulated in the same bench.
+- model, against the extracted column and periphery: the Python model fitted at the corner from
+  block runs, with the extracted column and periphery simulated in the same bench.
 - RTL or routed netlist: the sequencer's Icarus benches and its OpenROAD flow.
 
 The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
@@ -202,7 +206,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
 ``make datasheet RUN=<commit> SIGNOFF_DIR=<the run's build/signoff>``.
 
 .. begin figures table
-.. generated by scripts/datasheet_table.py from run 69834c5 (do not edit by hand)
+.. generated by scripts/datasheet_table.py from run 4e4954f (do not edit by hand)
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +233,8 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 512 (tt)
      - 0 bits
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - function
      - at least 512
      - 512
@@ -241,68 +245,68 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 512 (tt)
      - 0 bits
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - supply_current
      - at most 400
-     - 182.2
+     - 215.0
      -
      -
      -
      -
-     - 182.2 (tt)
-     - 217.8 uA
+     - 215.0 (tt)
+     - 185.0 uA
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - access_time
      - at most 5
-     - 1.64
-     - 2.53
-     - 1.28
-     - 1.94
-     - 2.10
-     - 2.53 (ss_cold)
-     - 2.47 ns
+     - 2.01
+     - 3.12
+     - 1.56
+     - 2.38
+     - 2.56
+     - 3.12 (ss_cold)
+     - 1.88 ns
      - met
-     - extracted column
-     - 69834c5
+     - extracted column and periphery
+     - 4e4954f
    * - access_time_stretch
      - at most 3.5
-     - 1.64
+     - 2.01
      -
      -
      -
      -
-     - 1.64 (tt)
-     - 1.86 ns
+     - 2.01 (tt)
+     - 1.49 ns
      - stretch, met
-     - extracted column
-     - 69834c5
+     - extracted column and periphery
+     - 4e4954f
    * - storage_node_rise
      - at most 300
-     - 169.7
+     - 173.6
+     - 131.7
+     - 224.7
+     - 170.8
      - 128.0
-     - 219.7
-     - 166.6
-     - 124.5
-     - 219.7 (ff_hot)
-     - 80.31 mV
+     - 224.7 (ff_hot)
+     - 75.32 mV
      - met
-     - extracted column
-     - 69834c5
+     - extracted column and periphery
+     - 4e4954f
    * - bitline_split
      - at least 150
-     - 946.1
-     - 881.7
-     - 1068.3
-     - 973.3
-     - 733.3
-     - 733.3 (fs_cold)
-     - 583.3 mV
+     - 1082.4
+     - 1039.5
+     - 1189.7
+     - 1088.5
+     - 853.8
+     - 853.8 (fs_cold)
+     - 703.8 mV
      - stretch, met
-     - extracted column
-     - 69834c5
+     - extracted column and periphery
+     - 4e4954f
    * - sa_offset_sigma
      - at most 10
      - 5.97
@@ -314,7 +318,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 2.66 mV
      - stretch, met
      - schematic
-     - 69834c5
+     - 4e4954f
    * - read_snm, -20 C
      - at least 50
      - 372.6
@@ -326,7 +330,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 240.5 mV
      - met
      - schematic
-     - 69834c5
+     - 4e4954f
    * - read_snm, 85 C
      - at least 50
      - 338.9
@@ -338,55 +342,55 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 218.8 mV
      - met
      - schematic
-     - 69834c5
+     - 4e4954f
    * - write_trip, -20 C
      - at least 300
-     - 610.0
-     - 460.6
-     - 708.6
-     - 586.7
-     - 399.8
-     - 399.8 (fs_cold, -20 C)
-     - 99.79 mV
+     - 609.8
+     - 460.7
+     - 708.7
+     - 587.1
+     - 399.9
+     - 399.9 (fs_cold, -20 C)
+     - 99.87 mV
      - met
      - schematic
-     - 69834c5
+     - 4e4954f
    * - write_trip, 85 C
      - at least 300
-     - 592.9
+     - 593.1
      - 452.3
      - 700.1
-     - 580.0
-     - 386.6
-     - 386.6 (fs_cold, 85 C)
-     - 86.62 mV
+     - 579.8
+     - 386.4
+     - 386.4 (fs_cold, 85 C)
+     - 86.42 mV
      - met
      - schematic
-     - 69834c5
+     - 4e4954f
    * - powerdown_current
      - at most 2
-     - 0.00361
-     - 0.0031
-     - 0.0191
-     - 0.00714
-     - 0.00308
-     - 0.0191 (ff_hot)
+     - 0.000203
+     - 6.02e-05
+     - 0.0156
+     - 0.00402
+     - 1.34e-05
+     - 0.0156 (ff_hot)
      - 1.98 uA
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - powerdown_current_stretch
      - at most 0.5
-     - 0.00361
-     - 0.0031
-     - 0.0191
-     - 0.00714
-     - 0.00308
-     - 0.0191 (ff_hot)
-     - 0.481 uA
+     - 0.000203
+     - 6.02e-05
+     - 0.0156
+     - 0.00402
+     - 1.34e-05
+     - 0.0156 (ff_hot)
+     - 0.484 uA
      - stretch, met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - retained_bits
      - at least 256
      - 256
@@ -397,32 +401,32 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 256 (tt)
      - 0 bits
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - wakeup_time
      - at most 50
-     - 22.07
-     - 23.11
-     - 21.73
-     - 22.42
-     - 22.47
-     - 23.11 (ss_cold)
-     - 26.89 ns
+     - 22.54
+     - 23.65
+     - 22.02
+     - 22.98
+     - 23.02
+     - 23.65 (ss_cold)
+     - 26.35 ns
      - met
-     - schematic, extracted column
-     - 69834c5
+     - extracted column and periphery, sequencer RTL
+     - 4e4954f
    * - model_access_agreement
      - at most 15
-     - 6.64
-     - 4.17
-     - 7.62
-     - 5.24
-     - 7.30
-     - 7.62 (ff_hot)
-     - 7.38 %
+     - 8.41
+     - 7.39
+     - 6.21
+     - 7.33
+     - 9.56
+     - 9.56 (fs_cold)
+     - 5.44 %
      - met
-     - model, against the extracted column
-     - 69834c5
+     - model, against the extracted column and periphery
+     - 4e4954f
    * - sequencer_bench
      - at most 0
      - 0
@@ -434,7 +438,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 0 failures
      - met
      - RTL
-     - 69834c5
+     - 4e4954f
    * - sequencer_reset
      - at most 0
      - 0
@@ -446,7 +450,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 0 outputs
      - met
      - RTL
-     - 69834c5
+     - 4e4954f
    * - sequencer_setup_slack
      - at least 0
      - 4.36
@@ -458,7 +462,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 4.36 ns
      - met
      - routed netlist
-     - 69834c5
+     - 4e4954f
    * - sequencer_hold_slack
      - at least 0
      - 0.217
@@ -470,7 +474,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 0.217 ns
      - met
      - routed netlist
-     - 69834c5
+     - 4e4954f
    * - sequencer_route_violations
      - at most 0
      - 0
@@ -482,7 +486,7 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 0 violations
      - met
      - routed netlist
-     - 69834c5
+     - 4e4954f
    * - wake_write_bits
      - at least 16
      - 16
@@ -493,8 +497,8 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 16 (tt)
      - 0 bits
      - met
-     - schematic, extracted column
-     - 69834c5
+     - extracted column and periphery, sequencer RTL
+     - 4e4954f
    * - function_short
      - at least 64
      - 64
@@ -505,80 +509,140 @@ The table is written by ``scripts/datasheet_table.py`` from a sign-off run's
      - 64 (tt)
      - 0 bits
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - vssa_drift
      - at most 1
-     - 0.0132
-     - 0.0009
-     - 0.175
-     - 0.0677
-     - 0.0035
-     - 0.175 (ff_hot)
-     - 0.825 mV
+     - 0.0039
+     - 0.0
+     - 0.0267
+     - 0.0834
+     - 0.0014
+     - 0.0834 (sf_hot)
+     - 0.917 mV
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - vddp_drift
      - at most 1
-     - 0.16
-     - 0.0435
-     - 0.138
-     - 0.0784
-     - 0.0648
-     - 0.16 (tt)
-     - 0.84 mV
+     - 0.0077
+     - 0.0039
+     - 0.512
+     - 0.382
+     - 0.0116
+     - 0.512 (ff_hot)
+     - 0.488 mV
      - met
-     - schematic, extracted column, gate-level sequencer
-     - 69834c5
+     - extracted column and periphery, gate-level sequencer
+     - 4e4954f
    * - hold_margin
      - at least 100
-     - 590.7
-     - 513.7
-     - 610.4
-     - 488.7
-     - 492.3
-     - 488.7 (sf_hot)
-     - 388.7 mV
+     - 587.7
+     - 514.2
+     - 609.1
+     - 487.3
+     - 491.9
+     - 487.3 (sf_hot)
+     - 387.3 mV
      - met
-     - schematic, extracted column
-     - 69834c5
+     - extracted column and power block
+     - 4e4954f
    * - hold_margin_fs_hot, 85 C
      - at least 100
      -
      -
      -
      -
-     - 386.5
-     - 386.5 (fs_cold, 85 C)
-     - 286.5 mV
+     - 377.5
+     - 377.5 (fs_cold, 85 C)
+     - 277.5 mV
      - met
-     - schematic, extracted column
-     - 69834c5
+     - extracted column and power block
+     - 4e4954f
    * - sense_margin_sigmas (goal)
      - at least 6
-     - 158.4
-     - 168.8
-     - 145.5
-     - 146.6
-     - 144.0
-     - 99.85 (worst over worst)
-     - 93.85
+     - 181.2
+     - 199.0
+     - 162.0
+     - 163.9
+     - 167.6
+     - 116.3 (worst over worst)
+     - 110.3
      - met
-     - extracted column and schematic
-     - 69834c5
+     - extracted column and periphery and schematic
+     - 4e4954f
    * - column_split
      - at least 150
-     - 775.0
-     - 557.0
-     - 1043.6
-     - 664.4
-     - 531.5
-     - 531.5 (fs_cold)
-     - 381.5 mV
+     - 744.6
+     - 534.4
+     - 1003.6
+     - 637.2
+     - 510.9
+     - 510.9 (fs_cold)
+     - 360.9 mV
      - met
      - extracted column
-     - 69834c5
+     - 4e4954f
+   * - drawn_sa_offset_sigma
+     - at most 10
+     -
+     -
+     - 10.88
+     -
+     -
+     - 10.88 (ff_hot)
+     - -0.878 mV
+     - stretch, not met
+     - extracted column
+     - 4e4954f
+   * - wordline_rise
+     - at most 0.5
+     - 0.274
+     - 0.4
+     - 0.219
+     -
+     -
+     - 0.4 (ss_cold)
+     - 0.1 ns
+     - met
+     - extracted row decoder
+     - 4e4954f
+   * - sae_delay
+     - at most 0.45
+     - 0.23
+     - 0.345
+     - 0.184
+     -
+     -
+     - 0.345 (ss_cold)
+     - 0.105 ns
+     - met
+     - extracted control
+     - 4e4954f
+   * - io_hold_margin
+     - at least 0.2
+     - 0.315
+     - 0.247
+     - 0.344
+     -
+     -
+     - 0.247 (ss_cold)
+     - 0.0465 ns
+     - met
+     - extracted io
+     - 4e4954f
+   * - vddp_rise
+     - at most 2.5
+     - 1.20
+     - 1.87
+     - 1.33
+     -
+     -
+     - 1.87 (ss_cold)
+     - 0.634 ns
+     - met
+     - extracted power block
+     - 4e4954f
 
 .. end figures table
 
@@ -588,63 +652,127 @@ Sense margin
 A read is safe when the bitline split at sense enable is many times the sense amplifier's offset
 sigma. We state the margin as the split at sense enable (``bitline_split``, extracted column) over the amplifier's
 offset sigma (``sa_offset_sigma``, 30 samples of the schematic amplifier). Corner by corner it is
-144 to 169 sigma, and the worst split over the worst sigma, which is how the sign-off goal
-``sense_margin_sigmas`` takes it, is 733.3 mV over 7.34 mV, or 99.8 sigma, against at least 6.
+162 to 199 sigma in run 4e4954f, and the worst split over the worst sigma, which is how the
+sign-off goal ``sense_margin_sigmas`` takes it, is 853.8 mV over 7.34 mV, or 116.3 sigma, against
+at least 6.
 
 The split is far above the 150 mV that the plan aimed at, because sense enable is fired from the
 far end of the dummy wordline through two gates and no delay chain is sized to the split. That
-costs access time and bitline energy, not margin. The offset comes from the schematic amplifier,
-so the drawn amplifier's wire imbalance (4.23 fF against 4.12 fF on its two inputs) is not in the
-sigma yet.
+costs access time and bitline energy, not margin. The drawn amplifier, run with the same
+bisection on the extracted column (``sa_offset_drawn``), has a larger sigma: 9.45 mV at tt, 8.65
+at ss_cold, 10.89 at ff_hot, 9.96 at sf_hot and 8.69 at fs_cold (``make drawn-sa-offset``, commit
+ac3a243), because its devices are drawn as 1 um fingers, whose kit mismatch is larger. It misses
+the 10 mV of ``sa_offset_sigma`` at ff_hot (10.88 mV in run 4e4954f, a stretch row of the
+column's configuration), and the margin with it is still 853.8 mV over 10.89 mV, or 78 sigma.
 
 Power-down current
 ------------------
 
 The power-down current is taken by the macro bench with PD and SLEEP high, CLK low and every
-other input high. The bench solves its operating point asleep, with each cell's high node held,
-presets VSSA and VDDP to those levels after the clock stops, and releases them 3 us before a 1 us
-window, over which it takes the current and the drift of both levels (project rows
-``vssa_drift`` and ``vddp_drift``, at most 1 mV). It was 3.61 nA at tt and 19.1 nA at
-ff_hot (1.98 V, 85 C) in run 69834c5, against the 2 uA limit and the 0.5 uA stretch row, and all
-256 bits read back intact afterwards at every corner. The gate-level sequencer's own share, which
-the bench meters apart, was 0.32 nA at tt and 4.0 nA at ff_hot.
+other input high, with gmin at 1e-15 S, because ngspice's default of 1e-12 S across every junction
+adds about 9 pA a cell, more than a cell leaks at tt or cold. The bench solves its operating point
+asleep, with each cell's high node held, presets VSSA and VDDP to those levels after the clock
+stops, and releases them 30 us before a 1 us window, over which it takes the current and the drift
+of both levels (project rows ``vssa_drift`` and ``vddp_drift``, at most 1 mV). In run 4e4954f it
+was 0.203 nA at tt, 0.060 at ss_cold, 15.6 at ff_hot (1.98 V, 85 C), 4.02 at sf_hot and 0.013 at
+fs_cold, against the 2 uA limit and the 0.5 uA stretch row, and all 256 bits read back intact
+afterwards at every corner. The gate-level sequencer's own share was 0.088 nA at tt and 3.74 nA at
+ff_hot. At the cold corners the window still reads tens of picoamperes low, because some nodes of
+the sleeping periphery take far longer than 30 us to settle at these currents (at fs_cold the
+figure is under the sequencer's own share).
 
-The array sets the rest of the figure. The sleep-leakage bench meters each block's supply on the settled
-levels (Sleep-state leakage, ``make sleep-leakage``, run 9194148), and the table below is taken
-from it:
+The settled split by block comes from the operating point of the sleep-leakage bench, which meters
+each block's supply (Sleep-state leakage, ``make sleep-leakage``, run 46e924c, with the io block
+still a schematic and the sequencer left out):
 
 .. list-table::
    :header-rows: 1
 
    * - Block (nA)
      - tt
+     - ss_cold
      - ff_hot
+     - sf_hot
+     - fs_cold
    * - array
-     - 1.94
-     - 12.51
+     - 0.059
+     - 0.007
+     - 10.714
+     - 2.854
+     - 0.010
    * - io (flip-flops and output isolation)
-     - 0.79
-     - 1.62
+     - 0.033
+     - 0.007
+     - 0.694
+     - 0.218
+     - 0.009
    * - decoder
-     - 0.26
-     - 0.46
+     - 0.000
+     - 0.000
+     - 0.081
+     - 0.081
+     - 0.000
    * - control
-     - 0.14
-     - 0.26
+     - 0.002
+     - 0.000
+     - 0.057
+     - 0.050
+     - 0.001
    * - power (headers, footer, buffers)
-     - 0.03
-     - 0.66
+     - 0.005
+     - 0.001
+     - 0.678
+     - 0.080
+     - 0.001
    * - total
-     - 3.17
-     - 15.51
+     - 0.100
+     - 0.015
+     - 12.224
+     - 3.283
+     - 0.020
 
-The output isolation gates no longer dominate, because their SLEEP PMOS is hvt. The source bias
-cuts the array's leakage by 14.1% at tt, 8.2% at ss_cold, 54.6% at ff_hot, 63.0% at sf_hot and
-23.8% at fs and 85 C, against the same array with VSSA tied to ground. That is far below the 90%
-aimed at. The off pull-up of each cell keeps VDD on its gate and source whatever VSSA does, and it
-sets a floor that the bias cannot touch. Only a pull-up that leaks less (hvt, or a longer channel)
-would cut more, and that changes the cell and its write margin. The split at fs_cold did not
-finish, and both shortfalls stand in ``signoff/pending``.
+The array sets the figure at the hot corners. The source bias cuts its leakage by 79.7% at tt,
+90.2% at ss_cold, 58.6% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C,
+against the same array with VSSA tied to ground. At the hot corners the off pull-up of each cell,
+with VDD on its gate and source whatever VSSA does, sets a floor that the bias cannot touch. hvt
+pull-ups cut the array's share at ff_hot from 10.7 to 4.4 nA, but at ss_cold the hold bench no
+longer gave a figure with them, so the cell keeps its standard pull-ups (design notes).
+
+What a hub gains is best seen against the register file that AGORAM replaces. The macro bench holds
+two of the kit's sky130_fd_sc_hd__dfxtp_1, one storing 0 and one 1 with their clock low, and scales
+them to 256 flops:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - AGORAM asleep (nA)
+     - 256 dfxtp_1 (nA)
+     - Ratio
+   * - tt
+     - 0.203
+     - 2.22
+     - 10.9
+   * - ss_cold
+     - 0.060
+     - 0.64
+     - 10.7
+   * - ff_hot
+     - 15.6
+     - 59.2
+     - 3.8
+   * - sf_hot
+     - 4.02
+     - 16.7
+     - 4.1
+   * - fs_cold
+     - 0.013
+     - 0.62
+     - 46.5
+
+The figures are from run 4e4954f. The register file also needs its read multiplexer, which is
+left out. The ratio is short of the 10 aimed at at the hot corners, and the cold ratios read high
+with the window's low reading. The cut and the ratio stand in ``signoff/pending``.
 
 Sleep levels and the footer's start-up
 --------------------------------------
@@ -743,9 +871,10 @@ Retention margin
 
 The hold bench places thirty schematic cells with their own mismatch draws beside the power block
 and the whole extracted array, on the sleep levels that the deck solves, with the wordline
-clamped. VSSA settles highest at fs and 85 C (493 mV), and the hold margin is lowest there,
-386.5 mV against at least 100 mV. The butterflies below are drawn by ``make plots`` from the hold
-bench's traces in run 69834c5.
+clamped. VSSA settles highest at fs and 85 C (491 mV in the sleep-leakage run 46e924c), and the
+hold margin is lowest there,
+377.5 mV against at least 100 mV. The butterflies below are drawn by ``make plots`` from the hold
+bench's traces in run 4e4954f.
 
 .. image:: plots/hold_butterfly.png
 
@@ -754,7 +883,7 @@ Read stability
 
 The read butterflies have the wordline and both bitlines at the VDDP that the macro's own headers
 give. Read SNM is weakest at sf and 85 C (fast NMOS, slow PMOS, 1.62 V), 268.8 mV against at least
-50 mV, in run 69834c5. The plot is drawn by ``make plots`` from that run's curves.
+50 mV, in run 4e4954f. The plot is drawn by ``make plots`` from that run's curves.
 
 .. image:: plots/read_butterfly.png
 
@@ -795,16 +924,44 @@ resolves about 1.2 ns later. The hub must take Q only after the access time.
 
 .. image:: plots/wakeup.png
 
-Drawn column
+Drawn blocks
 ------------
 
-The critical column is drawn by ``layout/agoram_column.py`` under the kit's ordinary logic rules.
-It is 2.61 um wide, the pitch at which sixteen columns sit side by side, and 102.34 um tall, with
-the sense amplifier, write driver and precharge at the bottom and the sixteen cells above. It is
-clean in DRC and LVS, and every bench that reads or holds data simulates its extraction. The
-picture (``make picture``) is cut into four pieces, from the bottom left to the top right.
+Every block of the macro is drawn by its own klayout.db script under the kit's ordinary logic
+rules, clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and every bench of the
+macro simulates its extraction. Each leaf is drawn in the column's y coordinates for the
+architecture's floorplan, so that the whole macro can be assembled beside the sixteen columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Outline (um)
+     - Its own row on the extraction (run 4e4954f)
+   * - column (``layout/agoram_column.py``)
+     - 2.61 x 102.34, sixteen side by side
+     - bitline split at least 150 mV: 510.9 mV at fs_cold
+   * - row decoder (``layout/agoram_row_decoder.py``)
+     - 11.26 x 102.34
+     - wlp to the selected wordline at 90%, at most 0.5 ns: 0.400 ns at ss_cold
+   * - control (``layout/agoram_control.py``)
+     - 12.45 x 30.00
+     - dummy wordline to SAE, at most 0.45 ns: 0.346 ns at ss_cold
+   * - io (``layout/agoram_io.py``)
+     - 65.25 x 17.53
+     - hold margin at a 0.5 ns launch, at least 0.2 ns: 0.247 ns at ss_cold
+   * - power (``layout/agoram_power.py``)
+     - 10.70 x 102.34
+     - PD falling to VDDP at 90%, at most 2.5 ns: 1.866 ns at ss_cold
+
+The column and the four leaves take 8,041 um2 before the top's straps. The whole macro, assembled
+with its LEF and its own extraction, is not built yet. The column's picture (``make picture``) is
+cut into four pieces, from the bottom left to the top right, and the leaves stand beside it, left
+to right: power, row decoder, the column, control and io.
 
 .. image:: agoram_column.png
+
+.. image:: agoram_leaves.png
 
 Model
 -----
@@ -832,5 +989,7 @@ whole macro in the macro bench at ff_hot. The model leaves the io, decoder and c
 Not covered yet
 ---------------
 
-- The drawn sense amplifier's offset, and the leakage split at fs_cold.
+- The whole macro assembled from the drawn blocks, its LEF and its own extraction. Until then the
+  access and sleep figures come from the blocks' own extractions joined by the top netlist, with
+  the sleep line's wire estimated.
 - A column multiplexer and replica-bitline sense timing, which follow later.
