@@ -276,6 +276,13 @@ The model's power-down current leaves out the io, decoder and control blocks, wh
 Its settled VSSA agrees with the macro bench's to within 2.1 mV at every corner (304.9 mV at tt
 and 353.5 mV at ff_hot in run b42c3bc).
 
+The table above was made at ngspice's default gmin, whose 1e-12 S across every junction is more
+than a cell leaks at tt or cold. Since commit 4953404 the leakage deck runs at gmin 1e-15. In run
+4e4954f the model's power-down current (array and power block) was then 0.076 nA at tt, 0.0084 nA
+at ss_cold, 11.2 nA at ff_hot, 2.93 nA at sf_hot and 0.010 nA at fs_cold, with VSSA settling at
+279.2, 323.3, 353.8, 259.6 and 338.3 mV. The array's share at ff_hot, 10.46 nA, is within 3% of
+the 10.71 nA that the sleep-leakage bench metered (run 46e924c).
+
 Sweeps
 ------
 
