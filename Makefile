@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
         crossings model-sweeps vssa-settling drawn-sa-offset wakeup-trace datasheet plots test clean
 
 all: build
-	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 2 CPU minutes, 2.7 GB)."
-	@echo "The full checkerboard with power-down is 'make macro' (about 14 CPU minutes); 'make test' is all of CI."
+	@echo "Running the whole macro for eight cycles at tt (benches/macro_short.sp, about 2.5 CPU minutes, 2.8 GB)."
+	@echo "The full checkerboard with power-down is 'make macro' (about 18 CPU minutes); 'make test' is all of CI."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro_short --corner tt; status=$$?; \
 	echo "macro_short took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -61,7 +61,7 @@ benches/wakeup_trace.sp: scripts/gen_wakeup_trace.py scripts/gen_wakeup_bench.py
 	$(PYTHON) $< $@
 
 macro: build
-	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 14 CPU minutes, 2.7 GB)."
+	@echo "Running the macro bench at tt: 64 accesses, power-down and wake (about 18 CPU minutes, 2.8 GB)."
 	@start=$$(date +%s); signoff sim $(CONFIG) macro --corner tt; status=$$?; \
 	echo "macro took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -85,7 +85,7 @@ reset-write: build
 	signoff sim $(CONFIG) reset_write --corner ff_hot --out build/recorded/reset_write
 
 hold-sweep: build
-	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns (about 10 CPU minutes on 3 cores)."
+	@echo "Running the input-hold sweep at ss_cold and ff_hot, launch 0.3 to 0.5 ns, drawn blocks extracted (about 7 CPU minutes on 3 cores)."
 	$(PYTHON) scripts/hold_sweep.py -j 3 --run $(RUN)
 
 drawn-sa-offset: build
@@ -93,7 +93,7 @@ drawn-sa-offset: build
 	signoff sim -j 2 signoff/column.toml sa_offset_drawn --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/recorded/sa_offset_drawn
 
 sleep-leakage: build
-	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 5 CPU minutes a corner at tt and far more cold, 2.5 GB a run, 2 at once)."
+	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 8 CPU minutes at tt and up to 29 cold, 2.5 GB a run, 2 at once)."
 	$(PYTHON) scripts/sleep_table.py -j 2
 
 crossings: build

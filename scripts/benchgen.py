@@ -75,9 +75,8 @@ def hub_and_macro(title, generator, reset_note, clock_points, sources, sequencer
 
 def wire_estimates(prefix=""):
     """Deck lines that put the estimated wires on the macro's nets, named with prefix (xm. inside the macro)."""
-    lines = ["* wire estimates of the nets that no drawn block carries", f".include {WIRE_ESTIMATES}"]
-    lines.append(f"xwire_slp {prefix}slp 0 agoram_sleep_wire")
-    return lines
+    return ["* wire estimates of the nets that no drawn block carries", f".include {WIRE_ESTIMATES}",
+            f"xwire_slp {prefix}slp 0 agoram_sleep_wire"]
 
 
 def read_checks(total, probe, data, at, low, high):

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from benchgen import (BITS, LAUNCH, MAX_STEP, PERIOD, RAMP, SAMPLE, SEQUENCER_GATES, WORDS, control_end,
-                     gate_level_reset, gear_integration, hub_and_macro, low_gmin, pattern, read_checks, skip_plain_newton,
-                     sleep_preset)
+                     gate_level_reset, gear_integration, hub_and_macro, low_gmin, pattern, read_checks,
+                     skip_plain_newton, sleep_preset)
 
 FIRST_EDGE = 20.0      # ns
 INPUTS_LOW = 10.0      # ns, where the inputs leave the high level they hold at the operating point
