@@ -263,13 +263,9 @@ rusage time space
 
 def wire_capacitance(netlist, net="bl", cell="agoram_column"):
     """Sum of the extracted capacitors on one net of the drawn column."""
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"{netlist}: no subcircuit {cell}")
     total = 0.0
     found = 0
-    for line in match.group(0).splitlines():
+    for line in subcircuit(Path(netlist).read_text(), cell, netlist).splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0][0] in "cC" and net in (fields[1], fields[2]):
             total += spice_number(fields[3])
