@@ -974,11 +974,12 @@ The model's split at SAE is 34 to 48% above the column's, because the cell curre
 wordline's rise, so its margin in sigmas is optimistic by that ratio. The column's own split is
 the one that the Sense margin section quotes.
 
-The records too long for CI are model sweeps (``make model-sweeps``, commit 3768495). The
-probability of a failed read stays below the model's 1e-12 floor over the whole supply and
-temperature range, with the margin set by the cell current's spread. The array and the power
-block draw 2.3 nA at tt up to 25 C and 13.7 nA at ff with 1.98 V and 85 C, against 15.8 nA for the
-whole macro in the macro bench at ff_hot. The model leaves the io, decoder and control blocks out.
+The records too long for CI are model sweeps (``make model-sweeps``, commit e73a87a, gmin at
+1e-15). The probability of a failed read stays below the model's 1e-12 floor over the whole supply
+and temperature range, with the margin set by the cell current's spread. The array and the power
+block draw 0.08 nA at tt and 25 C, 4.1 nA at tt and 85 C and 11.2 nA at ff with 1.98 V and 85 C,
+against 15.6 nA for the whole macro in the macro bench at ff_hot (run 4e4954f). The model leaves
+the io, decoder and control blocks and the sequencer out.
 
 .. image:: model_bitline.png
 

@@ -291,17 +291,19 @@ temperature at tt, and over temperature at tt and ff_hot for the power-down curr
 full bench once at tt for the bitline plot. ``model/sweeps.py`` writes the figures of every run
 into ``doc/model_sweeps.csv`` and draws the plots below.
 
-The runs below are from ``make model-sweeps`` at commit 3768495, 26 runs in 18 minutes with two at
-a time (31.4 CPU minutes).
+The runs below are from ``make model-sweeps`` at commit e73a87a, with the column and the
+periphery drawn and the leakage deck at gmin 1e-15.
 
-At tt the read margin grows with the supply, from about 14.4 sigmas at 1.62 V to about 20 at
+At tt the read margin grows with the supply, from about 14.7 sigmas at 1.62 V to about 20.6 at
 1.98 V, and hardly depends on temperature. The spread of the cell current (5 to 8%) sets it, since
 the split is more than a hundred offset sigmas, so the margin is close to the inverse of that
 spread. The probability of a failed read is below the 1e-12 floor at every point.
 
-Asleep, the model's VSSA settles between 290 and 370 mV. The array and the power block draw about
-2.3 nA at tt from -20 to 25 C and 6.4 nA at 85 C, and 13.7 nA at ff with 1.98 V and 85 C, which is
-the specification's condition for the 2 uA limit.
+Asleep, the model's VSSA settles between 275 and 355 mV. The array and the power block draw
+0.03 nA at tt and -20 C, 0.08 nA at 25 C, 0.35 nA at 50 C and 4.1 nA at 85 C, and 11.2 nA at ff
+with 1.98 V and 85 C, which is the specification's condition for the 2 uA limit. At commit 3768495,
+with ngspice's default gmin, the same sweep gave 2.3 nA at tt from -20 to 25 C, which was the
+simulator's floor, and 13.7 nA at ff_hot.
 
 .. image:: model_read_fail.png
 
