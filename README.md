@@ -148,7 +148,8 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
   and 8.69 at fs_cold, against 5.1 to 7.3 mV for the schematic amplifier and the 10 mV of
   `sa_offset_sigma`. CI runs it at ff_hot as a stretch row of `signoff/column.toml`.
 - `make vssa-settling`, `make wakeup-trace` and `make model-sweeps` make the datasheet's settling,
-  wake-up and model plots (runs 8d29332, 6be7be6 and 3768495).
+  wake-up and model plots (runs 8d29332 and 6be7be6, and commit e73a87a for the model, at gmin 1e-15
+  with the drawn blocks).
 
 ### CPU time and memory
 
