@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the AGORAM clock buffer, access pulses and sense timing (cells/agoram_control.sp) under the decoder strip."""
+"""Draws the AGORAM clock, access pulses and sense timing (cells/agoram_control.sp) beside the column periphery."""
 
 import klayout.db as db
 

@@ -45,8 +45,10 @@ extractions in `read_access`, `macro`, `macro_short`, `wakeup` and `model`, and 
 passed, every drawn configuration ended in SIGNOFF PASS, and `signoff/agoram.toml` failed only on
 planted faults: the three that no bench catches, and `write_pulse_on_reads`, a slip in the control
 block's netlist alone, which no longer reaches the benches now that the control is simulated from
-its drawing. Its drawn twin `write_pulse_on_reads_drawn` was caught. All four misses are listed in
-`signoff/pending` from commit 080e087 on, and FINALRUN
+its drawing. Its drawn twin `write_pulse_on_reads_drawn` was caught. With all four misses listed in
+`signoff/pending`, `.ci/run` on a clean clone of commit c72c7cc gave every figure of run 4e4954f
+again, ended in SIGNOFF OPEN for `signoff/agoram.toml` and SIGNOFF PASS for the five drawn
+configurations, and exited 0 in 30 min 29 s and 175.6 CPU minutes.
 
 The rows at their worst corner were:
 
@@ -154,8 +156,9 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
 ### CPU time and memory
 
 Run 4e4954f took 31 min 23 s of wall time on 8 cores and 178.8 CPU minutes in all (user and
-system time of `.ci/run`, apt and pip included), against about 30 minutes and 150 CPU minutes
-aimed at, so it stands in `signoff/pending`. On 2 cores it would take about 95 minutes. `make test`
+system time of `.ci/run`, apt and pip included), and the run of commit c72c7cc 30 min 29 s and
+175.6 CPU minutes, against about 30 minutes and 150 CPU minutes aimed at, so the cost stands in
+`signoff/pending`. On 2 cores it would take about 95 minutes. `make test`
 runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
 machine's 23 GB, never more than the cores), and each whole-macro run peaked at 2.81 GB. The table
 gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
