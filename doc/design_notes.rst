@@ -648,8 +648,9 @@ hvt pull-ups tried and not kept
 -------------------------------
 
 The cell's pull-ups were tried in pfet_01v8_hvt at the same 0.63/0.23 um, in the netlist and the
-drawn column (branch hvt, on commit bc0c601 and then merged with e1799e3's parent). The column
-stayed clean in DRC and LVS. Against the standard pull-ups:
+drawn column, as uncommitted changes to a work tree of commit bc0c601 (the margin runs) and of
+commit 1a8d727 (the sleep runs), both two-line changes to ``cells/agoram_bitcell.sp`` and
+``PULL_UP`` in ``layout/agoram_column.py``. The column stayed clean in DRC and LVS. Against the standard pull-ups:
 
 .. list-table::
    :header-rows: 1
