@@ -622,7 +622,7 @@ the 1 us window at tt, sf_hot and fs_cold (against at most 1 mV in ``vddp_drift`
 current came out at -0.026 nA at tt and -1.32 nA at fs_cold (sign-off run of commit 3e1748e). With
 30 us from the release to the window the drifts were 0.011 mV at tt and 0.007 mV at fs_cold, and
 the currents 0.208 nA and 0.0074 nA, at 983 s and 1064 s of analysis against 1078 s and 1134 s
-(scratch runs of commit 3e1748e with the longer dwell). A quiet dwell costs little. At the cold
+(scratch runs with the longer dwell on the layouts of that sign-off run). A quiet dwell costs little. At the cold
 corners the window still reads tens of picoamperes low against the settled operating point of
 ``sleep_leakage``, whose figures the datasheet gives for the split by block.
 
