@@ -3,7 +3,7 @@
 
 import klayout.db as db
 
-from drawing import HALF, Sketch, write_gds
+from drawing import HALF, Frame, Sketch, write_gds
 
 # Floorplan
 #
@@ -39,11 +39,10 @@ X_SAE = 12.15
 PINS_RIGHT = {"sae": 23.305, "wp": 24.64, "pre_b": 29.64}
 
 
-class Row:
+class Row(Frame):
     """Local heights u from the vss tap (u = 0) to the N+ tap (u = height); a flipped row runs down."""
 
     def __init__(self, s, y_bottom, n_band, p_band, down, levels=3):
-        self.s, self.down = s, down
         self.n_top = 0.475 + n_band
         # Only wide pads sit on the outer levels, so the gap keeps just the licon spacing to diffusion.
         self.a = self.n_top + 0.275
@@ -54,18 +53,7 @@ class Row:
         self.p_top = self.p_bottom + p_band
         self.rail = self.p_top - 0.145
         self.height = self.p_top + 0.475
-        self.y0 = y_bottom + self.height if down else y_bottom
-
-    def y(self, u):
-        return self.y0 - u if self.down else self.y0 + u
-
-    def box(self, layer, x1, u1, x2, u2):
-        self.s.box(layer, x1, self.y(u1), x2, self.y(u2))
-
-    def square(self, layer, x, u, half):
-        self.box(layer, x - half, u - half, x + half, u + half)
-
-    mcon = Sketch.mcon
+        super().__init__(s, y_bottom + self.height if down else y_bottom, down)
 
     def via(self, x, u):
         """via with pads long in x, clear of the tracks on the next level."""
@@ -100,10 +88,10 @@ class Row:
         # supplies up to the lanes
         for x, u in ((LANES["vss"], 0.0), (LANES["vddp"], self.rail)):
             self.via(x, u)
-            self.s.via2(x, self.y(u))
+            self.sketch.via2(x, self.y(u))
         self.mcon(LANES["vdd"], self.height)
         self.via(LANES["vdd"], self.height)
-        self.s.via2(LANES["vdd"], self.y(self.height))
+        self.sketch.via2(LANES["vdd"], self.y(self.height))
 
     # devices
     def island(self, cols, gates, wn, wp, length=0.15):

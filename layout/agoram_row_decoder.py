@@ -4,7 +4,7 @@
 import klayout.db as db
 
 import agoram_column as column
-from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Sketch, finger, grid, strip, write_gds
+from drawing import ENDCAP, HALF, LABELS, TAP_HEIGHT, Frame, Sketch, finger, grid, strip, write_gds
 
 # Floorplan
 #
@@ -36,26 +36,6 @@ def supply(s, x, y):
     s.mcon(x, y)
     via(s, x, y)
     s.via2(x, y)
-
-
-class Frame:
-    """Local coordinates of one stage or row, drawn upwards from y0 or mirrored downwards from it."""
-
-    def __init__(self, sketch, y0, down=False):
-        self.sketch, self.y0, self.down = sketch, y0, down
-
-    def y(self, local):
-        return self.y0 - local if self.down else self.y0 + local
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.sketch.box(layer, x1, self.y(y1), x2, self.y(y2))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    mcon = Sketch.mcon
-    poly_contact = Sketch.poly_contact
-    via2 = Sketch.via2
 
 
 class Geometry:

@@ -122,6 +122,26 @@ class Shifted:
 
 
 
+class Frame:
+    """Local coordinates of one stage or row, drawn upwards from y0 or mirrored downwards from it."""
+
+    def __init__(self, sketch, y0, down=False):
+        self.sketch, self.y0, self.down = sketch, y0, down
+
+    def y(self, local):
+        return self.y0 - local if self.down else self.y0 + local
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.sketch.box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    mcon = Sketch.mcon
+    poly_contact = Sketch.poly_contact
+    via2 = Sketch.via2
+
+
 def contacts_across(width):
     """Offsets of the licons that fit across a diffusion of this width, 0.34 um apart."""
     count = max(1, int((width - 2 * 0.04 - CONTACT) / 0.34 + 1e-9) + 1)
