@@ -29,7 +29,8 @@ iarray 0 vssa dc 100n
 xslp_n 0 slp 0 0 sky130_fd_pr__nfet_01v8 w=17.96 l=0.15 ad=5.208 as=5.208 pd=36.5 ps=36.5
 xslp_p vdd slp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xslp_pc vdd slp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cwire_slp slp 0 10f
+.include benches/wire_estimates.inc
+xwire_slp slp 0 agoram_sleep_wire
 
 * Leakage-level currents sit below ngspice's default gmin.
 .options gmin=1e-15
