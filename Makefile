@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/agoram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout picture macro sequencer sequencer-tb sequencer-flow reset-write hold-sweep sleep-leakage \
+.PHONY: all build layout kit-rules picture macro sequencer sequencer-tb sequencer-flow reset-write hold-sweep sleep-leakage \
         crossings model-sweeps vssa-settling drawn-sa-offset wakeup-trace datasheet plots test clean
 
 all: build
@@ -156,6 +156,11 @@ build/layout/agoram_row_decoder.gds: layout/agoram_row_decoder.py layout/agoram_
 build/layout/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON_EXE) $< $@
 
+# the kit rules that the sign-off deck does not run, on each drawn leaf (tests/test_kit_rules.py
+# holds them to layout/known_issues)
+kit-rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
+
 picture: doc/agoram_column.png doc/agoram_leaves.png
 
 doc/agoram_column.png: layout/render_column.py build/layout/agoram_column.gds
@@ -172,10 +177,12 @@ JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemTotal:/ { jobs = int($$2 / (3 * 102
           if (jobs > cores) jobs = cores; print (jobs < 1 ? 1 : jobs) }' /proc/meminfo)
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 	@echo "signoff runs $(JOBS) simulations at once, from $$(awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo) GB of memory at 3 GB a whole-macro run"
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "layout/known_issues (kit rules that the sign-off command does not run):"; grep -v '^#' layout/known_issues; \
+	exit $$status
 
 clean:
 	rm -rf build

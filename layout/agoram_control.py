@@ -83,7 +83,9 @@ class Row(Frame):
         self.box("psdm", x1 - 0.125, self.b, x2 + 0.125, self.p_top + 0.135)
         self.box("nsdm", x1 - 0.125, self.p_top + 0.135, x2 + 0.125, self.height + 0.34)
         self.box("nwell", x1 - 0.18, self.p_bottom - 0.18, x2 + 0.18, self.height + 0.385)
-        self.box("npc", x1 - 0.1, self.a - 0.185, x2 + 0.1, self.p_bottom - 0.175)
+        # npc 0.1 past the poly contacts on the outer levels (licon.15), and 0.09 clear of the NMOS
+        # gates below and 0.135 of the PMOS gates above (npc.4)
+        self.box("npc", x1 - 0.1, self.a - 0.185, x2 + 0.1, self.p_bottom - 0.135)
 
         # supplies up to the lanes
         for x, u in ((LANES["vss"], 0.0), (LANES["vddp"], self.rail)):

@@ -27,6 +27,7 @@ WELL_RIGHT = 2.405
 LANE_VSS, LANE_A, LANE_B, LANE_C, LANE_D, LANE_VDDP = 0.15, 0.55, 0.95, 1.35, 1.75, 2.29
 
 STEP = 0.39          # contact row to gate line
+TAP_END = 0.125      # a tap that ends a run stops this far inside its implant, which ends at the edge (nsd.5b, psd.5b)
 ISLAND_GAP = 0.56    # last row of one island to the first of the next
 
 
@@ -81,13 +82,15 @@ class Island:
                 s.diff_contact(X_PCONTACT, y_row)
 
 
-def draw_flop(s, y0):
-    """One flop from the vss rail at y0 up to its vddp rail. Returns the heights that the strip needs."""
+def draw_flop(s, y0, last=False):
+    """One flop from the vss rail at y0 up to its vddp rail. Returns the heights that the strip needs.
+    The last flop of the strip ends its taps short of its right edge."""
+    tap_right = PITCH - TAP_END * last
     got = {}
 
     # substrate tap and vss rail
     y_tap = y0 + 0.4
-    s.box("tap", 0, y_tap - TAP_HEIGHT / 2, PITCH, y_tap + TAP_HEIGHT / 2)
+    s.box("tap", 0, y_tap - TAP_HEIGHT / 2, tap_right, y_tap + TAP_HEIGHT / 2)
     s.box("psdm", 0, y_tap - TAP_HEIGHT / 2 - 0.125, PITCH, y_tap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_tap, HALF)
@@ -221,7 +224,7 @@ def draw_flop(s, y0):
     y_ntap = grid(max(well_bottom + 0.18, p_top + 0.27) + TAP_HEIGHT / 2)
     s.box("nwell", 0, well_bottom, PITCH, y_ntap + TAP_HEIGHT / 2 + 0.18)
     s.box("nwell", WELL_LEFT, p_top, WELL_RIGHT, well_bottom)
-    s.box("tap", 0, y_ntap - TAP_HEIGHT / 2, PITCH, y_ntap + TAP_HEIGHT / 2)
+    s.box("tap", 0, y_ntap - TAP_HEIGHT / 2, tap_right, y_ntap + TAP_HEIGHT / 2)
     s.box("nsdm", 0, y_ntap - TAP_HEIGHT / 2 - 0.125, PITCH, y_ntap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_ntap, HALF)
@@ -271,8 +274,9 @@ def contacts_up(s, x, bottom, width):
     return ys
 
 
-def draw_isolation(s, flop):
-    """The NOR and its dout inverter above a flop. Returns the pin heights and the top edge."""
+def draw_isolation(s, flop, first=False, last=False):
+    """The NOR and its dout inverter above a flop. Returns the pin heights and the top edge. The first
+    and last stages of the strip end their top tap short of the strip's ends."""
     got = {}
     y_p = flop["vdd"] + TAP_HEIGHT / 2 + 0.27
     inverter_p, nor_p = 0.84, 2.0
@@ -331,7 +335,7 @@ def draw_isolation(s, flop):
     for x in (X_INNER, X_NOR_MID):
         s.box("li", x - HALF, y_n, x + HALF, y_tap)
     s.box("nsdm", 0, y_n_top - nor_n - 0.125, PITCH, y_n_top + 0.125)
-    s.box("tap", 0, y_tap - TAP_HEIGHT / 2, PITCH, y_tap + TAP_HEIGHT / 2)
+    s.box("tap", TAP_END * first, y_tap - TAP_HEIGHT / 2, PITCH - TAP_END * last, y_tap + TAP_HEIGHT / 2)
     s.box("psdm", 0, y_tap - TAP_HEIGHT / 2 - 0.125, PITCH, y_tap + TAP_HEIGHT / 2 + 0.125)
     for x in (0.345, 0.805, 1.265, 1.725, 2.185):
         s.square("licon", x, y_tap, HALF)
@@ -454,10 +458,11 @@ def draw_clock(s, flop):
 
 
 def band(s, x1, x2, flop, n_tap_from):
-    """Substrate tap, n-well tap and rails of the flop row across a stretch with no flop."""
+    """Substrate tap, n-well tap and rails of the flop row across a stretch with no flop. Each tap
+    starts TAP_END inside its implant, since the stretch is the strip's left end."""
     for y_tap, kind in ((flop["vss"], "p"), (flop["vdd"], "n")):
         start = x1 if kind == "p" else n_tap_from
-        s.box("tap", start, y_tap - TAP_HEIGHT / 2, x2, y_tap + TAP_HEIGHT / 2)
+        s.box("tap", start + TAP_END, y_tap - TAP_HEIGHT / 2, x2, y_tap + TAP_HEIGHT / 2)
         implant = "psdm" if kind == "p" else "nsdm"
         s.box(implant, start, y_tap - TAP_HEIGHT / 2 - 0.125, x2, y_tap + TAP_HEIGHT / 2 + 0.125)
         xs = [start + 0.3 + 0.46 * k for k in range(int((x2 - start - 0.4) / 0.46) + 1)]
@@ -487,8 +492,8 @@ def build():
     bits = []
     for i in range(16):
         shifted = Shifted(s, i * PITCH, 0)
-        flop = draw_flop(shifted, 0.0)
-        bits.append((flop, draw_isolation(shifted, flop)))
+        flop = draw_flop(shifted, 0.0, last=i == 15)
+        bits.append((flop, draw_isolation(shifted, flop, first=i == 0, last=i == 15)))
     flop = flops[0][2]
     height = bits[0][1]["top"]
 
