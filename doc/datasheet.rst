@@ -929,8 +929,12 @@ Drawn blocks
 
 Every block of the macro is drawn by its own klayout.db script under the kit's ordinary logic
 rules, clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and every bench of the
-macro simulates its extraction. Each leaf is drawn in the column's y coordinates for the
-architecture's floorplan, so that the whole macro can be assembled beside the sixteen columns.
+macro simulates its extraction. Of the kit rules that neither of those runs, the project's own check
+(``layout/kit_rules.py``) finds licon.15 and the implant enclosures nsd.5a/5b and psd.5a/5b met in
+every block, and licon.9 (a poly contact 0.11 um clear of psdm) broken by 154 poly contacts across
+the five blocks, which ``layout/known_issues`` lists; they are not mended. Each leaf is drawn in
+the column's y coordinates for the architecture's floorplan, so that the whole macro can be
+assembled beside the sixteen columns.
 
 .. list-table::
    :header-rows: 1

@@ -217,7 +217,8 @@ extraction gives 16.8 fF of wire on bl and 16.2 fF on blb.
 ![The drawn column, cut into four pieces, bottom left to top right](doc/agoram_column.png)
 
 `signoff/column.toml` signs the column off alone. It asks for zero DRC errors (the kit's KLayout
-deck and Magic's full rules), an LVS match against the column and its four subcells, and one row on
+deck and Magic's full rules, neither of which runs the kit's licon.9, which the column breaks: see
+"Kit rules outside the sign-off deck" below), an LVS match against the column and its four subcells, and one row on
 the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
 buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
 wordline, and takes the worse bitline split. The configuration also plants a missing contact
@@ -273,7 +274,8 @@ where the leaves meet (see `signoff/pending`).
 
 Each leaf has its own configuration of kind analog (`signoff/row_decoder.toml`,
 `signoff/control.toml`, `signoff/io.toml`, `signoff/power.toml`) at tt, ss_cold and ff_hot, with zero
-DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on its
+DRC errors in the kit's KLayout deck and Magic's full rules (the kit rules that neither runs are
+below), an LVS match, and one row on its
 extraction from a short bench that drives it through kit buffers and loads it with its next stage.
 In run 4e4954f each ended in SIGNOFF PASS (the schematic column is from scratch runs made while
 drawing):
@@ -290,6 +292,32 @@ drawing):
 from their extractions. The cells hold devices only. The wire estimates that no drawn block
 carries yet live in `benches/wire_estimates.inc`, which now holds only the sleep line across the
 top (10 fF), and the top netlist `cells/agoram.sp` is still included by the decks, never listed.
+
+### Kit rules outside the sign-off deck
+
+The sign-off command's DRC runs the kit's `sky130A_mr.drc` and Magic's full rules. The deck has no
+check for four of the kit's periphery rules, and Magic's rules passed leaves that broke them:
+licon.15 (npc 0.1 um around a poly contact), licon.9 (a poly contact 0.11 um clear of psdm and
+never under it), and nsd.5a/5b and psd.5a/5b (an implant 0.125 um around the diffusion or tap that
+it dopes, butting edges aside). `layout/kit_rules.py` runs these four on a GDS (`make kit-rules`
+on all five blocks). `tests/test_kit_rules.py` draws the five blocks afresh, runs it, and fails on
+a break that has no row in `layout/known_issues` and on a row under which nothing breaks, and its
+small layouts show each rule flagging the case it is for and passing the legal one beside it.
+`make test` prints that list after `signoff/pending`. Only these four rules are run; this is not an
+audit of all that the deck leaves out.
+
+licon.15, nsd.5a/5b and psd.5a/5b hold on all five blocks. In the control block the npc band of
+each row's gap runs 0.1 um past the gate contacts on its outer levels and stays 0.135 um from the
+PMOS gates. In the io strip each tap that ends a run (both ends of the flop row's two taps, both
+ends of the isolation row's tap) stops 0.125 um inside its implant, which reaches the edge. licon.9
+breaks in all five: 154 poly contacts (21 in the column, 88 in the row decoder, 24 in the control
+block, 16 in the io, 5 in the power block) lie under psdm or less than 0.11 um from it. They stand
+in `layout/known_issues` and are not mended.
+
+These two changes came after run 4e4954f. The control block's extraction is the same as before, and
+the io's differs in four capacitances by at most 1.6 aF (`signoff extract` on both drawings); at
+commit 866b865 `signoff/control.toml` and `signoff/io.toml` ended in SIGNOFF PASS with the figures
+of the table above (sae_delay 0.345 ns and io_hold_margin 0.247 ns at ss_cold).
 
 ### Supply lanes
 
@@ -311,8 +339,9 @@ design notes give the working.
 | `make sequencer` | the sequencer's Icarus bench and reset test through `signoff sim` (`make sequencer-tb` runs them directly) | 1 s |
 | `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its slack and route violations, through `signoff sim` | about 1 CPU minute, 0.6 GB |
 | `make layout` | draws the column and the four leaves into `build/layout/` with the EDA Python (`$PYTHON_EXE`), which has klayout.db | seconds |
+| `make kit-rules` | runs `layout/kit_rules.py` (licon.15, licon.9, nsd.5a and psd.5a, which the sign-off deck does not run) on those five GDS and prints each rule's breaks | seconds |
 | `make picture` | renders `doc/agoram_column.png` and the sheet of leaves `doc/agoram_leaves.png` from those GDS | seconds |
-| `make test` | builds, runs the pytest cases, then `signoff run` whole on each configuration in `signoff/` (`agoram.toml`, `column.toml` and the four leaves'), with as many runs at once as the memory holds at 3 GB each, and prints `signoff/pending` | about 180 CPU minutes (CPU time and memory above) |
+| `make test` | builds, runs the pytest cases (the kit rules on every drawn block among them), then `signoff run` whole on each configuration in `signoff/` (`agoram.toml`, `column.toml` and the four leaves'), with as many runs at once as the memory holds at 3 GB each, and prints `signoff/pending` and `layout/known_issues` | about 180 CPU minutes (CPU time and memory above) |
 | `make reset-write` | recorded run: RST_N falls during a write at ff_hot, then all 16 words are read back | about 12 CPU minutes, 2.7 GB |
 | `make hold-sweep` | recorded run: the input-hold sweep of the io flip-flops, drawn blocks extracted, written to `doc/hold_sweep.rst` | about 7 CPU minutes, 3 runs at once |
 | `make drawn-sa-offset` | recorded run: the drawn sense amplifier's offset, 30 samples on the extracted column at each of the five corners | about 13 CPU minutes, 2 runs at once |
@@ -455,7 +484,7 @@ With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bit
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
-| `layout/` | one script a drawn block (`agoram_column.py`, `agoram_row_decoder.py`, `agoram_control.py`, `agoram_io.py`, `agoram_power.py`), the rule distances and helpers they share (`drawing.py`), and the picture scripts (`render_column.py`, `render_leaves.py`) |
+| `layout/` | one script a drawn block (`agoram_column.py`, `agoram_row_decoder.py`, `agoram_control.py`, `agoram_io.py`, `agoram_power.py`), the rule distances and helpers they share (`drawing.py`), the picture scripts (`render_column.py`, `render_leaves.py`), the check of the kit rules that the sign-off deck does not run (`kit_rules.py`) and the breaks of those rules that stand (`known_issues`) |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
 | `tb/` | the sequencer's self-checking Icarus bench and its reset test |
 | `flow/` | the sequencer's ORFS configuration, its SDC and the slack report that `scripts/sequencer_flow.py` runs on the routed block |
@@ -468,4 +497,4 @@ With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bit
 | `doc/design_notes.rst` | the failures met during bring-up and drawing, with their causes and fixes, and the hand working of the supply lanes |
 | `doc/crossings.rst`, `doc/sleep_leakage.rst`, `doc/hold_sweep.rst` | the recorded runs' tables, each written by its script |
 | `doc/model.rst` | the model, its figures at the corners, its sweeps and the planted cell fault |
-| `tests/` | pytest cases for the measurement code and the generators, and the planted faults under `tests/faults/` |
+| `tests/` | pytest cases for the measurement code, the generators and the kit rules on the drawn blocks, and the planted faults under `tests/faults/` |
