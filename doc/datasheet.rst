@@ -932,7 +932,13 @@ rules, clean in DRC (the kit's KLayout deck and Magic's full rules) and LVS, and
 macro simulates its extraction. Of the kit rules that neither of those runs, the project's own check
 (``layout/kit_rules.py``) finds licon.15 and the implant enclosures nsd.5a/5b and psd.5a/5b met in
 every block, and licon.9 (a poly contact 0.11 um clear of psdm) broken by 154 poly contacts across
-the five blocks, which ``layout/known_issues`` lists; they are not mended. Each leaf is drawn in
+the five blocks, which ``layout/known_issues`` lists; they are not mended. The control block's npc
+and the io strip's tap ends were redrawn for those rules after run 4e4954f, which changed four
+capacitances of the io's extraction by at most 1.6 aF. The sign-off run of commit d8c6d55 gave every
+figure of this sheet's table again but powerdown_current at tt, ss_cold and fs_cold (0.196, 0.0614
+and 0.0156 nA against 0.203, 0.0602 and 0.0134), vddp_drift at tt (0.0078 mV against 0.0077) and
+model_access_agreement at fs_cold (8.97% against 9.56%, from the model deck's first read of the
+extracted column, which moves with incidental changes to the deck). Each leaf is drawn in
 the column's y coordinates for the architecture's floorplan, so that the whole macro can be
 assembled beside the sixteen columns.
 

@@ -50,6 +50,28 @@ its drawing. Its drawn twin `write_pulse_on_reads_drawn` was caught. With all fo
 again, ended in SIGNOFF OPEN for `signoff/agoram.toml` and SIGNOFF PASS for the five drawn
 configurations, and exited 0 in 30 min 29 s and 175.6 CPU minutes.
 
+`.ci/run` on a clean clone of commit d8c6d55, with the control block's npc and the io strip's tap
+ends redrawn (see "Kit rules outside the sign-off deck"), exited 0 with the same verdicts. The only
+change to the simulated netlists is in four capacitances of the io's extraction, by at most 1.6 aF.
+Every figure of the datasheet's table came out as in run 4e4954f (its table written again from
+this run and compared) except these, with flop_ratio, which the macro bench prints, beside them:
+
+| Figure | Run 4e4954f | Run d8c6d55 |
+|---|---|---|
+| powerdown_current at tt, ss_cold, fs_cold (nA) | 0.203, 0.0602, 0.0134 | 0.196, 0.0614, 0.0156 |
+| flop_ratio at tt, ss_cold, fs_cold (printed only) | 10.9, 10.7, 46.5 | 11.3, 10.5, 39.9 |
+| vddp_drift at tt (mV) | 0.0077 | 0.0078 |
+| model_access_agreement at fs_cold (%) | 9.56 | 8.97 |
+
+The sleep figures that moved are the three smallest, under 0.21 nA; those of the hot corners did
+not move. The model's figure moved because its extracted-column deck read its first word at
+fs_cold 2.579 ns after the clock against 2.596 ns; that first read moves with incidental changes:
+the deck's second read moved by 0.07 ps, and a copy of the deck with 36 more measures, run by
+ngspice directly, read the first word in 2.564 ns at both commits 5ed528c and d8c6d55 (through
+`signoff sim`, the two commits gave 9.556% and 8.966%). The run took 1 h 38 min and 458.0 CPU
+minutes, on a machine that ran the whole-macro decks 2.3 to 6 times slower than before (CPU time
+and memory).
+
 The rows at their worst corner were:
 
 | Row | Limit | Worst | Corner | Source |
@@ -158,7 +180,13 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
 Run 4e4954f took 31 min 23 s of wall time on 8 cores and 178.8 CPU minutes in all (user and
 system time of `.ci/run`, apt and pip included), and the run of commit c72c7cc 30 min 29 s and
 175.6 CPU minutes, against about 30 minutes and 150 CPU minutes aimed at, so the cost stands in
-`signoff/pending`. On 2 cores it would take about 95 minutes. `make test`
+`signoff/pending`. On 2 cores it would take about 95 minutes. The run of commit d8c6d55 took
+1 h 38 min 9 s and 458.0 CPU minutes on a machine that ran the whole-macro decks slower: macro took
+258.3 CPU minutes over its five corners and wakeup 102.4, while cell_snm and sa_offset took as long
+as in the table. Commits 5ed528c and d8c6d55, run side by side through `signoff sim`, took 313 and
+309 s of analysis for `macro_short` at tt (123 to 136 s before) and 873 and 839 s for `wakeup` at
+tt, so the slowdown came with the machine. At that speed 2 cores would take about 230 minutes,
+beyond CI's 120. `make test`
 runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
 machine's 23 GB, never more than the cores), and each whole-macro run peaked at 2.81 GB. The table
 gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
