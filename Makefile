@@ -18,7 +18,9 @@ build: build/python-packages build/cosim/agoram_sequencer.vvp build/sequencer/ag
 
 LEAVES := agoram_row_decoder agoram_control agoram_io agoram_power
 
-layout: build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
+LAYOUTS := build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
 
 build/cosim/agoram_sequencer.vvp: rtl/agoram_sequencer.sv
 	mkdir -p $(@D)
@@ -159,7 +161,7 @@ build/layout/%.gds: layout/%.py layout/drawing.py
 # the kit rules that the sign-off deck does not run, on each drawn leaf (tests/test_kit_rules.py
 # holds them to layout/known_issues)
 kit-rules: layout
-	$(PYTHON_EXE) layout/kit_rules.py build/layout/agoram_column.gds $(LEAVES:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/kit_rules.py $(LAYOUTS)
 
 picture: doc/agoram_column.png doc/agoram_leaves.png
 

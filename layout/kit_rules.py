@@ -18,8 +18,7 @@ import sys
 
 import klayout.db as db
 
-# (layer, datatype) of the SKY130 GDS map
-DIFF, TAP, POLY, LICON, NSDM, PSDM, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (93, 44), (94, 20), (95, 20)
+from drawing import LAYERS
 
 # Rule names as the SKY130 periphery rules give them, except that nsd.5a and psd.5a here cover tap
 # as well as diffusion (the rules split them into 5a for diffusion and 5b for tap, with one value).
@@ -59,13 +58,13 @@ def check(path):
         raise SystemExit(f"{path}: {len(tops)} top cells, one expected")
     top = tops[0]
 
-    def layer(spec):
-        region = db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+    def layer(name):
+        region = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
         region.merge()
         return region
 
-    diff, tap, poly, licon = layer(DIFF), layer(TAP), layer(POLY), layer(LICON)
-    nsdm, psdm, npc = layer(NSDM), layer(PSDM), layer(NPC)
+    diff, tap, poly, licon = layer("diff"), layer("tap"), layer("poly"), layer("licon")
+    nsdm, psdm, npc = layer("nsdm"), layer("psdm"), layer("npc")
     if (diff + tap).is_empty() or licon.is_empty():
         raise SystemExit(f"{path}: no diffusion, tap or contacts in {top.name}")
     dbu = layout.dbu

@@ -107,16 +107,15 @@ CASES = {
         box("psdm", 1.9, 0.36, 3, 1)"""),
 }
 
+# drawn through the layout scripts' own Sketch, on their layer map
 DRAW = """\
 import sys
+sys.path.insert(0, {layout_dir!r})
 import klayout.db as db
+from drawing import Sketch
 layout = db.Layout()
 layout.dbu = 0.001
-cell = layout.create_cell("case")
-LAYERS = {{"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "nsdm": (93, 44),
-          "psdm": (94, 20), "npc": (95, 20)}}
-def box(name, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
+box = Sketch(layout, layout.create_cell("case")).box
 {shapes}
 layout.write(sys.argv[1])
 """
@@ -126,7 +125,7 @@ layout.write(sys.argv[1])
 def test_rule_on_a_small_layout(tmp_path, case):
     rule, expected, shapes = CASES[case]
     script = tmp_path / "draw.py"
-    script.write_text(DRAW.format(shapes=textwrap.dedent(shapes).strip()))
+    script.write_text(DRAW.format(layout_dir=str(ROOT / "layout"), shapes=textwrap.dedent(shapes).strip()))
     subprocess.run([PYTHON_EXE, script, tmp_path / "case.gds"], check=True)
     count, text = run_rules(tmp_path / "case.gds")[f"case/{rule}"]
     assert count == expected, text
