@@ -1,7 +1,7 @@
 """The kit rules that the sign-off deck does not run (layout/kit_rules.py), on every drawn leaf.
 
 Each leaf is drawn afresh by its script with the EDA Python ($PYTHON_EXE, which has klayout.db).
-A break must stand as a row of layout/known_issues, and a row must still break; the small layouts
+licon.9 must hold on every leaf. Any other break must stand as a row of layout/known_issues, and a row must still break; the small layouts
 at the end show that each rule flags the case it is for and passes the legal one beside it.
 """
 import os
@@ -66,6 +66,13 @@ def test_every_known_issue_still_breaks(leaves):
     # a row under which nothing breaks any more is removed
     stale = [name for name in known_issues() if leaves.get(name.split(":drc:")[1], (0, ""))[0] == 0]
     assert not stale, stale
+
+
+@pytest.mark.parametrize("cell", LEAVES)
+def test_no_poly_contact_near_psdm(leaves, cell):
+    # licon.9 holds on every leaf, whatever layout/known_issues lists
+    count, text = leaves[f"{cell}/licon.9"]
+    assert count == 0, text
 
 
 def test_known_issues_name_a_configuration():
