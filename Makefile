@@ -183,7 +183,7 @@ test: build
 	@echo "signoff runs $(JOBS) simulations at once, from $$(awk '/^MemTotal:/ {print int($$2 / 1048576)}' /proc/meminfo) GB of memory at 3 GB a whole-macro run"
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	echo "layout/known_issues (kit rules that the sign-off command does not run):"; grep -v '^#' layout/known_issues; \
+	echo "layout/known_issues (kit rules that the sign-off command does not run):"; grep -v '^#' layout/known_issues || echo "(none)"; \
 	exit $$status
 
 clean:

@@ -140,13 +140,13 @@ class Bitcell:
         s.via(self.x_vdd, mid, met1=False)
         s.via2(self.x_vdd, mid)
 
-    def draw_tap_row(self, layout, cell, y, height, cells_below=True):
-        """A P+ substrate tap on VSS between two wordline edges; its implant meets the cells' own."""
+    def draw_tap_row(self, layout, cell, y, height):
+        """A P+ substrate tap on VSS between two wordline edges. Its implant stops 0.125 past the tap,
+        0.255 clear of the wordline contacts of the cells on either side (licon.9)."""
         s = Shifted(Sketch(layout, cell), 0, y)
         mid = height / 2
         s.box("tap", EDGE, mid - TAP_HEIGHT / 2, self.width - EDGE, mid + TAP_HEIGHT / 2)
-        below = -(self.y_nmos - 0.125) if cells_below else mid - TAP_HEIGHT / 2 - 0.125
-        s.box("psdm", 0, below, self.width, height + self.y_nmos - 0.125)
+        s.box("psdm", 0, mid - TAP_HEIGHT / 2 - 0.125, self.width, mid + TAP_HEIGHT / 2 + 0.125)
         for x in (self.x0, self.x1, self.x2, self.x3, self.x4):
             s.square("licon", x, mid, HALF)
             s.mcon(x, mid)
@@ -294,7 +294,8 @@ def draw_write_driver(s, lanes):
     s.via(xm, y_prow, met2=False)
     s.box("poly", g_d - 0.075, bottom - ENDCAP, g_d + 0.075, y_p + pinv + ENDCAP)
 
-    split = grid((y_n + inv + y_p) / 2)
+    # psdm from 0.125 below the PMOS, 0.115 clear of the d contact (licon.9)
+    split = y_p - 0.125
     s.box("nsdm", 0, bottom - 0.125, w, split)
     s.box("psdm", 0, split, w, y_p + pinv + 0.125)
     height = y_p + pinv + 0.19
@@ -456,7 +457,10 @@ def draw_sense_amp(s, lanes):
     for y in (rows1[1], rows2[1]):
         s.mcon(xm, y)
         s.via(xm, y, met2=False)
-    s.box("psdm", 0, psdm_bottom, w, top2 + 0.125)
+    # psdm in two parts, 0.11 clear of the sae contact between them and, below it, narrowed to
+    # 0.125 past the strips, 0.175 clear of the latch gate contacts beside them (licon.9)
+    s.box("psdm", xm - 0.42 - 0.125, psdm_bottom, xm + 0.42 + 0.125, y_sae - HALF - 0.11)
+    s.box("psdm", 0, y_sae + HALF + 0.11, w, top2 + 0.125)
     well_top = top2 + 0.18
     s.box("nwell", 0, well_bottom, w, well_top)
     mids_bottom = rows2[0]
@@ -572,7 +576,7 @@ def draw_sense_amp(s, lanes):
         s.via(x, y_line, met2=False)
     s.box("met1", g_t - 0.115, y_line - 0.17, lanes.x_vss, y_line + 0.17)
     got["sae"] = y_line
-    nsdm_top = y_line + HALF + 0.1
+    nsdm_top = y_line + HALF + 0.11     # the tap's psdm 0.11 clear of the sae contact (licon.9)
     s.box("nsdm", 0, nsdm_bottom, w, nsdm_top)
 
     # substrate tap at the top
@@ -593,7 +597,7 @@ def draw_array(layout, cell, bitcell, y0, words=16):
     y, wordlines = y0, []
     for word in range(words):
         if word % GROUP == 0:
-            bitcell.draw_tap_row(layout, cell, y, TAP_ROW, cells_below=word > 0)
+            bitcell.draw_tap_row(layout, cell, y, TAP_ROW)
             y += TAP_ROW
         if word % 2 == 0:
             bitcell.draw_pair(layout, cell, y)

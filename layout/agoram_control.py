@@ -53,6 +53,8 @@ class Row(Frame):
         self.p_top = self.p_bottom + p_band
         self.rail = self.p_top - 0.145
         self.height = self.p_top + 0.475
+        # poly contacts inside the PMOS band, each with a hole in the band's psdm (licon.9)
+        self.psdm_clear = []
         super().__init__(s, y_bottom + self.height if down else y_bottom, down)
 
     def via(self, x, u):
@@ -79,8 +81,17 @@ class Row(Frame):
         self.box("met1", x1, self.rail - 0.17, x2, self.rail + 0.17)
 
         self.box("psdm", x1 - 0.125, -0.34, x2 + 0.125, 0.34)
-        self.box("nsdm", x1 - 0.125, 0.34, x2 + 0.125, self.b)
-        self.box("psdm", x1 - 0.125, self.b, x2 + 0.125, self.p_top + 0.135)
+        # nsdm over the whole gap, and psdm from 0.125 below the PMOS, 0.11 clear of the poly
+        # contacts on the gap's top level (licon.9)
+        self.box("nsdm", x1 - 0.125, 0.34, x2 + 0.125, self.p_bottom - 0.125)
+        low, high, x = self.p_bottom - 0.125, self.p_top + 0.135, x1 - 0.125
+        for hx, hu in sorted(self.psdm_clear):
+            left, right = hx - HALF - 0.11, hx + HALF + 0.11
+            self.box("psdm", x, low, left, high)
+            self.box("psdm", left, low, right, hu - HALF - 0.11)
+            self.box("psdm", left, hu + HALF + 0.11, right, high)
+            x = right
+        self.box("psdm", x, low, x2 + 0.125, high)
         self.box("nsdm", x1 - 0.125, self.p_top + 0.135, x2 + 0.125, self.height + 0.34)
         self.box("nwell", x1 - 0.18, self.p_bottom - 0.18, x2 + 0.18, self.height + 0.385)
         # npc 0.1 past the poly contacts on the outer levels (licon.15), and 0.09 clear of the NMOS
@@ -300,6 +311,7 @@ def set_gate(row, x):
     row.box("poly", gates[3] - 0.075, row.p_bottom + 1.0, gates[3] + 0.075, u)
     row.gate_contact(gates[3], u, wide=False)
     row.square("npc", gates[3], u, HALF + 0.1)
+    row.psdm_clear.append((gates[3], u))
     return cols[0], gates[1], gates[2], (gates[3], u), cols[2]
 
 
@@ -411,7 +423,6 @@ def build():
 
     # row 3, flipped: SAE driver, its gate, the done latch and the end of pulse
     r3 = Row(s, r2.y(r2.height), 3.0, 3.0, True, levels=4)
-    r3.draw_frame()
     saen_in, sae_cols = driver(r3, 0.3, 1.5, 3.0, 4, r3.a, right=True)
     r3.li_h(sae_cols[0], sae_cols[-1], r3.b)
     sense_web, sense_ck, sense_dwl, sense_done, saen = sense_gate(r3, 2.58)
@@ -427,6 +438,7 @@ def build():
     r3.li_h(set_out, set_in, r3.c)
     aoi_sae, aoi_web, aoi_we, (x_wend, u_wend), setn = set_gate(r3, 9.04)
     r3.li_h(setn_in, setn, r3.a)
+    r3.draw_frame()  # after set_gate, which clears psdm round its wend contact
 
     r3.mcon(sae_cols[-1], r3.d)
     r3.met1(sae_cols[-1], X_SAE, r3.d)

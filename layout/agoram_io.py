@@ -282,7 +282,9 @@ def draw_isolation(s, flop, first=False, last=False):
     inverter_p, nor_p = 0.84, 2.0
     s.box("diff", 0.135, y_p, 0.855, y_p + inverter_p)
     s.box("diff", 1.125, y_p, 2.375, y_p + nor_p)
-    s.box("psdm", 0, y_p - 0.125, PITCH, y_p + nor_p + 0.125)
+    # psdm steps down over the short inverter, 0.11 clear of the dout gate contact above it (licon.9)
+    s.box("psdm", 0, y_p - 0.125, 0.98, y_p + inverter_p + 0.125)
+    s.box("psdm", 0.98, y_p - 0.125, PITCH, y_p + nor_p + 0.125)
     s.box("nwell", 0, flop["vdd"], PITCH, y_p + nor_p + 0.18)
     s.box("hvtp", 1.0, y_p - 0.2, X_NOR_MID, y_p + nor_p + 0.2)
     for x in (X_DOUTB_NODE, X_INNER):

@@ -114,8 +114,9 @@ def bank(s, y, fingers, left_bus, right_bus, contact_on_top):
             s.box("met1", BANK_LEFT + 0.1, row - 0.145, right_bus[1], row + 0.145)
             row_vias(s, right_bus, row)
 
-    # gate spine on the left, contacted past the end of the strip
-    y_contact = top + 0.3 if contact_on_top else y - 0.55
+    # gate spine on the left, contacted past the end of the strip: above the header, 0.11 clear of
+    # the psdm that ends 0.125 past its diffusion (licon.9)
+    y_contact = top + 0.32 if contact_on_top else y - 0.55
     s.box("poly", SPINE - 0.075, min(gates[0], y_contact), SPINE + 0.075, max(gates[-1], y_contact))
     s.poly_contact(SPINE, y_contact)
     s.mcon(SPINE, y_contact)
@@ -190,7 +191,7 @@ def inverter(s, y0, wn, wp):
     # wells and implants
     top = y_ntap + TAP_HEIGHT / 2 + 0.18
     split_n = y_nb - 0.135
-    split_gap = y_nt + 0.4
+    split_gap = y_pb - 0.125       # the input contact stays in nsdm, 0.19 clear of psdm (licon.9)
     split_p = y_pt + 0.135
     s.box("psdm", xg - 0.675, y0 - 0.125, xg + 0.675, split_n)
     s.box("nsdm", xg - 0.675, split_n, xg + 0.675, split_gap)

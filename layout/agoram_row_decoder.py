@@ -49,6 +49,9 @@ class Geometry:
         self.x_vddp = self.pr - 0.84
         self.x_gap = self.pr + 0.34                      # contacts between PMOS and NMOS
         self.nwell = (self.pr - 4.0 - 0.18, self.pr + 0.18)
+        # psdm over the 1 um PMOS strips, 0.14 clear of the gate contacts at x1 and 0.13 of those at
+        # x_gap (licon.9); wider strips add their own (wide_pmos)
+        self.psdm = (self.pr - 1.0 - 0.125, self.pr + 0.125)
         self.n0 = self.pr + 0.68                         # left edge of every NMOS strip
         self.x_vss = self.n0 + 0.4
         self.clamp = self.n0 + 2.47
@@ -109,7 +112,8 @@ def li_to(s, x_from, x_to, y):
 
 def draw_wordline(f, g, wires, pa, pb, out_x):
     """One wordline driver in frame f; pa and pb None tie both to vddp (the dummy). Returns the output's y."""
-    drive_rows, drive_gates, _ = strip(f, g.pr - 2.0, 0.135, 4.0, [0.15])
+    drive_rows, drive_gates, drive_top = strip(f, g.pr - 2.0, 0.135, 4.0, [0.15])
+    wide_pmos(f, g, 4.0, 0, drive_top)
     strip(f, g.n0 + 1.0, 0.135, 2.0, [0.15])
     strip(f, g.clamp + 0.21, 0.135, 0.42, [0.15])
     y_out, y_gate, y_supply = drive_rows[0], drive_gates[0], drive_rows[1]
@@ -165,6 +169,11 @@ def draw_wordline(f, g, wires, pa, pb, out_x):
     return y_out
 
 
+def wide_pmos(f, g, width, bottom, top):
+    """psdm over a PMOS strip wider than the band's (1.0 um), from bottom up to 0.125 past its top."""
+    f.box("psdm", g.pr - width - 0.125, bottom, g.psdm[0], top + 0.125)
+
+
 # Address inverters and predecoders
 
 def draw_inverter(f, g, wires, net_in, net_out):
@@ -212,6 +221,7 @@ def draw_predecoder(f, g, wires, net_a0, net_a1, net_out):
     # inverter
     base = top + STAGE_SPACE
     inverter_rows, inverter_gates, inverter_top = strip(f, g.pr - 0.75, base, 1.5, [0.15])
+    wide_pmos(f, g, 1.5, base - 0.125, inverter_top)
     strip(f, g.n0 + 0.325, base, 0.65, [0.15])
     gate = inverter_gates[0]
     finger(f, gate, 0.15, g.pr - 1.5 - ENDCAP, g.x_predecode_gate)
@@ -339,7 +349,7 @@ def draw(layout, cell, lanes):
 
     # wells and implants
     s.box("nwell", g.nwell[0], 0, g.nwell[1], y_top)
-    bands(s, "psdm", g.nwell[0], g.nwell[1], 0, y_top, n_taps)
+    bands(s, "psdm", g.psdm[0], g.psdm[1], 0, y_top, n_taps)
     for low, high in n_taps:
         s.box("nsdm", g.nwell[0], low, g.nwell[1], high)
     # The P+ implant of a tap stage keeps off the column boundary, where it would meet the N+ tap's
@@ -349,7 +359,7 @@ def draw(layout, cell, lanes):
         s.box("nsdm", g.nwell[1], low, g.nwell[1] + 0.4, high)
         s.box("psdm", g.nwell[1] + 0.4, low, g.n_right, high)
     for low, high in p_taps:
-        s.box("psdm", g.nwell[1], low, g.n_right, high)
+        s.box("psdm", g.psdm[1], low, g.n_right, high)
 
     # lanes
     track = LANE

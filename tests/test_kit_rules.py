@@ -1,8 +1,9 @@
 """The kit rules that the sign-off deck does not run (layout/kit_rules.py), on every drawn leaf.
 
 Each leaf is drawn afresh by its script with the EDA Python ($PYTHON_EXE, which has klayout.db).
-licon.9 must hold on every leaf. Any other break must stand as a row of layout/known_issues, and a row must still break; the small layouts
-at the end show that each rule flags the case it is for and passes the legal one beside it.
+licon.9 must hold on every leaf. Any other break must stand as a row of layout/known_issues, and a
+row must still break; the small layouts at the end show that each rule flags the case it is for and
+passes the legal one beside it.
 """
 import os
 import subprocess
