@@ -806,3 +806,15 @@ each) carry the delay. Every launch from 0.3 to 0.5 ns still captured correctly,
 0.5 ns launch now has half its former room at ss_cold. Two of the ten runs (launch 0.35 and 0.45 ns)
 stopped at 80 ns with a timestep too small, after the edges they had measured, and the table says
 so. The same fixes as for the access time, a shorter clock path to the io, would give it back.
+
+Poly contacts under psdm in every drawn block
+---------------------------------------------
+
+The kit's licon.9 asks a poly contact to stay 0.11 um clear of psdm. Neither the sign-off deck nor
+Magic's rules runs it, and 154 poly contacts across the five blocks lay under psdm or closer: each
+block drew its PMOS implant as a band over whole regions (the n-well, a row's gap, a tap row out to
+the cells' NMOS), and gate contacts sat inside those bands. Each band now stops 0.125 um past the
+PMOS diffusion it dopes, in pieces where a contact sits beside or between strips, and one contact
+inside a PMOS band has a hole cut round it. ``layout/kit_rules.py`` runs the rule on every block.
+The column's, control's and io's extractions came out the same, the row decoder's moved by at most
+0.31 fF (vdd to vss) and the power block's by under 0.01 fF.

@@ -223,3 +223,7 @@ later stages and are listed with the stage that takes them.
        ``flop_ratio``. hvt pull-ups were tried and not kept (design notes).
      - ``macro`` at every corner. The ratio is about 4, against the 10 aimed at, and stands in
        ``signoff/pending`` with its figures.
+   * - 30. The sign-off DRC skips licon.9, and 154 poly contacts lay under or near psdm.
+     - serious
+     - psdm stops 0.11 um short of every poly contact in all five blocks.
+     - ``tests/test_kit_rules.py``: licon.9 at zero on each block.

@@ -294,7 +294,7 @@ def draw_write_driver(s, lanes):
     s.via(xm, y_prow, met2=False)
     s.box("poly", g_d - 0.075, bottom - ENDCAP, g_d + 0.075, y_p + pinv + ENDCAP)
 
-    # psdm from 0.125 below the PMOS, 0.115 clear of the d contact (licon.9)
+    # psdm from 0.125 below the PMOS, 0.11 clear of the d contact (licon.9)
     split = y_p - 0.125
     s.box("nsdm", 0, bottom - 0.125, w, split)
     s.box("psdm", 0, split, w, y_p + pinv + 0.125)

@@ -37,8 +37,9 @@ Every block is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 The datasheet (`doc/datasheet.rst`) holds every row corner by corner, with its limit, margin,
 source and run, together with the ports, the sleep and wake sequence, the sense margin, what sets
-the power-down current, and the plots. Its figures come from one run of `.ci/run` on a clean clone
-of commit 4e4954f, with an empty HOME, on 2026-12-26 (called run 4e4954f here). In that run the
+the power-down current, and the plots. Each of its figures names its run: its table of rows comes
+from run 18baab8 (below), and most of the rest from one run of `.ci/run` on a clean clone of
+commit 4e4954f, with an empty HOME, on 2026-12-26 (called run 4e4954f here). In that run the
 column and the four periphery leaves (row decoder, control, io, power) are simulated from their
 extractions in `read_access`, `macro`, `macro_short`, `wakeup` and `model`, and in `macro` and
 `macro_short` the sequencer is its routed netlist on the kit's cell SPICE. Every row and goal
@@ -50,36 +51,45 @@ its drawing. Its drawn twin `write_pulse_on_reads_drawn` was caught. With all fo
 again, ended in SIGNOFF OPEN for `signoff/agoram.toml` and SIGNOFF PASS for the five drawn
 configurations, and exited 0 in 30 min 29 s and 175.6 CPU minutes.
 
-`.ci/run` on a clean clone of commit d8c6d55, with the control block's npc and the io strip's tap
-ends redrawn (see "Kit rules outside the sign-off deck"), exited 0 with the same verdicts. The only
-change to the simulated netlists is in four capacitances of the io's extraction, by at most 1.6 aF.
-Every figure of the datasheet's table came out as in run 4e4954f (its table written again from
-this run and compared) except these, with flop_ratio, which the macro bench prints, beside them:
+Two later CI runs, each `.ci/run` on a clean clone with an empty HOME, exited 0 with the same
+verdicts. Run d8c6d55 followed the redrawn npc of the control block and tap ends of the io strip,
+which moved four capacitances of the io's extraction by at most 1.6 aF. Run 18baab8 followed the
+redrawn psdm of all five drawn blocks (see "Kit rules outside the sign-off deck"), which left the
+column's, the control's and the io's extractions as they were and moved capacitances alone in the
+row decoder's (by at most 0.31 fF, vdd to vss) and the power block's (under 0.01 fF). The
+datasheet's table is written from run 18baab8. Against run 4e4954f only these figures moved, with
+flop_ratio, which the macro bench prints, beside them:
 
-| Figure | Run 4e4954f | Run d8c6d55 |
-|---|---|---|
-| powerdown_current at tt, ss_cold, fs_cold (nA) | 0.203, 0.0602, 0.0134 | 0.196, 0.0614, 0.0156 |
-| flop_ratio at tt, ss_cold, fs_cold (printed only) | 10.9, 10.7, 46.5 | 11.3, 10.5, 39.9 |
-| vddp_drift at tt (mV) | 0.0077 | 0.0078 |
-| model_access_agreement at fs_cold (%) | 9.56 | 8.97 |
+| Figure | Run 4e4954f | Run d8c6d55 | Run 18baab8 |
+|---|---|---|---|
+| powerdown_current at tt, ss_cold, fs_cold (nA) | 0.203, 0.0602, 0.0134 | 0.196, 0.0614, 0.0156 | 0.199, 0.0552, 0.0101 |
+| flop_ratio at tt, ss_cold, fs_cold (printed only) | 10.9, 10.7, 46.5 | 11.3, 10.5, 39.9 | 11.1, 11.6, 61.7 |
+| vddp_drift at tt, ss_cold, fs_cold (mV) | 0.0077, 0.0039, 0.0116 | 0.0078, 0.0039, 0.0116 | 0.0077, 0.0038, 0.0115 |
+| vssa_drift at fs_cold (mV) | 0.0014 | 0.0014 | 0.0015 |
+| model_access_agreement at fs_cold (%) | 9.56 | 8.97 | 9.56 |
+| write_trip at -20 C, tt, ss_cold, ff_hot, sf_hot, fs_cold (mV) | 609.8, 460.7, 708.7, 587.1, 399.9 | as run 4e4954f | 610.0, 460.5, 708.8, 587.0, 399.7 |
+| write_trip at 85 C, same order (mV) | 593.1, 452.3, 700.1, 579.8, 386.4 | as run 4e4954f | 593.3, 452.4, 700.0, 579.9, 386.7 |
+| bitline_split at sf_hot (mV) | 1088.5 | 1088.5 | 1088.6 |
 
 The sleep figures that moved are the three smallest, under 0.21 nA; those of the hot corners did
-not move. The model's figure moved because its extracted-column deck read its first word at
-fs_cold 2.579 ns after the clock against 2.596 ns; that first read moves with incidental changes:
-the deck's second read moved by 0.07 ps, and a copy of the deck with 36 more measures, run by
-ngspice directly, read the first word in 2.564 ns at both commits 5ed528c and d8c6d55 (through
-`signoff sim`, the two commits gave 9.556% and 8.966%). The run took 1 h 38 min and 458.0 CPU
-minutes, on a machine that ran the whole-macro decks 2.3 to 6 times slower than before (CPU time
-and memory).
+not move. `cell_write` runs its cell on the extracted power block, whose few capacitances moved by
+under 0.01 fF in run 18baab8, and its figures moved by 0.1 to 0.3 mV. The model's figure at
+fs_cold moves with its extracted-column deck's first read there (2.596 ns after the clock in run
+4e4954f, 2.579 ns in run d8c6d55), which moves with incidental changes: the deck's second read
+moved by 0.07 ps, and a copy of the deck with 36 more measures, run by ngspice directly, read the
+first word in 2.564 ns at both commits 5ed528c and d8c6d55 (through `signoff sim`, the two commits
+gave 9.556% and 8.966%). Run d8c6d55 took 1 h 38 min and 458.0 CPU minutes, on a machine that ran
+the whole-macro decks 2.3 to 6 times slower than before; run 18baab8 took 45 min 43 s and 237.3
+CPU minutes (CPU time and memory).
 
-The rows at their worst corner were:
+In run 18baab8 the rows at their worst corner were:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
 | access_time | at most 5 ns (stretch 3.5 at tt) | 3.122 ns (2.009 at tt) | ss_cold | extracted column and periphery |
 | storage_node_rise | at most 300 mV | 224.7 mV | ff_hot | extracted column and periphery |
 | read_snm | at least 50 mV | 268.8 mV | sf_hot, 85 C | schematic |
-| write_trip | at least 300 mV | 386.6 mV | fs_cold, 85 C | schematic |
+| write_trip | at least 300 mV | 386.7 mV | fs_cold, 85 C | schematic |
 | powerdown_current | at most 2 uA (stretch 0.5) | 0.0156 uA | ff_hot | extracted column and periphery, gate-level sequencer |
 | wakeup_time | at most 50 ns | 23.65 ns | ss_cold | extracted column and periphery, sequencer RTL |
 | supply_current, 50 MHz | at most 400 uA at tt | 215.0 uA | tt | extracted column and periphery, gate-level sequencer |
@@ -113,15 +123,15 @@ the power-down current over a 1 us window that starts 30 us after VSSA and VDDP 
 their solved levels. The bench also holds two of the kit's dfxtp_1 flip-flops on a supply of their
 own, one storing 0 and one 1 with their clock low, and prints the current of the register file of
 256 such flops that AGORAM replaces, and its ratio to the sleeping macro's current. In run
-4e4954f:
+18baab8:
 
 | Corner | powerdown_current (nA) | of which the sequencer (nA) | Register file of 256 flops (nA) | flop_ratio | VSSA, VDDP (mV) | Drifts (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.203 | 0.088 | 2.22 | 10.9 | 272.9, 474.5 | 0.004, 0.008 |
-| ss_cold | 0.060 | 0.021 | 0.64 | 10.7 | 318.0, 670.1 | 0.000, 0.004 |
+| tt | 0.199 | 0.088 | 2.22 | 11.1 | 272.9, 474.5 | 0.004, 0.008 |
+| ss_cold | 0.055 | 0.021 | 0.64 | 11.6 | 318.0, 670.1 | 0.000, 0.004 |
 | ff_hot | 15.6 | 3.74 | 59.2 | 3.8 | 354.6, 218.9 | 0.027, 0.512 |
 | sf_hot | 4.02 | 0.80 | 16.7 | 4.1 | 260.7, 381.0 | 0.083, 0.382 |
-| fs_cold | 0.013 | 0.025 | 0.62 | 46.5 | 334.3, 476.3 | 0.001, 0.012 |
+| fs_cold | 0.010 | 0.025 | 0.62 | 61.7 | 334.3, 476.3 | 0.002, 0.011 |
 
 At the cold corners the window still reads tens of picoamperes low (at fs_cold it is under the
 sequencer's own share), so those ratios read high. The settled split by block comes from the
@@ -186,8 +196,10 @@ system time of `.ci/run`, apt and pip included), and the run of commit c72c7cc 3
 as in the table. Commits 5ed528c and d8c6d55, run side by side through `signoff sim`, took 313 and
 309 s of analysis for `macro_short` at tt (123 to 136 s before) and 873 and 839 s for `wakeup` at
 tt, so the slowdown came with the machine. At that speed 2 cores would take about 230 minutes,
-beyond CI's 120. `make test`
-runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
+beyond CI's 120. Run 18baab8 took 45 min 43 s and 237.3 CPU minutes: macro 23.1, 28.7, 21.3,
+21.3 and 36.2 CPU minutes at tt, ss_cold, ff_hot, sf_hot and fs_cold (130.6 in all), wakeup 28.8
+and `macro_short` 144 s of analysis at tt, so on 2 cores it would take at least 119 minutes, at
+CI's limit. The table below is from run 4e4954f. `make test` runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
 machine's 23 GB, never more than the cores), and each whole-macro run peaked at 2.81 GB. The table
 gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
 (`scripts/bench_costs.py build/signoff/<configuration>`), and the largest program size of one run.
@@ -227,7 +239,7 @@ with the schematic periphery. The design notes say what each earlier change to t
 
 The critical column (`cells/agoram_column.sp`) is drawn by `layout/agoram_column.py`, a klayout.db
 script, under the kit's ordinary logic rules. It is 2.61 um wide, the pitch at which sixteen columns
-sit side by side, and 102.34 um tall. From the bottom it holds the sense amplifier, the write driver,
+sit side by side, and 101.78 um tall. From the bottom it holds the sense amplifier, the write driver,
 the precharge and the sixteen cells, which are 2.61 by 4.065 um each and mirrored in pairs around a
 shared N+ tap. A P+ substrate tap row follows every four cells. bl and blb run in met2 over the
 outer contacts, vssa (in the array, 1.11 um wide between the via pads) and vddp (in the periphery)
@@ -245,8 +257,8 @@ extraction gives 16.8 fF of wire on bl and 16.2 fF on blb.
 ![The drawn column, cut into four pieces, bottom left to top right](doc/agoram_column.png)
 
 `signoff/column.toml` signs the column off alone. It asks for zero DRC errors (the kit's KLayout
-deck and Magic's full rules, neither of which runs the kit's licon.9, which the column breaks: see
-"Kit rules outside the sign-off deck" below), an LVS match against the column and its four subcells, and one row on
+deck and Magic's full rules; four kit rules that neither runs are checked apart, see "Kit rules
+outside the sign-off deck" below), an LVS match against the column and its four subcells, and one row on
 the extracted netlist from `benches/column_read.sp`. That bench drives the column through kit
 buffers, writes word 15 and word 0, reads them back with sense enable launched 0.1 ns after the
 wordline, and takes the worse bitline split. The configuration also plants a missing contact
@@ -284,7 +296,7 @@ place it beside the columns. Each script places its own devices and wires at wri
 
 | Leaf | Script | Outline (um) | Area (um2) | Kit devices, extracted (schematic) | Where it sits |
 |---|---|---|---|---|---|
-| `agoram_row_decoder` | `layout/agoram_row_decoder.py` | 11.26 x 102.34 | 1151.8 | 241 (241) | a strip left of the array: the sixteen wordline drivers and clamps at the cells' 4.065 um pitch, mirrored in pairs with the array's tap rows, each `wl` leaving in met1 at its wordline's height; predecoders, address inverters, the dummy driver and its 32-gate load below the array |
+| `agoram_row_decoder` | `layout/agoram_row_decoder.py` | 11.26 x 101.78 | 1145.5 | 241 (241) | a strip left of the array: the sixteen wordline drivers and clamps at the cells' 4.065 um pitch, mirrored in pairs with the array's tap rows, each `wl` leaving in met1 at its wordline's height; predecoders, address inverters, the dummy driver and its 32-gate load below the array |
 | `agoram_control` | `layout/agoram_control.py` | 12.45 x 30.00 | 373.5 | 118 (104) | beside the column periphery, with `pre_b`, `wp` and `sae` leaving its right edge in met1 at the column's heights |
 | `agoram_io` | `layout/agoram_io.py` | 65.25 x 17.53 | 1147.3 | 569 (540) | a strip under the columns: each bit's D flop and isolation gate folded into the 2.61 um pitch, the A, CE and WE flops and the clock stage at its left end |
 | `agoram_power` | `layout/agoram_power.py` | 10.70 x 102.34 | 1095.0 | 33 (33) | a strip at the left edge: footer switches and diode at the top, where VSSA leaves on a met3 plate, headers at the bottom by the periphery, the PD and SLEEP buffers between |
@@ -329,23 +341,31 @@ licon.15 (npc 0.1 um around a poly contact), licon.9 (a poly contact 0.11 um cle
 never under it), and nsd.5a/5b and psd.5a/5b (an implant 0.125 um around the diffusion or tap that
 it dopes, butting edges aside). `layout/kit_rules.py` runs these four on a GDS (`make kit-rules`
 on all five blocks). `tests/test_kit_rules.py` draws the five blocks afresh, runs it, and fails on
-a break that has no row in `layout/known_issues` and on a row under which nothing breaks, and its
-small layouts show each rule flagging the case it is for and passing the legal one beside it.
-`make test` prints that list after `signoff/pending`. Only these four rules are run; this is not an
+any licon.9 break, on any other break that has no row in `layout/known_issues` and on a row under
+which nothing breaks, and its small layouts show each rule flagging the case it is for and passing
+the legal one beside it. `make test` prints that list after `signoff/pending`. Only these four rules are run; this is not an
 audit of all that the deck leaves out.
 
-licon.15, nsd.5a/5b and psd.5a/5b hold on all five blocks. In the control block the npc band of
-each row's gap runs 0.1 um past the gate contacts on its outer levels and stays 0.135 um from the
-PMOS gates. In the io strip each tap that ends a run (both ends of the flop row's two taps, both
-ends of the isolation row's tap) stops 0.125 um inside its implant, which reaches the edge. licon.9
-breaks in all five: 154 poly contacts (21 in the column, 88 in the row decoder, 24 in the control
-block, 16 in the io, 5 in the power block) lie under psdm or less than 0.11 um from it. They stand
-in `layout/known_issues` and are not mended.
+All four rules hold on all five blocks, and `layout/known_issues` holds no row. In the control
+block the npc band of each row's gap runs 0.1 um past the gate contacts on its outer levels and
+stays 0.135 um from the PMOS gates. In the io strip each tap that ends a run (both ends of the flop
+row's two taps, both ends of the isolation row's tap) stops 0.125 um inside its implant, which
+reaches the edge. For licon.9 each psdm ends 0.125 um past the PMOS diffusion or P+ tap that it
+dopes wherever a gate contact lies beyond it, so every gate contact stays in nsdm or in no implant,
+at least 0.11 um from psdm: the
+column's substrate tap rows keep their psdm to the tap, off the wordline contacts of the cells on
+either side; the row decoder's psdm covers the band of its 1 um PMOS strips, with its own piece over
+each wider strip; each control row's psdm starts 0.125 um below its PMOS, and the one gate contact
+inside a PMOS band (the set gate's wend input) has a hole 0.11 um round it.
 
-These two changes came after run 4e4954f. The control block's extraction is the same as before, and
-the io's differs in four capacitances by at most 1.6 aF (`signoff extract` on both drawings); at
-commit 866b865 `signoff/control.toml` and `signoff/io.toml` ended in SIGNOFF PASS with the figures
-of the table above (sae_delay 0.345 ns and io_hold_margin 0.247 ns at ss_cold).
+These drawings are those of run 18baab8, in which `signoff/column.toml` and the four leaves'
+configurations ended in SIGNOFF PASS with the figures of the tables above: the column's,
+control's and io's extractions are unchanged, `wordline_rise` came out the same and `vddp_rise`
+within 0.01 ps. The column's top tap row no longer puts psdm 0.56 um past the column's top, so the
+column's outline is 101.78 um tall, and the row decoder, which takes its height from it, is 0.56 um
+shorter than before; the power strip stays 102.34 um tall. The kit's full KLayout deck
+(`sky130A.lydrc`), run from a copy with its front-end rules switched on, reports nothing on any of
+the five blocks; CI does not run it.
 
 ### Supply lanes
 
@@ -512,7 +532,7 @@ With the trapezoidal rule (run bac60c2, the same netlist) the macro read 504 bit
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file; `cells/agoram.sp` is the top, generated by `scripts/gen_top.py` |
-| `layout/` | one script a drawn block (`agoram_column.py`, `agoram_row_decoder.py`, `agoram_control.py`, `agoram_io.py`, `agoram_power.py`), the rule distances and helpers they share (`drawing.py`), the picture scripts (`render_column.py`, `render_leaves.py`), the check of the kit rules that the sign-off deck does not run (`kit_rules.py`) and the breaks of those rules that stand (`known_issues`) |
+| `layout/` | one script a drawn block (`agoram_column.py`, `agoram_row_decoder.py`, `agoram_control.py`, `agoram_io.py`, `agoram_power.py`), the rule distances and helpers they share (`drawing.py`), the picture scripts (`render_column.py`, `render_leaves.py`), the check of the kit rules that the sign-off deck does not run (`kit_rules.py`) and the list of those rules' breaks that stand (`known_issues`, with no row now) |
 | `rtl/agoram_sequencer.sv` | the power sequencer |
 | `tb/` | the sequencer's self-checking Icarus bench and its reset test |
 | `flow/` | the sequencer's ORFS configuration, its SDC and the slack report that `scripts/sequencer_flow.py` runs on the routed block |
