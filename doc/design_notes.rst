@@ -813,8 +813,10 @@ Poly contacts under psdm in every drawn block
 The kit's licon.9 asks a poly contact to stay 0.11 um clear of psdm. Neither the sign-off deck nor
 Magic's rules runs it, and 154 poly contacts across the five blocks lay under psdm or closer: each
 block drew its PMOS implant as a band over whole regions (the n-well, a row's gap, a tap row out to
-the cells' NMOS), and gate contacts sat inside those bands. Each band now stops 0.125 um past the
-PMOS diffusion it dopes, in pieces where a contact sits beside or between strips, and one contact
-inside a PMOS band has a hole cut round it. ``layout/kit_rules.py`` runs the rule on every block.
-The column's, control's and io's extractions came out the same, the row decoder's moved by at most
-0.31 fF (vdd to vss) and the power block's by under 0.01 fF.
+the cells' NMOS), and gate contacts sat inside those bands. Each band now ends 0.125 um past the
+PMOS diffusion or tap it dopes wherever a gate contact lies beyond it, in pieces where a contact
+sits beside or between strips, and one contact inside a PMOS band has a hole cut round it. ``layout/kit_rules.py`` runs the rule on every block.
+The column's, control's and io's extractions came out the same and the power block's moved by
+under 0.01 fF. The column's top tap row had set its outline with psdm 0.56 um past its top, so the
+row decoder, which takes its height from that outline, is now 0.56 um shorter, and its extraction
+moved by at most 0.31 fF (vdd to vss).

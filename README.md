@@ -174,7 +174,9 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
   words read back intact (240 of 240 bits). It took 11.6 CPU minutes and 2.66 GB.
 - `make hold-sweep` (run 774eda8, drawn blocks extracted): the input flip-flops keep 0.128 ns of
   hold margin at ss_cold and 0.271 ns at ff_hot with the inputs launched 0.5 ns after the edge,
-  against 0.266 and 0.348 ns with the schematic io and control (`doc/hold_sweep.rst`).
+  against 0.266 and 0.348 ns with the schematic io and control (`doc/hold_sweep.rst`). Run again
+  at commit 18baab8, it gave the same table but for the CPU seconds, the same two runs stopping at
+  80 ns, and make's exit status 1 for them.
 - `make sleep-leakage` (run 46e924c, gmin 1e-15, io schematic): the settled split by block at every
   corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`).
 - `make drawn-sa-offset` (commit ac3a243): the drawn sense amplifier's offset sigma in the extracted
