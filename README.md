@@ -189,25 +189,26 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
 
 ### CPU time and memory
 
-Run 4e4954f took 31 min 23 s of wall time on 8 cores and 178.8 CPU minutes in all (user and
-system time of `.ci/run`, apt and pip included), and the run of commit c72c7cc 30 min 29 s and
-175.6 CPU minutes, against about 30 minutes and 150 CPU minutes aimed at, so the cost stands in
-`signoff/pending`. On 2 cores it would take about 95 minutes. The run of commit d8c6d55 took
-1 h 38 min 9 s and 458.0 CPU minutes on a machine that ran the whole-macro decks slower: macro took
-258.3 CPU minutes over its five corners and wakeup 102.4, while cell_snm and sa_offset took as long
-as in the table. Commits 5ed528c and d8c6d55, run side by side through `signoff sim`, took 313 and
-309 s of analysis for `macro_short` at tt (123 to 136 s before) and 873 and 839 s for `wakeup` at
-tt, so the slowdown came with the machine. At that speed 2 cores would take about 230 minutes,
-beyond CI's 120. Run 18baab8 took 45 min 43 s and 237.3 CPU minutes: macro 23.1, 28.7, 21.3,
-21.3 and 36.2 CPU minutes at tt, ss_cold, ff_hot, sf_hot and fs_cold (130.6 in all), wakeup 28.8
-and `macro_short` 144 s of analysis at tt, so on 2 cores it would take at least 119 minutes, at
-CI's limit. The table below is from run 4e4954f. `make test` runs signoff with as many simulations at once as the machine's memory holds at 3 GB each (7 on this
-machine's 23 GB, never more than the cores), and each whole-macro run peaked at 2.81 GB. The table
-gives ngspice's own analysis time in CPU minutes, summed over a bench's runs at each corner
-(`scripts/bench_costs.py build/signoff/<configuration>`), and the largest program size of one run.
-The model bench is summed over its eight decks. Netlist expansion adds about 7 s a run to the big
-decks, and the planted faults rerun their rows on top of this (five `macro_short` runs at tt, one
-`read_access` and one `cell_snm` at every corner, and `make layout` for the three drawn faults).
+Run 4e4954f took 31 min 23 s of wall time on 8 cores and 178.8 CPU minutes in all (user and system
+time of `.ci/run`, apt and pip included), and the run of commit c72c7cc 30 min 29 s and 175.6 CPU
+minutes, against about 30 minutes and 150 CPU minutes aimed at, so the cost stands in
+`signoff/pending`. On 2 cores it would take about 95 minutes. The run of commit d8c6d55 took 1 h 38
+min 9 s and 458.0 CPU minutes on a machine that ran the whole-macro decks slower: macro took 258.3
+CPU minutes over its five corners and wakeup 102.4, while cell_snm and sa_offset took as long as in
+the table. Commits 5ed528c and d8c6d55, run side by side through `signoff sim`, took 313 and 309 s
+of analysis for `macro_short` at tt (123 to 136 s before) and 873 and 839 s for `wakeup` at tt, so
+the slowdown came with the machine. At that speed 2 cores would take about 230 minutes, beyond CI's
+120. Run 18baab8 took 45 min 43 s and 237.3 CPU minutes: macro 23.1, 28.7, 21.3, 21.3 and 36.2 CPU
+minutes at tt, ss_cold, ff_hot, sf_hot and fs_cold (130.6 in all), wakeup 28.8 and `macro_short` 144
+s of analysis at tt, so on 2 cores it would take at least 119 minutes, at CI's limit. The table
+below is from run 4e4954f. `make test` runs signoff with as many simulations at once as the
+machine's memory holds at 3 GB each (7 on this machine's 23 GB, never more than the cores), and each
+whole-macro run peaked at 2.81 GB. The table gives ngspice's own analysis time in CPU minutes,
+summed over a bench's runs at each corner (`scripts/bench_costs.py build/signoff/<configuration>`),
+and the largest program size of one run. The model bench is summed over its eight decks. Netlist
+expansion adds about 7 s a run to the big decks, and the planted faults rerun their rows on top of
+this (five `macro_short` runs at tt, one `read_access` and one `cell_snm` at every corner, and `make
+layout` for the three drawn faults).
 
 | Bench | Configuration | Runs a corner | tt | ss_cold | ff_hot | sf_hot | fs_cold | Peak MB |
 |---|---|---|---|---|---|---|---|---|
@@ -339,35 +340,34 @@ top (10 fF), and the top netlist `cells/agoram.sp` is still included by the deck
 
 The sign-off command's DRC runs the kit's `sky130A_mr.drc` and Magic's full rules. The deck has no
 check for four of the kit's periphery rules, and Magic's rules passed leaves that broke them:
-licon.15 (npc 0.1 um around a poly contact), licon.9 (a poly contact 0.11 um clear of psdm and
-never under it), and nsd.5a/5b and psd.5a/5b (an implant 0.125 um around the diffusion or tap that
-it dopes, butting edges aside). `layout/kit_rules.py` runs these four on a GDS (`make kit-rules`
-on all five blocks). `tests/test_kit_rules.py` draws the five blocks afresh, runs it, and fails on
-any licon.9 break, on any other break that has no row in `layout/known_issues` and on a row under
-which nothing breaks, and its small layouts show each rule flagging the case it is for and passing
-the legal one beside it. `make test` prints that list after `signoff/pending`. Only these four rules are run; this is not an
-audit of all that the deck leaves out.
+licon.15 (npc 0.1 um around a poly contact), licon.9 (a poly contact 0.11 um clear of psdm and never
+under it), and nsd.5a/5b and psd.5a/5b (an implant 0.125 um around the diffusion or tap that it
+dopes, butting edges aside). `layout/kit_rules.py` runs these four on a GDS (`make kit-rules` on all
+five blocks). `tests/test_kit_rules.py` draws the five blocks afresh, runs it, and fails on any
+licon.9 break, on any other break that has no row in `layout/known_issues` and on a row under which
+nothing breaks, and its small layouts show each rule flagging the case it is for and passing the
+legal one beside it. `make test` prints that list after `signoff/pending`. Only these four rules are
+run; this is not an audit of all that the deck leaves out.
 
-All four rules hold on all five blocks, and `layout/known_issues` holds no row. In the control
-block the npc band of each row's gap runs 0.1 um past the gate contacts on its outer levels and
-stays 0.135 um from the PMOS gates. In the io strip each tap that ends a run (both ends of the flop
-row's two taps, both ends of the isolation row's tap) stops 0.125 um inside its implant, which
-reaches the edge. For licon.9 each psdm ends 0.125 um past the PMOS diffusion or P+ tap that it
-dopes wherever a gate contact lies beyond it, so every gate contact stays in nsdm or in no implant,
-at least 0.11 um from psdm: the
-column's substrate tap rows keep their psdm to the tap, off the wordline contacts of the cells on
-either side; the row decoder's psdm covers the band of its 1 um PMOS strips, with its own piece over
-each wider strip; each control row's psdm starts 0.125 um below its PMOS, and the one gate contact
-inside a PMOS band (the set gate's wend input) has a hole 0.11 um round it.
+All four rules hold on all five blocks, and `layout/known_issues` holds no row. In the control block
+the npc band of each row's gap runs 0.1 um past the gate contacts on its outer levels and stays
+0.135 um from the PMOS gates. In the io strip each tap that ends a run (both ends of the flop row's
+two taps, both ends of the isolation row's tap) stops 0.125 um inside its implant, which reaches the
+edge. For licon.9 each psdm ends 0.125 um past the PMOS diffusion or P+ tap that it dopes wherever a
+gate contact lies beyond it, so every gate contact stays in nsdm or in no implant, at least 0.11 um
+from psdm: the column's substrate tap rows keep their psdm to the tap, off the wordline contacts of
+the cells on either side; the row decoder's psdm covers the band of its 1 um PMOS strips, with its
+own piece over each wider strip; each control row's psdm starts 0.125 um below its PMOS, and the one
+gate contact inside a PMOS band (the set gate's wend input) has a hole 0.11 um round it.
 
 These drawings are those of run 18baab8, in which `signoff/column.toml` and the four leaves'
-configurations ended in SIGNOFF PASS with the figures of the tables above: the column's,
-control's and io's extractions are unchanged, `wordline_rise` came out the same and `vddp_rise`
-within 0.01 ps. The column's top tap row no longer puts psdm 0.56 um past the column's top, so the
-column's outline is 101.78 um tall, and the row decoder, which takes its height from it, is 0.56 um
-shorter than before; the power strip stays 102.34 um tall. The kit's full KLayout deck
-(`sky130A.lydrc`), run from a copy with its front-end rules switched on, reports nothing on any of
-the five blocks; CI does not run it.
+configurations ended in SIGNOFF PASS with the figures of the tables above (sae_delay at ss_cold
+0.3455 ns): the column's, control's and io's extractions are unchanged, `wordline_rise` came out the
+same and `vddp_rise` within 0.01 ps. The column's top tap row no longer puts psdm 0.56 um past the
+column's top, so the column's outline is 101.78 um tall, and the row decoder, which takes its height
+from it, is 0.56 um shorter than before; the power strip stays 102.34 um tall. The kit's full
+KLayout deck (`sky130A.lydrc`), run from a copy with its front-end rules switched on, reports
+nothing on any of the five blocks; CI does not run it.
 
 ### Supply lanes
 
