@@ -683,8 +683,8 @@ the sleeping periphery take far longer than 30 us to settle at these currents (a
 figure is under the sequencer's own share).
 
 The settled split by block comes from the operating point of the sleep-leakage bench, which meters
-each block's supply (Sleep-state leakage, ``make sleep-leakage``, run 46e924c, with the io block
-still a schematic and the sequencer left out):
+each block's supply (Sleep-state leakage, ``make sleep-leakage``, run 18baab8, with every block
+extracted and the sequencer left out):
 
 .. list-table::
    :header-rows: 1
@@ -697,15 +697,15 @@ still a schematic and the sequencer left out):
      - fs_cold
    * - array
      - 0.059
-     - 0.007
-     - 10.714
-     - 2.854
+     - 0.006
+     - 10.723
+     - 2.856
      - 0.010
    * - io (flip-flops and output isolation)
-     - 0.033
+     - 0.037
      - 0.007
-     - 0.694
-     - 0.218
+     - 0.666
+     - 0.189
      - 0.009
    * - decoder
      - 0.000
@@ -716,28 +716,30 @@ still a schematic and the sequencer left out):
    * - control
      - 0.002
      - 0.000
-     - 0.057
-     - 0.050
+     - 0.048
+     - 0.040
      - 0.001
    * - power (headers, footer, buffers)
-     - 0.005
+     - 0.006
      - 0.001
-     - 0.678
+     - 0.681
      - 0.080
      - 0.001
    * - total
-     - 0.100
+     - 0.105
      - 0.015
-     - 12.224
-     - 3.283
+     - 12.199
+     - 3.247
      - 0.020
 
 The array sets the figure at the hot corners. The source bias cuts its leakage by 79.7% at tt,
-90.2% at ss_cold, 58.6% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C,
-against the same array with VSSA tied to ground. At the hot corners the off pull-up of each cell,
-with VDD on its gate and source whatever VSSA does, sets a floor that the bias cannot touch. hvt
-pull-ups cut the array's share at ff_hot from 10.7 to 4.4 nA, but at ss_cold the hold bench no
-longer gave a figure with them, so the cell keeps its standard pull-ups (design notes).
+58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C, against the same array
+with VSSA tied to ground. At ss_cold that second operating point had not finished after 40 minutes
+in run 18baab8; run 46e924c, with the io a schematic, gave 90.2% there. At the hot corners the off
+pull-up of each cell, with VDD on its gate and source whatever VSSA does, sets a floor that the bias
+cannot touch. hvt pull-ups cut the array's share at ff_hot from 10.7 to 4.4 nA, but at ss_cold the
+hold bench no longer gave a figure with them, so the cell keeps its standard pull-ups (design
+notes).
 
 What a hub gains is best seen against the register file that AGORAM replaces. The macro bench holds
 two of the kit's sky130_fd_sc_hd__dfxtp_1, one storing 0 and one 1 with their clock low, and scales

@@ -80,7 +80,10 @@ moved by 0.07 ps, and a copy of the deck with 36 more measures, run by ngspice d
 first word in 2.564 ns at both commits 5ed528c and d8c6d55 (through `signoff sim`, the two commits
 gave 9.556% and 8.966%). Run d8c6d55 took 1 h 38 min and 458.0 CPU minutes, on a machine that ran
 the whole-macro decks 2.3 to 6 times slower than before; run 18baab8 took 45 min 43 s and 237.3
-CPU minutes (CPU time and memory).
+CPU minutes (CPU time and memory). `.ci/run` on a clean clone of commit 545bb3e, which changes only
+documents, a comment and the time-out of a bench that CI does not run, gave every figure of run
+18baab8 again (each configuration's `values.csv` the same) and exited 0 in 51 min 31 s and 227.9
+CPU minutes, with five simulations at once (`JOBS=5`) beside a sleep-leakage run.
 
 In run 18baab8 the rows at their worst corner were:
 
@@ -135,10 +138,12 @@ own, one storing 0 and one 1 with their clock low, and prints the current of the
 
 At the cold corners the window still reads tens of picoamperes low (at fs_cold it is under the
 sequencer's own share), so those ratios read high. The settled split by block comes from the
-operating point of `make sleep-leakage` (`doc/sleep_leakage.rst`, run 46e924c, io schematic): 0.100
-nA at tt, 0.015 at ss_cold, 12.2 at ff_hot, 3.28 at sf_hot and 0.020 at fs_cold, the array 10.7 nA
-of the ff_hot figure. The source bias cuts the array's leakage by 79.7% at tt, 90.2% at ss_cold,
-58.6% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C. At the hot corners
+operating point of `make sleep-leakage` (`doc/sleep_leakage.rst`, run 18baab8, every block
+extracted): 0.105 nA at tt, 0.015 at ss_cold, 12.2 at ff_hot, 3.25 at sf_hot and 0.020 at fs_cold,
+the array 10.7 nA of the ff_hot figure. The source bias cuts the array's leakage by 79.7% at tt,
+58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C. At ss_cold the run's
+second operating point, the array on a grounded VSSA, had not finished after 40 minutes, so that
+cut is still the 90.2% of run 46e924c, made with the io a schematic. At the hot corners
 the off pull-ups set the floor, and the flop ratio stays near 4 against the 10 aimed at. hvt
 pull-ups cut the array's share at ff_hot by more than half, but at ss_cold the hold bench no longer
 gave a figure with them, so the cell keeps its standard pull-ups (design notes). The ratio, the
@@ -177,8 +182,10 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
   against 0.266 and 0.348 ns with the schematic io and control (`doc/hold_sweep.rst`). Run again
   at commit 18baab8, it gave the same table but for the CPU seconds, the same two runs stopping at
   80 ns, and make's exit status 1 for them.
-- `make sleep-leakage` (run 46e924c, gmin 1e-15, io schematic): the settled split by block at every
-  corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`).
+- `make sleep-leakage` (run 18baab8, gmin 1e-15, every block extracted): the settled split by block
+  at every corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`), but for
+  the cut at ss_cold, whose run had not finished after 40 minutes (29 with the io a schematic in
+  run 46e924c, which gave 90.2%).
 - `make drawn-sa-offset` (commit ac3a243): the drawn sense amplifier's offset sigma in the extracted
   column, 30 samples a corner, was 9.45 mV at tt, 8.65 at ss_cold, 10.89 at ff_hot, 9.96 at sf_hot
   and 8.69 at fs_cold, against 5.1 to 7.3 mV for the schematic amplifier and the 10 mV of
