@@ -16,9 +16,9 @@ negative gate-source voltage, while each cell keeps a full inverter pair between
 
 Every figure quoted here names the run that made it. Run 4e4954f is a CI run, made by ``.ci/run``
 on a clean clone of that commit, with the column and the four periphery blocks simulated from
-their drawn layouts' extractions. Run 18baab8 is the same on the drawings as they are now (see
-Drawn blocks), and the table of rows is written from it. Runs 69834c5 and b3296d0 are the earlier CI runs, with the
-periphery as schematics.
+their drawn layouts' extractions. Run 18baab8 is the same kind of run on the drawings as they are
+now (see Drawn blocks), and the table of rows is written from it. Runs 69834c5 and b3296d0 are the
+earlier CI runs, with the periphery as schematics.
 
 Ports
 -----
