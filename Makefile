@@ -95,7 +95,7 @@ drawn-sa-offset: build
 	signoff sim -j 2 signoff/column.toml sa_offset_drawn --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --out build/recorded/sa_offset_drawn
 
 sleep-leakage: build
-	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 8 CPU minutes at tt and up to 29 cold, 2.5 GB a run, 2 at once)."
+	@echo "Running the sleep-state leakage split at five corners and fs at 85 C (about 10 CPU minutes at tt, 13 at fs_cold and 77 at ss_cold, 2.5 GB a run, 2 at once)."
 	$(PYTHON) scripts/sleep_table.py -j 2
 
 crossings: build

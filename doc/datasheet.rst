@@ -733,13 +733,11 @@ extracted and the sequencer left out):
      - 0.020
 
 The array sets the figure at the hot corners. The source bias cuts its leakage by 79.7% at tt,
-58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C, against the same array
-with VSSA tied to ground. At ss_cold that second operating point had not finished after 40 minutes
-in run 18baab8; run 46e924c, with the io a schematic, gave 90.2% there. At the hot corners the off
-pull-up of each cell, with VDD on its gate and source whatever VSSA does, sets a floor that the bias
-cannot touch. hvt pull-ups cut the array's share at ff_hot from 10.7 to 4.4 nA, but at ss_cold the
-hold bench no longer gave a figure with them, so the cell keeps its standard pull-ups (design
-notes).
+91.0% at ss_cold, 58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C,
+against the same array with VSSA tied to ground. At the hot corners the off pull-up of each cell,
+with VDD on its gate and source whatever VSSA does, sets a floor that the bias cannot touch. hvt
+pull-ups cut the array's share at ff_hot from 10.7 to 4.4 nA, but at ss_cold the hold bench no
+longer gave a figure with them, so the cell keeps its standard pull-ups (design notes).
 
 What a hub gains is best seen against the register file that AGORAM replaces. The macro bench holds
 two of the kit's sky130_fd_sc_hd__dfxtp_1, one storing 0 and one 1 with their clock low, and scales

@@ -141,10 +141,8 @@ sequencer's own share), so those ratios read high. The settled split by block co
 operating point of `make sleep-leakage` (`doc/sleep_leakage.rst`, run 18baab8, every block
 extracted): 0.105 nA at tt, 0.015 at ss_cold, 12.2 at ff_hot, 3.25 at sf_hot and 0.020 at fs_cold,
 the array 10.7 nA of the ff_hot figure. The source bias cuts the array's leakage by 79.7% at tt,
-58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C. At ss_cold the run's
-second operating point, the array on a grounded VSSA, had not finished after 40 minutes, so that
-cut is still the 90.2% of run 46e924c, made with the io a schematic. At the hot corners
-the off pull-ups set the floor, and the flop ratio stays near 4 against the 10 aimed at. hvt
+91.0% at ss_cold, 58.5% at ff_hot, 72.6% at sf_hot, 81.0% at fs_cold and 25.0% at fs and 85 C.
+At the hot corners the off pull-ups set the floor, and the flop ratio stays near 4 against the 10 aimed at. hvt
 pull-ups cut the array's share at ff_hot by more than half, but at ss_cold the hold bench no longer
 gave a figure with them, so the cell keeps its standard pull-ups (design notes). The ratio, the
 cut and the drawn amplifier's offset are listed in `signoff/pending`.
@@ -183,9 +181,9 @@ offset sigma above the `sa_offset` bench's). In run 4e4954f, with the periphery 
   at commit 18baab8, it gave the same table but for the CPU seconds, the same two runs stopping at
   80 ns, and make's exit status 1 for them.
 - `make sleep-leakage` (run 18baab8, gmin 1e-15, every block extracted): the settled split by block
-  at every corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`), but for
-  the cut at ss_cold, whose run had not finished after 40 minutes (29 with the io a schematic in
-  run 46e924c, which gave 90.2%).
+  at every corner, fs_cold included, and the source bias's cut (`doc/sleep_leakage.rst`). Its
+  ss_cold run took 77 CPU minutes, most of them in gmin stepping on the grounded array, and ran
+  with the bench's time-out raised to 150 minutes, as `signoff/agoram.toml` now has it.
 - `make drawn-sa-offset` (commit ac3a243): the drawn sense amplifier's offset sigma in the extracted
   column, 30 samples a corner, was 9.45 mV at tt, 8.65 at ss_cold, 10.89 at ff_hot, 9.96 at sf_hot
   and 8.69 at fs_cold, against 5.1 to 7.3 mV for the schematic amplifier and the 10 mV of
