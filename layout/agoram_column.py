@@ -459,7 +459,7 @@ def draw_sense_amp(s, lanes):
         s.via(xm, y, met2=False)
     # psdm in two parts, 0.11 clear of the sae contact between them and, below it, narrowed to
     # 0.125 past the strips, 0.175 clear of the latch gate contacts beside them (licon.9)
-    s.box("psdm", xm - 0.42 - 0.125, psdm_bottom, xm + 0.42 + 0.125, y_sae - HALF - 0.11)
+    s.box("psdm", left - 0.125, psdm_bottom, right + 0.125, y_sae - HALF - 0.11)
     s.box("psdm", 0, y_sae + HALF + 0.11, w, top2 + 0.125)
     well_top = top2 + 0.18
     s.box("nwell", 0, well_bottom, w, well_top)
